@@ -1,0 +1,59 @@
+PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
+BULKDRIVE = $(PYTHON) -m bulkdrive.cli
+
+PAIRS = bulk_pair_s bulk_pair_m bulk_pair_l
+CELLS = $(PAIRS)
+
+CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+
+.DELETE_ON_ERROR:
+.PHONY: all check test netlists layout signoff pair-sigma pending clean
+
+all: netlists layout signoff pair-sigma pending
+
+# Each stage prints its own time, so a slow stage shows in the CI log.
+check: $(INSTALLED)
+	@for stage in test netlists layout signoff pair-sigma; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+test: $(INSTALLED)
+	$(PYTHON) -m pytest -q
+
+netlists: $(NETLISTS)
+layout: $(LAYOUTS)
+
+$(PAIRS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/bulk_pair.py
+	$(BULKDRIVE) netlist $* -o $@
+
+$(PAIRS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/bulk_pair.py
+	$(BULKDRIVE) layout $* -o $@
+
+signoff: netlists layout
+	signoff run signoff/primitives.toml
+
+# signoff's sigma statistic takes one value a sample, and the pair bench prints one a size,
+# so the pair's mismatch spread is taken from the sample runs here.
+pair-sigma: netlists layout
+	signoff sim signoff/primitives.toml pair --corner tt_27 --samples 10 > build/pair-sigma.out
+	$(PYTHON) -m bulkdrive.spread build/signoff/primitives.sim.pair/spec/pair imbalance_pct s m l
+
+pending:
+	@echo "signoff/pending, what is not met or not built yet:"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import draw
+from .errors import BulkdriveError
+from .magic import build_devices
+from .netlist import write_atomic
+from .primitives import CELLS
+
+
+def find_cell(name):
+    if name not in CELLS:
+        raise BulkdriveError(f"unknown cell '{name}'; the library has {', '.join(sorted(CELLS))}")
+    return CELLS[name]
+
+
+def write_netlist(name, output):
+    cell = find_cell(name)
+    write_atomic(output, cell.subckt().text())
+
+
+def write_layout(name, output, cache, magic="magic"):
+    cell = find_cell(name)
+    paths = build_devices(cell.devices(), cache, magic)
+    layout = cell.layout(paths)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{output.name}.", suffix=".gds", dir=output.parent)
+    os.close(handle)
+    try:
+        draw.write_gds(layout, temporary)
+        os.replace(temporary, output)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bulkdrive", description="SKY130 primitives for sub-microwatt analog design")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("cells", help="list the cells")
+    netlist = commands.add_parser("netlist", help="write a cell's subcircuit")
+    netlist.add_argument("cell")
+    netlist.add_argument("-o", "--output")
+    layout = commands.add_parser("layout", help="draw a cell's GDS")
+    layout.add_argument("cell")
+    layout.add_argument("-o", "--output")
+    layout.add_argument("--cache", default="build/devices")
+    layout.add_argument("--magic", default="magic")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "cells":
+            print("\n".join(sorted(CELLS)))
+        elif args.command == "netlist":
+            write_netlist(args.cell, args.output or f"build/netlist/{args.cell}.spice")
+        elif args.command == "layout":
+            write_layout(args.cell, args.output or f"build/gds/{args.cell}.gds", args.cache, args.magic)
+    except BulkdriveError as error:
+        print(f"bulkdrive: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

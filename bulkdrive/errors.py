@@ -1,0 +1,18 @@
+class BulkdriveError(Exception):
+    pass
+
+
+class DeviceError(BulkdriveError):
+    pass
+
+
+class MagicError(BulkdriveError):
+    pass
+
+
+class CacheError(BulkdriveError):
+    pass
+
+
+class KitError(BulkdriveError):
+    pass

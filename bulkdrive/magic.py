@@ -1,0 +1,144 @@
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+from .errors import CacheError, DeviceError, MagicError
+
+TIMEOUT_SECONDS = 600
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS device drawn by Magic's generator. w is the total width over nf fingers."""
+
+    flavour: str
+    w: float
+    l: float
+    nf: int = 1
+    options: tuple = field(default=())
+
+    def __post_init__(self):
+        object.__setattr__(self, "flavour", tech.full_name(self.flavour))
+        tech.check_size(self.flavour, self.w, self.l, self.nf)
+        for key, value in self.options:
+            if key in ("w", "l", "nf", "m"):
+                raise DeviceError(f"{self.flavour}: set {key} as a size, not as an option")
+            if not isinstance(value, (int, float)):
+                raise DeviceError(f"{self.flavour}: option {key} = {value!r} must be a number")
+
+    @property
+    def finger_width(self):
+        return tech.snap(self.w / self.nf)
+
+    def parameters(self):
+        values = {"w": self.finger_width, "l": tech.snap(self.l), "nf": int(self.nf)}
+        values.update(dict(self.options))
+        return values
+
+    @property
+    def key(self):
+        text = json.dumps([self.flavour, sorted(self.parameters().items())])
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+    @property
+    def cell_name(self):
+        return f"dev_{self.key}"
+
+
+def tcl_script(devices):
+    lines = [
+        "set failed 0",
+        "proc bulkdrive_device {name gencell parameters} {",
+        "    if {[catch {",
+        "        set generated [magic::gencell_makecell $gencell {*}$parameters]",
+        "        cellname rename $generated $name",
+        "        load $name",
+        "        gds write $name.gds",
+        "    } message]} {",
+        '        puts "bulkdrive device failed: $name: $message"',
+        "        set ::failed 1",
+        "    }",
+        "}",
+    ]
+    for device in devices:
+        parameters = " ".join(f"{k} {v}" for k, v in device.parameters().items())
+        lines.append(f"bulkdrive_device {device.cell_name} sky130::{device.flavour} {{{parameters}}}")
+    lines += ["if {$failed} { exit 1 }", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def check_device_gds(path, device):
+    """Refuse a device GDS that is missing, unreadable, empty or of another device."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise CacheError(f"device GDS {path} is missing or empty; remove it so that Magic draws it again")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CacheError(f"device GDS {path} cannot be read ({error}); remove it so that Magic draws it again")
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [device.cell_name]:
+        raise CacheError(f"device GDS {path} has top cells {tops}, expected {device.cell_name}; "
+                         "remove it so that Magic draws it again")
+    top = layout.top_cell()
+    for name in ("diff", "poly"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is None or top.begin_shapes_rec(index).at_end():
+            raise CacheError(f"device GDS {path} holds no {name}; remove it so that Magic draws it again")
+    return path
+
+
+def run_magic(script, folder, magic="magic"):
+    rc_file = tech.pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    script_path = Path(folder) / "devices.tcl"
+    script_path.write_text(script)
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), script_path.name]
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=TIMEOUT_SECONDS)
+    except FileNotFoundError:
+        raise MagicError(f"Magic not found: '{magic}' is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"Magic did not finish within {TIMEOUT_SECONDS} s in {folder}")
+    log = result.stdout
+    (Path(folder) / "magic.out").write_text(log)
+    messages = [line for line in log.splitlines()
+                if line.startswith("bulkdrive device failed") or line.startswith("Error parsing")]
+    if result.returncode != 0 or messages:
+        tail = messages or log.strip().splitlines()[-5:]
+        raise MagicError(f"Magic exited with {result.returncode} in {folder}: " + " | ".join(tail))
+    return log
+
+
+def build_devices(devices, cache, magic="magic"):
+    """Return the cached GDS of each device, drawing the missing ones in one Magic run."""
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    unique = list(dict.fromkeys(devices))
+    paths = {device: cache / f"{device.cell_name}.gds" for device in unique}
+    missing = [device for device in unique if not paths[device].exists()]
+    if missing:
+        runs = cache / "runs"
+        runs.mkdir(exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix="magic-", dir=runs))
+        run_magic(tcl_script(missing), folder, magic)
+        for device in missing:
+            drawn = folder / f"{device.cell_name}.gds"
+            if not drawn.exists():
+                raise MagicError(f"Magic wrote no GDS for {device.cell_name} in {folder}")
+            check_device_gds(drawn, device)
+            os.replace(drawn, paths[device])
+        shutil.rmtree(folder)
+    for device in unique:
+        check_device_gds(paths[device], device)
+    return paths

@@ -1,0 +1,91 @@
+from dataclasses import dataclass
+
+from .. import draw, tech
+from ..magic import Device
+from ..netlist import Instance, Subckt
+from ..place import extent, load_device, place_device
+
+R = tech.RULES
+FLAVOUR = "sky130_fd_pr__pfet_01v8_lvt"
+
+# Gate contacts on top only, so the bottom met1 of each device's own tap ring is free for its bulk.
+DEVICE_OPTIONS = (("guard", 1), ("topc", 1), ("botc", 0), ("viagb", 100))
+
+# The substrate ring's tap keeps difftap.11 from the wells after its implant has grown by psd.5b.
+SUBSTRATE_CLEARANCE = R["difftap.11"] + R["psd.5b"]
+
+
+@dataclass(frozen=True)
+class BulkPair:
+    """Two PMOS, each in its own n-well that is its bulk, with common gate and source."""
+
+    name: str
+    w: float
+    l: float
+    nf: int
+    current: float
+    well_gap: float = R["nwell.2a"]
+
+    ports = ("D1", "D2", "G", "S", "B1", "B2", "VSS")
+
+    @property
+    def device(self):
+        return Device(FLAVOUR, self.w, self.l, self.nf, DEVICE_OPTIONS)
+
+    def devices(self):
+        return [self.device]
+
+    def subckt(self):
+        parameters = {"w": self.w, "l": self.l, "nf": self.nf}
+        return Subckt(self.name, self.ports, [
+            Instance("M1", ("D1", "G", "S", "B1"), FLAVOUR, dict(parameters)),
+            Instance("M2", ("D2", "G", "S", "B2"), FLAVOUR, dict(parameters)),
+        ])
+
+    def layout(self, device_gds):
+        layout, top = draw.new_layout(self.name)
+        cell = load_device(layout, device_gds[self.device])
+        well = extent(cell, "nwell")
+        half_gap = tech.snap(self.well_gap / 2)
+        left = place_device(top, cell, -half_gap - well.right, 0)
+        right = place_device(top, cell, half_gap + well.right, 0, mirror=True)
+
+        # gate bar
+        pads = left.gate_pads + right.gate_pads
+        bar_left = min(p.left for p in pads)
+        bar_right = max(p.right for p in pads)
+        draw.rect(top, "met1", bar_left, pads[0].bottom, bar_right, pads[0].top)
+        draw.label(top, "met1", "G", 0, tech.snap(pads[0].center().y))
+
+        # source and drain straps
+        height = left.diff.height()
+        source_y = tech.snap(left.diff.bottom + height / 3)
+        drain_y = tech.snap(left.diff.bottom + 2 * height / 3)
+        half_pad = draw.VIA1_PAD / 2
+        sources = left.sources + right.sources
+        self._strap(top, sources, source_y, half_pad)
+        draw.label(top, "met2", "S", 0, source_y)
+        for placed, port in ((left, "D1"), (right, "D2")):
+            x = self._strap(top, placed.drains, drain_y, half_pad)
+            draw.label(top, "met2", port, x, drain_y)
+
+        # bulk labels on each device's own well ring
+        for placed, port in ((left, "B1"), (right, "B2")):
+            bar = placed.tap_bars[0]
+            draw.label(top, "met1", port, tech.snap(bar.center().x), tech.snap(bar.center().y))
+
+        # substrate ring
+        wells = left.nwell + right.nwell
+        c = SUBSTRATE_CLEARANCE
+        x1, y1, x2, y2 = draw.tap_ring(top, "p", tech.snap(wells.left - c), tech.snap(wells.bottom - c),
+                                       tech.snap(wells.right + c), tech.snap(wells.top + c))
+        draw.label(top, "met1", "VSS", 0, tech.snap(y1 + draw.RING_WIDTH / 2))
+        return layout
+
+    @staticmethod
+    def _strap(top, stripes, y, half_pad):
+        xs = [tech.snap(stripe.center().x) for stripe in stripes]
+        for x in xs:
+            draw.via1(top, x, y)
+        draw.rect(top, "met2", min(xs) - half_pad, y - half_pad, max(xs) + half_pad, y + half_pad)
+        return tech.snap((min(xs) + max(xs)) / 2)
