@@ -3,7 +3,9 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -131,7 +133,9 @@ def build_devices(devices, cache, magic="magic"):
         runs = cache / "runs"
         runs.mkdir(exist_ok=True)
         folder = Path(tempfile.mkdtemp(prefix="magic-", dir=runs))
+        start = time.monotonic()
         run_magic(tcl_script(missing), folder, magic)
+        print(f"magic: drew {len(missing)} device(s) in {time.monotonic() - start:.2f} s", file=sys.stderr)
         for device in missing:
             drawn = folder / f"{device.cell_name}.gds"
             if not drawn.exists():

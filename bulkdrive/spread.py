@@ -24,14 +24,22 @@ def printed_values(text, name):
 def sample_logs(folder):
     """The run log of each mismatch sample under one bench's folder, in sample order."""
     folder = Path(folder)
-    found = []
-    for path in folder.glob("*_sample_*/run.log"):
-        match = re.search(r"_sample_(\d+)$", path.parent.name)
-        if match:
-            found.append((int(match.group(1)), path))
+    found = {}
+    corners = set()
+    for path in folder.glob("*_sample_*"):
+        match = re.fullmatch(r"(.+)_sample_(\d+)", path.name)
+        if not match or not path.is_dir():
+            continue
+        corners.add(match.group(1))
+        log = path / "run.log"
+        if not log.is_file():
+            raise BulkdriveError(f"sample folder {path} has no run.log")
+        found[int(match.group(2))] = log
     if not found:
         raise BulkdriveError(f"no sample run logs under {folder}")
-    return [path for _, path in sorted(found)]
+    if len(corners) > 1:
+        raise BulkdriveError(f"samples of more than one corner under {folder}: {', '.join(sorted(corners))}")
+    return [found[number] for number in sorted(found)]
 
 
 def spread(folder, name, labels):

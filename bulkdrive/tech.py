@@ -118,7 +118,10 @@ def _read_bins(model_file):
         match = re.match(r"\.model\s+(\S+?)(?:\.\d+)?\s+[np]mos\b", line, re.I)
         if match:
             values = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-            if all(k in values for k in ("lmin", "lmax", "wmin", "wmax")):
+            present = [k for k in ("lmin", "lmax", "wmin", "wmax") if k in values]
+            if present and len(present) < 4:
+                raise KitError(f"{model_file}: model {match.group(1)} gives only {', '.join(present)} of its bin")
+            if present:
                 try:
                     bounds = [float(values[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax")]
                 except ValueError:

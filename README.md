@@ -1,0 +1,68 @@
+# bulkdrive-cells
+
+bulkdrive-cells is a Python library of SKY130 layout primitives for sub-microwatt analog
+design, and the blocks we build from them. The reference block is a two-stage bulk-driven
+folded-cascode OTA at 0.6 V, after "A Low-Power, High-Gain Amplifier with Rail-to-Rail
+Operating Capability" (Faraji Baghtash and Pakdel).
+
+Each primitive is one Python object that gives both its layout and its netlist. Magic's
+sky130 generators draw the devices, klayout.db places them and draws wells, rings, straps,
+vias and labels, and the netlist comes from the parameters alone, so LVS compares two views
+that were written apart.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands do all the set-up.
+
+| command | what it does |
+|---|---|
+| `make` | the main job: netlists, layouts, `signoff run` on every configuration, then the pending list |
+| `make check` | the tests: unit tests, netlists, layouts, sign-off, then the pending list, with the time of each stage |
+
+Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `python3`) and
+install the package with its test extra. Every Python package the plan names (numpy, scipy,
+sympy, jinja2, klayout, pytest) is served by PyPI, so nothing stands in for another.
+`.ci/run` is what CI runs: it checks the tools, makes `$HOME/.xschem`, and runs `make check`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Magic 8.3 | device generation, and extraction inside signoff |
+| KLayout (klayout.db) | assembly of each cell, and the kit's DRC deck inside signoff |
+| ngspice 45 | benches |
+| netgen | LVS inside signoff |
+| xschem, OpenVAF | schematics and the behavioural model (later steps) |
+| `signoff` | the project's sign-off |
+
+`signoff` is the project's sign-off, and we need it to land anything. It judges DRC, LVS,
+extraction and every row of the locked specification in `signoff/*.limits.toml`. Only a last
+line of `SIGNOFF PASS` signs a block off. `SIGNOFF OPEN` means that everything still failing
+is on the pending list `signoff/pending`, which `make check` prints at the end.
+
+## Cells
+
+| cell | ports | devices |
+|---|---|---|
+| `bulk_pair_s` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 20/0.5 in 4 fingers |
+| `bulk_pair_m` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 40/1 in 8 fingers |
+| `bulk_pair_l` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 80/2 in 16 fingers |
+
+Each device of the pair sits in its own n-well, which is its bulk port (B1, B2), and one p+
+substrate ring on VSS surrounds both wells. The m size is our first estimate of the OTA's
+input pair, and s and l keep its W/L and its 50 nA per device on a quarter and four times
+its area.
+
+To draw one cell by hand, run `build/venv/bin/bulkdrive layout bulk_pair_m` and
+`build/venv/bin/bulkdrive netlist bulk_pair_m`. Device GDS files are cached in
+`build/devices` under a hash of their parameters, and `make clean` removes all of `build/`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), primitives, the command line |
+| `benches/primitives/` | ngspice decks of the primitive benches |
+| `signoff/` | configurations, the locked specification and the pending list |
+| `doc/` | the project's review table and reports |
+| `tests/` | pytest, with `cases/` for inputs we write |
