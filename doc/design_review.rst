@@ -192,10 +192,11 @@ The plan's review left a few cases open. Each is taken up by a later step.
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification found the cases below. Nothing was
-simulated for them. Each is entered here with the rule it sets for the part that takes it
-up, so that the part is built to the rule from the start. The pending list cites them as
-case 1 and case 2, in the order of the table.
+A second reading of the plan and the specification found the cases below, with nothing
+simulated by the reviewer. Each is entered here with the rule it sets for the part that
+takes it up, so that the part is built to the rule from the start. The pending list cites
+them as case 1 to case 3, in the order of the table. Cases 1 and 2 need parts that do not
+exist yet, so we ran nothing for them. For case 3 we ran one study deck at tt and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,17 @@ case 1 and case 2, in the order of the table.
        belongs to exactly one cell.
      - not built yet. The case is on the pending list in the reasons of
        ``unbuilt:cascode`` and ``unbuilt:ratio_mirror``.
+   * - The rectifier passes charge back from the store, and one touch of 0.6 V passes
+     - the harvesting node and its bench
+     - Cross-coupled MOS switches conduct both ways, so once the store is near 0.6 V they
+       return charge to the source whenever it is below the store. With strong switches
+       the store settles near the rectified mean and only touches 0.6 V at ripple peaks,
+       which a first-touch rule passes.
+     - The rectifier has a reverse-blocking device between the bridge and the store, and
+       the bench requires the rail's minimum at or above 0.6 V from OTA enable to the end
+       of the transient.
+     - not built yet. The study deck ``blocks/harvest/study/bridge_case.sp`` (see
+       ``bridge_case.md``) shows the charge going back every cycle. At its first-guess
+       sizes the store stays above 0.6 V, and with the bridge devices four and sixteen
+       times wider it dips below 0.6 V after the first touch. The case is on the pending
+       list in the reasons of ``unbuilt:rectifier`` and ``unbuilt:harvest_bench``.
