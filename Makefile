@@ -12,13 +12,13 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all check test netlists layout signoff pair-sigma pending clean
+.PHONY: all check test netlists layout signoff pending clean
 
-all: netlists layout signoff pair-sigma pending
+all: netlists layout signoff pending
 
 # Each stage prints its own time, so a slow stage shows in the CI log.
 check: $(INSTALLED)
-	@for stage in test netlists layout signoff pair-sigma; do \
+	@for stage in test netlists layout signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -44,12 +44,6 @@ $(PAIRS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/prim
 
 signoff: netlists layout
 	signoff run signoff/primitives.toml
-
-# signoff's sigma statistic takes one value a sample, and the pair bench prints one a size,
-# so the pair's mismatch spread is taken from the sample runs here.
-pair-sigma: netlists layout
-	signoff sim signoff/primitives.toml pair --corner tt_27 --samples 10 > build/pair-sigma.out
-	$(PYTHON) -m bulkdrive.spread build/signoff/primitives.sim.pair/spec/pair imbalance_pct s m l
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,7 @@ from . import tech
 from .errors import CacheError, DeviceError, MagicError
 
 TIMEOUT_SECONDS = 600
+VERSION_TIMEOUT_SECONDS = 60
 
 
 @dataclass(frozen=True)
@@ -53,6 +55,40 @@ class Device:
     @property
     def cell_name(self):
         return f"dev_{self.key}"
+
+    @property
+    def description(self):
+        return f"{self.flavour} w={self.w:g} l={self.l:g} nf={self.nf} ({self.cell_name})"
+
+
+def magic_version(magic="magic"):
+    """Magic's own version string, as `magic --version` prints it."""
+    try:
+        result = subprocess.run([magic, "--version"], stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=VERSION_TIMEOUT_SECONDS)
+    except FileNotFoundError:
+        raise MagicError(f"Magic not found: '{magic}' is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"'{magic} --version' did not finish within {VERSION_TIMEOUT_SECONDS} s")
+    text = result.stdout.strip()
+    if result.returncode != 0 or not re.fullmatch(r"\d+\.\d+\.\d+", text):
+        raise MagicError(f"'{magic} --version' exited with {result.returncode} and printed "
+                         f"{text!r}, not a version such as 8.3.629")
+    return text
+
+
+def cache_key(device, kit, magic):
+    """Key of a cached device GDS: the device, the kit that drew it and Magic's version."""
+    text = json.dumps([device.flavour, sorted(device.parameters().items()), kit, magic])
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def cache_paths(devices, cache, magic="magic"):
+    """Where each device's GDS lies in the cache for the current kit and Magic."""
+    kit = tech.kit_version()
+    version = magic_version(magic)
+    return {device: Path(cache) / f"dev_{cache_key(device, kit, version)}.gds" for device in devices}
 
 
 def tcl_script(devices):
@@ -127,7 +163,7 @@ def build_devices(devices, cache, magic="magic"):
     cache = Path(cache)
     cache.mkdir(parents=True, exist_ok=True)
     unique = list(dict.fromkeys(devices))
-    paths = {device: cache / f"{device.cell_name}.gds" for device in unique}
+    paths = cache_paths(unique, cache, magic)
     missing = [device for device in unique if not paths[device].exists()]
     if missing:
         runs = cache / "runs"

@@ -50,26 +50,64 @@ def _boxes(cell, name, trans):
     return found
 
 
-def place_device(top, device_cell, x, y, mirror=False):
+def _region(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(dbu(tech.snap(box.left)), dbu(tech.snap(box.bottom)),
+                             dbu(tech.snap(box.right)), dbu(tech.snap(box.top))))
+    return region
+
+
+def sort_met1(name, diff, met1, poly, tap):
+    """Sort a device's met1 into drain and source stripes, gate pads above and tap bars below.
+
+    Only that arrangement is read, so a gate pad below the diffusion, a shape across the
+    diffusion's edge or a device with no gate pad is refused with the device's name.
+    """
+    poly_region = _region(poly)
+    tap_region = _region(tap)
+    stripes, pads, bars = [], [], []
+    for box in met1:
+        where = f"met1 at {box}"
+        over_poly = not _region([box]).overlapping(poly_region).is_empty()
+        over_tap = not _region([box]).overlapping(tap_region).is_empty()
+        if box.bottom >= diff.top:
+            if not over_poly:
+                raise BulkdriveError(f"{name}: {where} lies above the diffusion but over no gate")
+            pads.append(box)
+        elif box.top <= diff.bottom:
+            if over_poly:
+                raise BulkdriveError(f"{name}: {where} is a gate pad below the diffusion; "
+                                     "draw the device with its gate contacts on top only")
+            if not over_tap:
+                raise BulkdriveError(f"{name}: {where} lies below the diffusion but over no tap")
+            bars.append(box)
+        elif box.bottom >= diff.bottom and box.top <= diff.top:
+            stripes.append(box)
+        else:
+            raise BulkdriveError(f"{name}: {where} crosses the edge of the diffusion at {diff}")
+    if not pads:
+        raise BulkdriveError(f"{name}: no met1 gate pad above the diffusion")
+    if not stripes:
+        raise BulkdriveError(f"{name}: no met1 stripe on the diffusion")
+    stripes.sort(key=lambda box: box.left)
+    pads.sort(key=lambda box: box.left)
+    return stripes, pads, bars
+
+
+def place_device(top, device_cell, x, y, mirror=False, name=None):
     """Place a device with its origin at (x, y), mirrored about the y axis if asked."""
+    name = name or device_cell.name
     rotation = db.Trans.M90 if mirror else db.Trans.R0
     top.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(rotation, dbu(x), dbu(y))))
     trans = db.DCplxTrans(db.DTrans(rotation, db.DVector(x, y)))
     diffs = _boxes(device_cell, "diff", trans)
     wells = _boxes(device_cell, "nwell", trans)
     if len(diffs) != 1:
-        raise BulkdriveError(f"{device_cell.name} has {len(diffs)} diffusion shapes, expected one")
+        raise BulkdriveError(f"{name} has {len(diffs)} diffusion shapes, expected one")
     diff = diffs[0]
-    stripes, pads, bars = [], [], []
-    for box in _boxes(device_cell, "met1", trans):
-        if box.bottom >= diff.top:
-            pads.append(box)
-        elif box.top <= diff.bottom:
-            bars.append(box)
-        else:
-            stripes.append(box)
-    stripes.sort(key=lambda box: box.left)
-    pads.sort(key=lambda box: box.left)
+    stripes, pads, bars = sort_met1(name, diff, _boxes(device_cell, "met1", trans),
+                                    _boxes(device_cell, "poly", trans), _boxes(device_cell, "tap", trans))
     bbox = device_cell.dbbox().transformed(trans)
     well = wells[0] if wells else None
     for box in wells[1:]:

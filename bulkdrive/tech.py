@@ -1,4 +1,5 @@
 import functools
+import hashlib
 import os
 import re
 from dataclasses import dataclass
@@ -61,6 +62,9 @@ RULES = {
 
 MODEL_FILE = "libs.tech/combined/continuous/models_fet.spice"
 
+# The kit's release record and the Magic files that hold its device generators.
+KIT_FILES = (".config/nodeinfo.json", "libs.tech/magic/{kit}.tcl", "libs.tech/magic/{kit}.tech")
+
 
 def on_grid(value):
     steps = value / GRID
@@ -76,6 +80,21 @@ def pdk_root():
     if not root.is_dir():
         raise KitError(f"kit not found at {root} (set PDK_ROOT and PDK)")
     return root
+
+
+def kit_version():
+    """A digest of the kit's release record and device generators, which changes with the kit."""
+    root = pdk_root()
+    digest = hashlib.sha256()
+    for pattern in KIT_FILES:
+        name = pattern.format(kit=root.name)
+        path = root / name
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise KitError(f"cannot read {path}, which names the kit's version ({error.strerror})")
+        digest.update(name.encode() + b"\0" + data + b"\0")
+    return digest.hexdigest()[:16]
 
 
 def full_name(flavour):

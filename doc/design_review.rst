@@ -241,3 +241,143 @@ exist yet, so we ran nothing for them. For case 3 we ran one study deck at tt an
        sizes the store stays above 0.6 V, and with the bridge devices four and sixteen
        times wider it dips below 0.6 V after the first touch. The case is on the pending
        list in the reasons of ``unbuilt:rectifier`` and ``unbuilt:harvest_bench``.
+
+Review of the first cells and of the plan change
+------------------------------------------------
+
+The rows R18 to R27 are the second-round findings of the plan's review, after the first
+cells had landed, and the findings of the review of the plan change that followed. The
+last row is a finding of the review of the first cells that has no number in the plan's
+review. The specification's part of each fix is in the locked limits, which the project
+copies unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - exists
+   * - R18
+     - high
+     - The stretch row ``pair_sigma`` asked for a sigma over ``pair.imbalance_pct``, which
+       the pair bench prints three times a run, while signoff's statistic takes one value a
+       sample. The row was never measured, and the project had listed it as a fault of
+       signoff, though the fault was in the specification.
+     - Three locked stretch rows ``pair_sigma_s``, ``pair_sigma_m`` and ``pair_sigma_l``,
+       on ``imbalance_s_pct``, ``imbalance_m_pct`` and ``imbalance_l_pct``, which the pair
+       bench prints once a run beside its three ``imbalance_pct`` lines. The ``tool:`` row
+       and the project's own stand-in (``make pair-sigma`` and ``bulkdrive/spread.py``) are
+       gone.
+     - ``signoff run signoff/primitives.toml``, run by ``make check``, prints a measured
+       sigma for each of the three rows. ``doc/reports/first-cells.md`` sets them against
+       a hand estimate.
+     - yes
+   * - R19
+     - high
+     - The OTA locks left extraction at signoff's default, capacitance only, so the series
+       resistance of Rc's routing and of long well straps would go unseen, and a project
+       file could pick either.
+     - ``parasitics = "rc"`` in ``[library]`` of both OTA locks. An included file cannot be
+       overridden, so no project configuration can set it back.
+     - ``signoff validate`` of both OTA locks, and ``signoff lock``, which CI runs inside
+       every ``signoff run``. The pex log of the OTA run will show the RC extraction.
+     - yes for the lock. The OTA run waits for the OTA layout.
+   * - R20
+     - medium
+     - The device cache key held the flavour and the parameters only. After a kit or Magic
+       update a build reused the old device GDS, and DRC and LVS judged geometry that the
+       current tools never drew.
+     - The key holds a digest of the kit (its release record ``.config/nodeinfo.json`` and
+       Magic's device generator and technology files) and Magic's version from ``magic
+       --version`` as well. A kit file that cannot be read, or a Magic that is missing or
+       prints no version, fails the build with its name.
+     - ``tests/test_magic.py``: ``test_cache_key_is_the_same_for_the_same_inputs``,
+       ``test_cache_key_changes_with_kit_or_magic``,
+       ``test_kit_version_changes_when_a_generator_file_changes``,
+       ``test_newer_magic_does_not_reuse_the_cache``, and the tests of a missing kit file
+       and of a missing or garbled Magic version.
+     - yes
+   * - R21
+     - medium
+     - ``place_device`` sorted a device's met1 by its position against the diffusion, so a
+       gate pad drawn below the diffusion was read as a tap bar. A device drawn that way
+       would be wired wrong, and only LVS would say so, late.
+     - A met1 shape above the diffusion must lie over a gate, one below must lie over the
+       tap and not over a gate, and one on the diffusion must not cross its edge. A device
+       with no gate pad, or whose met1 breaks any of these, fails with a message that names
+       the device.
+     - ``tests/test_place.py``, with one small GDS for each case written into the test's
+       own folder (a gate pad below, a shape across the edge and one grid step past it, no
+       gate pad, met1 above off the gate) and one that is accepted, and one test on a
+       device that Magic draws with its gate contacts at the bottom.
+     - yes
+   * - R22
+     - high
+     - ``pair_match``, ``mirror_ratio``, ``rc_r`` and ``rc_c`` bounded signed figures with
+       a maximum only, so a pair 5 % off the other way, a mirror 10 % short of its ratio or
+       a resistor 30 % low all passed.
+     - Each row has a minimum of minus its maximum in the locked limits. This tightens the
+       rows and eases none.
+     - ``signoff run signoff/primitives.toml`` through each primitive's bench.
+     - yes for ``pair_match``. The mirror and R-C benches do not exist yet.
+   * - R23
+     - high
+     - The short form held ``cmrr_mc`` alone over mismatch, so CI never saw gain or phase
+       margin over mismatch, and neither lock held the rail gain over mismatch, where an
+       input offset matters most.
+     - The short form holds ``gain_mc``, ``ugf_mc``, ``pm_mc``, ``idd_mc`` and
+       ``gain_rails_mc`` over 10 samples, and the full form adds ``gain_rails_mc`` over 40.
+     - The OTA run in CI, once the ac bench exists.
+     - yes for the locks. The run waits for the OTA benches.
+   * - R24
+     - high
+     - The mirror drew both devices of a composite side from one unit count, so the
+       ``m7b_double`` copy, which doubles M7b alone, would either be refused by the
+       assembly or double its partner too, which fails LVS and leaves CMRR unjudged.
+     - Each level of the stack has its own counts, nA:nB in the lower row and mA:mB in the
+       upper, and the assembly derives all four from the netlist.
+     - A unit test that maps the patched netlist to counts without a refusal, and the
+       ``m7b_double`` fault run.
+     - not yet, the ratio mirror and the OTA layout
+   * - R25
+     - high
+     - The DC loop moved INN alone, so a sample with more than 20 mV of offset put the
+       common mode over 20 mV from the rail and printed the floored gain whatever its real
+       gain. With an offset sigma of 8 to 10 mV a sound OTA would often fail
+       ``gain_rails_mc``.
+     - The loop splits its correction, INP at ``vicm + e/2`` and INN at ``vicm - e/2``. The
+       rail rule checks the mean of the two inputs, and the bench prints ``e``.
+     - Tests of the ac bench: a 42 mV offset keeps the true gain, and a patched copy that
+       moves INN alone floors it at 42 mV and not at 38 mV.
+     - not yet, the OTA's ac bench
+   * - R26
+     - medium
+     - Enabling the OTA charges 15 pF and Cc to mid-rail, about 6 mV from 1 nF, with up to
+       4 mV more between charging peaks, so a start-up threshold of exactly 0.6 V fails the
+       rail minimum at every corner.
+     - The threshold is at least 0.61 V at its lowest corner, the bridge and blocking
+       device drop at most about 0.34 V at the worst corner, and the threshold window is
+       locked with the harvest limits.
+     - The harvest bench.
+     - not yet, the harvesting node
+   * - R27
+     - medium
+     - The short form makes about 105 bench runs, not 70, plus about 60 for the fault
+       entries, and RC extraction lengthens each deck, so the budget table no longer held.
+     - The table is recounted, and the budget is priced again from the first timed OTA
+       stage, whose time and run count are recorded.
+     - The OTA schematic report and the CI log.
+     - not yet, the OTA schematic and its benches
+   * - paths
+     - low
+     - ``blocks/harvest/study/bridge_case.md`` gave the commands of its run with one
+       machine's absolute paths, and the two study decks loaded the models from an
+       absolute kit path, so neither ran as written on another machine.
+     - The commands are given from the project root, and both study decks load the models
+       from ``$PDK_ROOT``, which ngspice expands in ``.lib``.
+     - The commands in ``bridge_case.md``, run as written from the project root.
+     - yes

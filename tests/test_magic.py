@@ -2,22 +2,42 @@ import klayout.db as db
 import pytest
 
 from bulkdrive import cli, tech
-from bulkdrive.errors import CacheError, MagicError
-from bulkdrive.magic import Device, build_devices, tcl_script
+from bulkdrive.errors import CacheError, KitError, MagicError
+from bulkdrive.magic import Device, build_devices, cache_key, cache_paths, magic_version, tcl_script
 from bulkdrive.primitives import CELLS
 
 MISSING_MAGIC = "/nonexistent/magic"
+VERSION = "8.3.629"
 
 
 def small_device():
     return Device("pfet_01v8_lvt", 1, 0.5)
 
 
-def fake_magic(folder, text, code):
-    path = folder / "fake_magic"
-    path.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+def fake_magic(folder, text, code, version=VERSION):
+    """A Magic that answers --version and otherwise prints text and exits with code."""
+    path = folder / f"fake_magic_{code}_{version}"
+    path.write_text(f"#!/bin/sh\nif [ \"$1\" = --version ]; then echo '{version}'; exit 0; fi\n"
+                    f"echo '{text}'\nexit {code}\n")
     path.chmod(0o755)
     return str(path)
+
+
+def no_drawing_magic(folder):
+    return fake_magic(folder, "this Magic draws nothing", 9)
+
+
+def cached_path(folder, device):
+    return cache_paths([device], folder, no_drawing_magic(folder))[device]
+
+
+def fake_kit(root):
+    kit = root / "sky130A"
+    for name in tech.KIT_FILES:
+        path = kit / name.format(kit="sky130A")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"{name}, first release\n")
+    return kit
 
 
 def write_device_gds(path, cell_name):
@@ -39,6 +59,78 @@ def test_device_key_depends_on_size():
     assert len({one.key, wider.key, longer.key}) == 3
 
 
+def test_cache_key_is_the_same_for_the_same_inputs():
+    one = cache_key(small_device(), "kit-a", "8.3.629")
+    again = cache_key(Device("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.5), "kit-a", "8.3.629")
+
+    assert one == again
+
+
+def test_cache_key_changes_with_kit_or_magic():
+    device = small_device()
+    keys = {
+        cache_key(device, "kit-a", "8.3.629"),
+        cache_key(device, "kit-b", "8.3.629"),
+        cache_key(device, "kit-a", "8.3.630"),
+    }
+
+    assert len(keys) == 3
+
+
+def test_kit_version_changes_when_a_generator_file_changes(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    first = tech.kit_version()
+
+    assert tech.kit_version() == first
+
+    (kit / "libs.tech/magic/sky130A.tcl").write_text("a newer device generator\n")
+
+    assert tech.kit_version() != first
+
+
+def test_kit_without_its_release_record_fails(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path)
+    (kit / ".config/nodeinfo.json").unlink()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+
+    with pytest.raises(KitError) as error:
+        tech.kit_version()
+
+    assert "nodeinfo.json" in str(error.value)
+
+
+def test_magic_version_is_read(tmp_path):
+    assert magic_version(fake_magic(tmp_path, "", 0, version="8.3.700")) == "8.3.700"
+
+
+def test_garbled_magic_version_fails(tmp_path):
+    with pytest.raises(MagicError) as error:
+        magic_version(fake_magic(tmp_path, "", 0, version="Magic, some version"))
+
+    assert "Magic, some version" in str(error.value)
+
+
+def test_missing_magic_version_fails_with_its_name():
+    with pytest.raises(MagicError) as error:
+        magic_version(MISSING_MAGIC)
+
+    assert MISSING_MAGIC in str(error.value)
+
+
+def test_newer_magic_does_not_reuse_the_cache(tmp_path):
+    device = small_device()
+    build_devices([device], tmp_path)
+    newer = fake_magic(tmp_path, "newer magic asked to draw", 4, version="9.0.0")
+
+    with pytest.raises(MagicError) as error:
+        build_devices([device], tmp_path, magic=newer)
+
+    assert "newer magic asked to draw" in str(error.value)
+
+
 def test_tcl_script_calls_gencell_once_per_device():
     devices = [small_device(), Device("pfet_01v8_lvt", 2, 1, nf=2)]
 
@@ -56,12 +148,12 @@ def test_build_devices_draws_and_caches(tmp_path):
 
     paths = build_devices([device, device], tmp_path)
 
-    assert paths[device] == tmp_path / f"{device.cell_name}.gds"
+    assert paths[device] == cache_paths([device], tmp_path)[device]
     assert paths[device].is_file()
     assert list((tmp_path / "runs").iterdir()) == []
 
-    # A missing Magic proves that the second call reads the cache only.
-    again = build_devices([device], tmp_path, magic=MISSING_MAGIC)
+    # A Magic of the same version that refuses to draw proves that the second call reads the cache only.
+    again = build_devices([device], tmp_path, magic=no_drawing_magic(tmp_path))
     assert again == paths
 
 
@@ -93,22 +185,22 @@ def test_magic_script_error_is_not_a_pass(tmp_path):
 
 def test_empty_cached_gds_fails(tmp_path):
     device = small_device()
-    path = tmp_path / f"{device.cell_name}.gds"
+    path = cached_path(tmp_path, device)
     path.write_bytes(b"")
 
     with pytest.raises(CacheError) as error:
-        build_devices([device], tmp_path, magic=MISSING_MAGIC)
+        build_devices([device], tmp_path, magic=no_drawing_magic(tmp_path))
 
     assert str(path) in str(error.value)
 
 
 def test_garbled_cached_gds_fails(tmp_path):
     device = small_device()
-    path = tmp_path / f"{device.cell_name}.gds"
+    path = cached_path(tmp_path, device)
     path.write_text("not a GDS file\n")
 
     with pytest.raises(CacheError) as error:
-        build_devices([device], tmp_path, magic=MISSING_MAGIC)
+        build_devices([device], tmp_path, magic=no_drawing_magic(tmp_path))
 
     assert str(path) in str(error.value)
 
@@ -116,11 +208,11 @@ def test_garbled_cached_gds_fails(tmp_path):
 def test_cached_gds_of_another_device_fails(tmp_path):
     device = small_device()
     other = Device("pfet_01v8_lvt", 2, 0.5)
-    path = tmp_path / f"{device.cell_name}.gds"
+    path = cached_path(tmp_path, device)
     write_device_gds(path, other.cell_name)
 
     with pytest.raises(CacheError) as error:
-        build_devices([device], tmp_path, magic=MISSING_MAGIC)
+        build_devices([device], tmp_path, magic=no_drawing_magic(tmp_path))
 
     assert str(path) in str(error.value)
     assert other.cell_name in str(error.value)
@@ -130,7 +222,7 @@ def test_bad_cache_leaves_no_layout(tmp_path):
     cache = tmp_path / "cache"
     cache.mkdir()
     device = CELLS["bulk_pair_s"].device
-    (cache / f"{device.cell_name}.gds").write_text("not a GDS file\n")
+    cached_path(cache, device).write_text("not a GDS file\n")
     out = tmp_path / "gds" / "bulk_pair_s.gds"
     out.parent.mkdir()
 
@@ -160,4 +252,4 @@ def test_flavour_without_a_generator_carries_magic_message(tmp_path):
         build_devices([device], tmp_path)
 
     assert "invalid command name" in str(error.value)
-    assert not (tmp_path / f"{device.cell_name}.gds").exists()
+    assert not cache_paths([device], tmp_path)[device].exists()

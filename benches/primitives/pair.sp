@@ -28,5 +28,8 @@ let imbalance_l = 100 * (i(vd1l) / i(vd2l) - 1)
 echo "imbalance_pct = $&imbalance_s"
 echo "imbalance_pct = $&imbalance_m"
 echo "imbalance_pct = $&imbalance_l"
+echo "imbalance_s_pct = $&imbalance_s"
+echo "imbalance_m_pct = $&imbalance_m"
+echo "imbalance_l_pct = $&imbalance_l"
 .endc
 .end

@@ -47,8 +47,9 @@ class BulkPair:
         cell = load_device(layout, device_gds[self.device])
         well = extent(cell, "nwell")
         half_gap = tech.snap(self.well_gap / 2)
-        left = place_device(top, cell, -half_gap - well.right, 0)
-        right = place_device(top, cell, half_gap + well.right, 0, mirror=True)
+        name = self.device.description
+        left = place_device(top, cell, -half_gap - well.right, 0, name=name)
+        right = place_device(top, cell, half_gap + well.right, 0, mirror=True, name=name)
 
         # gate bar
         pads = left.gate_pads + right.gate_pads

@@ -1,6 +1,6 @@
 * bulk-driven pair: gm/ID and gmb/ID of one device at the pair bench's point
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../../../build/netlist/bulk_pair_s.spice
 .include ../../../build/netlist/bulk_pair_m.spice

@@ -1,6 +1,6 @@
 * harvesting node: cross-coupled bridge with and without a reverse-blocking device
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option method=gear
 

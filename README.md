@@ -16,8 +16,8 @@ On a fresh machine with the tools below, two commands do all the set-up.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, layouts, `signoff run` on every configuration, the pair's mismatch spread, then the pending list |
-| `make check` | the tests: unit tests, netlists, layouts, sign-off, the pair's mismatch spread, then the pending list, with the time of each stage |
+| `make` | the main job: netlists, layouts, `signoff run` on every configuration, then the pending list |
+| `make check` | the tests: unit tests, netlists, layouts, sign-off, then the pending list, with the time of each stage |
 
 Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `python3`) and
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
@@ -55,7 +55,8 @@ its area.
 
 To draw one cell by hand, run `build/venv/bin/bulkdrive layout bulk_pair_m` and
 `build/venv/bin/bulkdrive netlist bulk_pair_m`. Device GDS files are cached in
-`build/devices` under a hash of their parameters, and `make clean` removes all of `build/`.
+`build/devices` under a hash of their parameters, the kit's files and Magic's version, so a
+kit or Magic update draws every device again. `make clean` removes all of `build/`.
 
 ## Repository
 

@@ -15,13 +15,18 @@ The transient runs 0.5 ms with a 50 ns step and gear integration. For each copy 
 
 ## How we ran it
 
-We ran it once at tt and 27 C with ngspice-45, in a scratch folder.
+We ran it at tt and 27 C with ngspice-45, in a scratch folder. From the project root the
+commands are these.
 
 ```
-mkdir -p /tmp/bridge_case && cd /tmp/bridge_case
-cp /opt/pdk/sky130A/libs.tech/combined/spinit .spiceinit
-ngspice -b /work/main/blocks/harvest/study/bridge_case.sp > bridge_case.log
+mkdir -p build/bridge_case
+cp $PDK_ROOT/sky130A/libs.tech/combined/spinit build/bridge_case/.spiceinit
+cd build/bridge_case
+ngspice -b ../../blocks/harvest/study/bridge_case.sp > bridge_case.log
 ```
+
+After the deck took the kit from `$PDK_ROOT`, we ran these commands again as written, with
+the two size variants below, and every figure in the tables came out the same.
 
 ## Results
 
@@ -38,7 +43,7 @@ ngspice -b /work/main/blocks/harvest/study/bridge_case.sp > bridge_case.log
 
 At these sizes the plain bridge does hand charge back. With no load the net charge has to be zero once the store settles, but the plain store trades about 0.57 nC each way every 100 us, while the blocked store sees almost none. Still, the plain store settles well above the rectified mean and never falls back below 0.6 V after first reaching it. So at the first-guess sizes the case's failure doesn't happen here.
 
-The case turns on the switch strength, so we also ran the same deck with all four bridge devices multiplied. In the same folder we ran `sed '/^x\(pull\|sink\)_/s/$/ m=16/' /work/main/blocks/harvest/study/bridge_case.sp > bridge_case_m16.sp` and then `ngspice -b bridge_case_m16.sp > bridge_case_m16.log`, and did the same with `m=4`. The plain copy gave these figures.
+The case turns on the switch strength, so we also ran the same deck with all four bridge devices multiplied. In the same folder we ran `sed '/^x\(pull\|sink\)_/s/$/ m=16/' ../../blocks/harvest/study/bridge_case.sp > bridge_case_m16.sp` and then `ngspice -b bridge_case_m16.sp > bridge_case_m16.log`, and did the same with `m=4`. The plain copy gave these figures.
 
 | plain bridge | m=1 | m=4 | m=16 |
 | --- | --- | --- | --- |
