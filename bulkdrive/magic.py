@@ -61,16 +61,21 @@ class Device:
         return f"{self.flavour} w={self.w:g} l={self.l:g} nf={self.nf} ({self.cell_name})"
 
 
+def _run(command, timeout, folder=None):
+    try:
+        return subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise MagicError(f"Magic not found: '{command[0]}' is not on PATH")
+    except subprocess.TimeoutExpired:
+        place = f" in {folder}" if folder else ""
+        raise MagicError(f"'{' '.join(command)}' did not finish within {timeout} s{place}")
+
+
 def magic_version(magic="magic"):
     """Magic's own version string, as `magic --version` prints it."""
-    try:
-        result = subprocess.run([magic, "--version"], stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=VERSION_TIMEOUT_SECONDS)
-    except FileNotFoundError:
-        raise MagicError(f"Magic not found: '{magic}' is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"'{magic} --version' did not finish within {VERSION_TIMEOUT_SECONDS} s")
+    result = _run([magic, "--version"], VERSION_TIMEOUT_SECONDS)
     text = result.stdout.strip()
     if result.returncode != 0 or not re.fullmatch(r"\d+\.\d+\.\d+", text):
         raise MagicError(f"'{magic} --version' exited with {result.returncode} and printed "
@@ -140,14 +145,7 @@ def run_magic(script, folder, magic="magic"):
     script_path = Path(folder) / "devices.tcl"
     script_path.write_text(script)
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), script_path.name]
-    try:
-        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=TIMEOUT_SECONDS)
-    except FileNotFoundError:
-        raise MagicError(f"Magic not found: '{magic}' is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"Magic did not finish within {TIMEOUT_SECONDS} s in {folder}")
+    result = _run(command, TIMEOUT_SECONDS, folder)
     log = result.stdout
     (Path(folder) / "magic.out").write_text(log)
     messages = [line for line in log.splitlines()
