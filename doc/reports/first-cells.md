@@ -8,12 +8,17 @@ each device with its own n+ tap ring, which ties its well. The two wells sit 1.2
 
 ## The run
 
-All figures below come from one run of `.ci/run` on a clean clone of commit `44d46ba`, with
-an empty HOME, on 2026-12-25. It ran `signoff run signoff/primitives.toml` (signoff 1.6c)
-and `make pair-sigma`. The layout times come from the same clone, where we removed
-`build/devices` and `build/gds` and timed `build/venv/bin/python -m bulkdrive.cli layout
-CELL` for each cell, then once more with the device cache filled, and then `make layout`
-with both removed again.
+The cell, layout and sign-off figures below come from one run of `.ci/run` on a clean clone
+of commit `44d46ba`, with an empty HOME, on 2026-12-25, which ran `signoff run
+signoff/primitives.toml` (signoff 1.6c). The layout times come from the same clone, where we
+removed `build/devices` and `build/gds` and timed `build/venv/bin/python -m bulkdrive.cli
+layout CELL` for each cell, then once more with the device cache filled, and then `make
+layout` with both removed again.
+
+The mismatch spread comes from a later run of `.ci/run` on a clean clone of commit `7d64c4d`,
+with an empty HOME, on 2026-12-25. It ran the same configuration, `signoff/primitives.toml`,
+with signoff 1.6c, after the lock gave the spread rows of their own. The sign-off items came
+out as in the first run.
 
 ## Cells
 
@@ -58,24 +63,27 @@ resistance.
 
 ## Mismatch spread of the pair
 
-The locked stretch row `pair_sigma` is not measured by signoff, whose sigma statistic takes
-one value a sample, while the pair bench prints one value for each size. It stands on the
-pending list as a `tool:` row, and `make pair-sigma` takes the spread from the ten sample runs
-of `signoff sim` at tt_27 instead.
+signoff measures the spread of each size as the stretch rows `pair_sigma_s`, `pair_sigma_m`
+and `pair_sigma_l`, the sigma over ten mismatch samples at tt_27 of the figures
+`imbalance_s_pct`, `imbalance_m_pct` and `imbalance_l_pct`, which the pair bench prints once
+a run. The rows have no limit.
 
 For a hand estimate we take the kit's threshold mismatch, 10.89 mV um divided by the square
 root of W L, for each device, and the gm/ID of one device at the bench's point from
 `benches/primitives/study/pair_gm.sp` (ngspice at tt and 27 C on the netlists of the three
 cells). The imbalance spread is then 100 x sqrt(2) x sigma(Vth) x gm/ID, in percent.
 
-| cell | gm/ID (1/V) | sigma(Vth) per device (mV) | hand estimate (%) | sigma of 10 samples (%) |
-|---|---|---|---|---|
-| `bulk_pair_s` | 23.3 | 3.44 | 11.4 | 10.7 |
-| `bulk_pair_m` | 23.1 | 1.72 | 5.6 | 4.1 |
-| `bulk_pair_l` | 22.8 | 0.86 | 2.8 | 2.6 |
+| cell | gm/ID (1/V) | sigma(Vth) per device (mV) | hand estimate (%) | signoff's row | signoff, 10 samples (%) |
+|---|---|---|---|---|---|
+| `bulk_pair_s` | 23.3 | 3.44 | 11.4 | `pair_sigma_s` | 10.71 |
+| `bulk_pair_m` | 23.1 | 1.72 | 5.6 | `pair_sigma_m` | 4.10 |
+| `bulk_pair_l` | 22.8 | 0.86 | 2.8 | `pair_sigma_l` | 2.59 |
 
-The estimate and the samples agree within the spread of a ten-sample sigma, and both halve
-with each fourfold step in area. A spread of several percent at nominal 0 % is what a bulk-driven
+A sigma from ten samples is itself uncertain by about 24 % (one standard error,
+1/sqrt(2 x 9)). signoff's figures lie 6 % and 7 % under the estimate for s and l, well inside
+that, and 27 % under it for m, just over one standard error. The estimate halves with each
+fourfold step in area. The samples fall by 2.6 times from s to m and by 1.6 times from m to
+l, about a factor of 2 each once the error of ten samples is allowed for. A spread of several percent at nominal 0 % is what a bulk-driven
 pair deep in weak inversion costs. It bears on the OTA's offset, which is a stretch row of its
 own and is studied with the OTA.
 
