@@ -5,20 +5,21 @@ INSTALLED = $(VENV)/installed
 BULKDRIVE = $(PYTHON) -m bulkdrive.cli
 
 PAIRS = bulk_pair_s bulk_pair_m bulk_pair_l
-CELLS = $(PAIRS)
+RINGS = sub_ring_s sub_ring_m sub_ring_l well_ring_s well_ring_m well_ring_l
+CELLS = $(PAIRS) $(RINGS)
 
 CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all check test netlists layout signoff pending clean
+.PHONY: all check test netlists layout check-layout signoff pending clean
 
-all: netlists layout signoff pending
+all: netlists layout check-layout signoff pending
 
 # Each stage prints its own time, so a slow stage shows in the CI log.
 check: $(INSTALLED)
-	@for stage in test netlists layout signoff; do \
+	@for stage in test netlists layout check-layout signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -41,6 +42,15 @@ $(PAIRS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bu
 
 $(PAIRS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/bulk_pair.py
 	$(BULKDRIVE) layout $* -o $@
+
+$(RINGS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/rings.py
+	$(BULKDRIVE) netlist $* -o $@
+
+$(RINGS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/rings.py
+	$(BULKDRIVE) layout $* -o $@
+
+check-layout: $(LAYOUTS)
+	$(PYTHON) -m bulkdrive.checks.rings $(CELLS)
 
 signoff: netlists layout
 	signoff run signoff/primitives.toml

@@ -66,6 +66,22 @@ def via1(cell, x, y):
     rect(cell, "met2", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
 
 
+def strap(cell, stripes, y):
+    """A met2 strap at height y over vias on the centres of the stripes. Returns its centre x."""
+    half_pad = VIA1_PAD / 2
+    xs = [tech.snap(stripe.center().x) for stripe in stripes]
+    for x in xs:
+        via1(cell, x, y)
+    rect(cell, "met2", min(xs) - half_pad, y - half_pad, max(xs) + half_pad, y + half_pad)
+    return tech.snap((min(xs) + max(xs)) / 2)
+
+
+def gate_bar(cell, pads):
+    """A met1 bar joining the gate pads, which share one height. Returns the bar's centre y."""
+    rect(cell, "met1", min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
+    return tech.snap(pads[0].center().y)
+
+
 def ring_sides(x1, y1, x2, y2, width):
     """The four sides of a ring of the given width around the inner box."""
     return [

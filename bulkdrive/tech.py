@@ -34,6 +34,7 @@ RULES = {
     "nwell.2a": 1.27,      # n-well spacing
     "difftap.1": 0.15,     # tap width
     "difftap.3": 0.27,     # diffusion and tap spacing
+    "difftap.10": 0.18,    # n-well enclosure of n+ tap
     "difftap.11": 0.13,    # p+ tap to n-well spacing
     "psd.5b": 0.125,       # psdm enclosure of p+ tap
     "psd.2": 0.38,         # psdm width

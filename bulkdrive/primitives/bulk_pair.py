@@ -27,6 +27,8 @@ class BulkPair:
     well_gap: float = R["nwell.2a"]
 
     ports = ("D1", "D2", "G", "S", "B1", "B2", "VSS")
+    guard_rings = (("p", "VSS"),)
+    well_ports = ("B1", "B2")
 
     @property
     def device(self):
@@ -52,22 +54,17 @@ class BulkPair:
         right = place_device(top, cell, half_gap + well.right, 0, mirror=True, name=name)
 
         # gate bar
-        pads = left.gate_pads + right.gate_pads
-        bar_left = min(p.left for p in pads)
-        bar_right = max(p.right for p in pads)
-        draw.rect(top, "met1", bar_left, pads[0].bottom, bar_right, pads[0].top)
-        draw.label(top, "met1", "G", 0, tech.snap(pads[0].center().y))
+        gate_y = draw.gate_bar(top, left.gate_pads + right.gate_pads)
+        draw.label(top, "met1", "G", 0, gate_y)
 
         # source and drain straps
         height = left.diff.height()
         source_y = tech.snap(left.diff.bottom + height / 3)
         drain_y = tech.snap(left.diff.bottom + 2 * height / 3)
-        half_pad = draw.VIA1_PAD / 2
-        sources = left.sources + right.sources
-        self._strap(top, sources, source_y, half_pad)
+        draw.strap(top, left.sources + right.sources, source_y)
         draw.label(top, "met2", "S", 0, source_y)
         for placed, port in ((left, "D1"), (right, "D2")):
-            x = self._strap(top, placed.drains, drain_y, half_pad)
+            x = draw.strap(top, placed.drains, drain_y)
             draw.label(top, "met2", port, x, drain_y)
 
         # bulk labels on each device's own well ring
@@ -82,11 +79,3 @@ class BulkPair:
                                        tech.snap(wells.right + c), tech.snap(wells.top + c))
         draw.label(top, "met1", "VSS", 0, tech.snap(y1 + draw.RING_WIDTH / 2))
         return layout
-
-    @staticmethod
-    def _strap(top, stripes, y, half_pad):
-        xs = [tech.snap(stripe.center().x) for stripe in stripes]
-        for x in xs:
-            draw.via1(top, x, y)
-        draw.rect(top, "met2", min(xs) - half_pad, y - half_pad, max(xs) + half_pad, y + half_pad)
-        return tech.snap((min(xs) + max(xs)) / 2)
