@@ -33,8 +33,9 @@ the last column says which step of the plan's order of work, or which part, it w
      - Each ring cell is drawn and netlisted around the device it guards, an
        ``nfet_01v8`` in the substrate ring and a ``pfet_01v8_lvt`` in the well ring.
      - LVS of ``sub_ring_*`` and ``well_ring_*`` in ``signoff run
-       signoff/primitives.toml``, run by ``make check``.
-     - not yet, the ring cells (step 2, the next step)
+       signoff/primitives.toml``, run by ``make check``, where each cell matches one device
+       and four ports.
+     - yes
    * - R3
      - high
      - CI was planned at 65 to 80 minutes against the specification's 60, and seven fault
@@ -174,12 +175,18 @@ the last column says which step of the plan's order of work, or which part, it w
 Cases not reached by the plan's review
 --------------------------------------
 
-The plan's review left a few cases open. Each is taken up by a later step.
+The plan's review left a few cases open. Each is taken up by a later step, and the first two
+by the ring step.
 
-- How the ring check treats the rings Magic draws around each device is open, and the
-  ring step (step 2) takes it up.
-- What ``make check-layout`` does before the OTA layout exists is open, and the ring step
-  (step 2) takes it up.
+- The ring check counts as a guard ring only tap drawn in the cell's own top, and a ring
+  counts only if it is closed and holds every gate of the cell. The rings Magic draws
+  around each device lie in the device's subcell, so the report lists them apart and does
+  not count them. ``tests/test_rings.py`` has
+  ``test_ring_drawn_inside_a_device_cell_is_not_the_guard_ring`` for this, and the pair
+  cells show it in every ``make check-layout``.
+- Before the OTA layout exists, ``make check-layout`` checks the primitive cells, all nine
+  that are built. The ``ring_removed`` fault in ``signoff/primitives.toml`` shows that it
+  fails on a pair drawn without its substrate ring.
 - Harvest power-up with an ideal bias sink against an empty store is open, and the
   harvesting node (step 16) takes it up.
 - The bulk current at ``vicm`` = 0 V and 85 C is open, and the OTA benches take it up

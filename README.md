@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, layouts, `signoff run` on every configuration, then the pending list |
-| `make check` | the tests: unit tests, netlists, layouts, sign-off, then the pending list, with the time of each stage |
+| `make check` | the tests: unit tests, netlists, layouts, the ring check, sign-off, then the pending list, with the time of each stage |
 
 Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `python3`) and
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
@@ -47,11 +47,29 @@ is on the pending list `signoff/pending`, which `make check` prints at the end.
 | `bulk_pair_s` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 20/0.5 in 4 fingers |
 | `bulk_pair_m` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 40/1 in 8 fingers |
 | `bulk_pair_l` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 80/2 in 16 fingers |
+| `sub_ring_s` | D G S VSS | one `nfet_01v8`, W/L 4/0.5 in 1 finger |
+| `sub_ring_m` | D G S VSS | one `nfet_01v8`, W/L 8/1 in 2 fingers |
+| `sub_ring_l` | D G S VSS | one `nfet_01v8`, W/L 16/2 in 4 fingers |
+| `well_ring_s` | D G S NW | one `pfet_01v8_lvt`, W/L 4/0.5 in 1 finger |
+| `well_ring_m` | D G S NW | one `pfet_01v8_lvt`, W/L 8/1 in 2 fingers |
+| `well_ring_l` | D G S NW | one `pfet_01v8_lvt`, W/L 16/2 in 4 fingers |
 
 Each device of the pair sits in its own n-well, which is its bulk port (B1, B2), and one p+
 substrate ring on VSS surrounds both wells. The m size is our first estimate of the OTA's
 input pair, and s and l keep its W/L and its 50 nA per device on a quarter and four times
 its area.
+
+The ring cells hold one device inside a closed tap ring, 0.5 um clear of it on every side,
+and the ring is the device's only body contact. In `sub_ring_*` a p+ ring on VSS ties the
+substrate. In `well_ring_*` an n+ ring on NW ties the n-well that holds the device and the
+ring. Magic draws these devices without a ring of their own.
+
+`make check-layout` prints, for every cell, the guard rings drawn in the cell itself (p+ or
+n+, closed or open, the net each is tied to), the n-wells with the port each is tied to, and
+the smallest spacing between wells against `nwell.2a`. The rings Magic draws around each
+device of the pair are listed apart and are not counted. It exits 1 with `guard ring
+missing: CELL` when a cell has no closed ring of the kind it needs around all its gates, and
+also when a ring is on the wrong net, a well port has no well or two wells are too close.
 
 To draw one cell by hand, run `build/venv/bin/bulkdrive layout bulk_pair_m` and
 `build/venv/bin/bulkdrive netlist bulk_pair_m`. Device GDS files are cached in
@@ -62,8 +80,8 @@ kit or Magic update draws every device again. `make clean` removes all of `build
 
 | path | contents |
 |---|---|
-| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), primitives, the command line |
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), primitives, the ring check (`checks.rings`), the command line |
 | `benches/primitives/` | ngspice decks of the primitive benches |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `doc/` | the project's review table and reports |
-| `tests/` | pytest, with `cases/` for inputs we write |
+| `tests/` | pytest, with `cases/` for inputs we write and `faults/` for the planted faults that signoff applies to a copy |

@@ -1,6 +1,7 @@
 # First cells
 
-The first cells of the library are the bulk-driven input pair at three sizes. Each holds two
+The first cells of the library are the bulk-driven input pair and the two guard-ring cells,
+each at three sizes. The ring cells have a section of their own at the end. Each pair holds two
 `pfet_01v8_lvt`, each device in its own n-well that is its bulk port, with a common gate and
 a common source, and one p+ substrate ring on VSS around both wells. Magic's generator draws
 each device with its own n+ tap ring, which ties its well. The two wells sit 1.27 um apart
@@ -89,3 +90,54 @@ own and is studied with the OTA.
 
 The hand estimate leaves out the kit's oxide-thickness mismatch, and we ran it at tt and 27 C
 only.
+
+## Guard-ring cells
+
+Each ring cell holds one device inside a closed tap ring, which is the device's only body
+contact. `sub_ring_*` holds an `nfet_01v8` in a p+ ring on VSS, and `well_ring_*` a
+`pfet_01v8_lvt` in an n+ ring on NW, with one n-well under both device and ring. Magic draws
+the devices without a ring of their own. The ring keeps 0.5 um from everything the device
+and its straps draw, which leaves room for one met1 track inside. The sizes follow the
+pair's steps, W/L = 8 with 4 um fingers, on a quarter and four times the area of m.
+
+The figures below come from the run of `.ci/run` on a clean clone of commit `321fdaa`, with
+an empty HOME, on 2026-12-25 (signoff 1.6c). The ring boxes come from `make check-layout`
+in the same run, and the openings subtract the ring's width, 0.41 um, on each side.
+
+| cell | device, W/L | fingers | ring | ring outside (um) | opening (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| `sub_ring_s` | `nfet_01v8`, 4/0.5 | 1 | p+ on VSS | 3.15 x 6.41 | 2.33 x 5.59 | 22.64 | 1.90 |
+| `sub_ring_m` | `nfet_01v8`, 8/1 | 2 | p+ on VSS | 4.94 x 6.41 | 4.12 x 5.59 | 34.57 | 3.48 |
+| `sub_ring_l` | `nfet_01v8`, 16/2 | 4 | p+ on VSS | 11.52 x 6.41 | 10.70 x 5.59 | 78.39 | 8.30 |
+| `well_ring_s` | `pfet_01v8_lvt`, 4/0.5 | 1 | n+ on NW | 3.26 x 6.635 | 2.44 x 5.815 | 25.32 | 6.41 |
+| `well_ring_m` | `pfet_01v8_lvt`, 8/1 | 2 | n+ on NW | 5.05 x 6.635 | 4.23 x 5.815 | 37.84 | 9.79 |
+| `well_ring_l` | `pfet_01v8_lvt`, 16/2 | 4 | n+ on NW | 11.63 x 6.635 | 10.81 x 5.815 | 83.87 | 21.21 |
+
+By hand, the area of `sub_ring_s` is the ring's outside grown by the p+ implant's 0.125 um
+on each side, 3.40 x 6.66 = 22.64 um2, and that of `well_ring_s` is its n-well, which
+encloses the ring by 0.18 um, 3.62 x 6.995 = 25.32 um2. Both equal signoff's `area_um2`.
+The well rings carry more wiring capacitance, and more than half of it is the n-well's to
+the substrate, on NW (4.48 fF of 6.41 fF in `well_ring_s`, from signoff's extraction).
+
+All six cells pass drc, lvs and pex in that run, and LVS matches one device and four ports
+in each. The m sizes are a first guess, and the sizing study will set the devices that the
+OTA's rings hold.
+
+## Ring and well report
+
+`make check-layout` passed on all nine cells in the same run. Each cell has one guard ring
+of its own, closed and on the net it needs, around every gate.
+
+| cells | guard ring | rings of the devices, not counted | n-wells | smallest well spacing |
+|---|---|---|---|---|
+| `bulk_pair_*` | p+ closed on VSS | 2 n+ closed | B1 and B2 | 1.270 um, B1 to B2 |
+| `sub_ring_*` | p+ closed on VSS | none | none | |
+| `well_ring_*` | n+ closed on NW | none | NW | |
+
+The pair's spacing is the drawn gap: each well's inner edge sits half of `nwell.2a` from the
+cell's axis, at -0.635 um and 0.635 um, and `tests/test_rings.py` compares the two on a
+freshly built `bulk_pair_s`.
+
+In the same run signoff's `ring_removed` fault applied `tests/faults/ring_removed.patch` to a
+copy, rebuilt it with `make layout netlists`, and `make check-layout` failed there with
+`guard ring missing` for the three pair cells, while the clean copy passed.
