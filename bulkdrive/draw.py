@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -123,3 +124,18 @@ def label(cell, metal, text, x, y):
 
 def write_gds(layout, path):
     layout.write(str(path))
+
+
+def read_gds(path):
+    """Read a GDS file whole. A missing, empty or unreadable file fails with its path."""
+    path = Path(path)
+    if not path.is_file():
+        raise BulkdriveError(f"{path}: no such GDS file")
+    if path.stat().st_size == 0:
+        raise BulkdriveError(f"{path}: the file is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BulkdriveError(f"{path}: cannot be read as GDS ({str(error).strip()})")
+    return layout

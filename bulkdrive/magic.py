@@ -10,10 +10,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
-
-from . import tech
-from .errors import CacheError, DeviceError, MagicError
+from . import draw, tech
+from .errors import BulkdriveError, CacheError, DeviceError, MagicError
 
 TIMEOUT_SECONDS = 600
 VERSION_TIMEOUT_SECONDS = 60
@@ -121,13 +119,10 @@ def tcl_script(devices):
 def check_device_gds(path, device):
     """Refuse a device GDS that is missing, unreadable, empty or of another device."""
     path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise CacheError(f"device GDS {path} is missing or empty; remove it so that Magic draws it again")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except Exception as error:
-        raise CacheError(f"device GDS {path} cannot be read ({error}); remove it so that Magic draws it again")
+        layout = draw.read_gds(path)
+    except BulkdriveError as error:
+        raise CacheError(f"device GDS {error}; remove it so that Magic draws it again")
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [device.cell_name]:
         raise CacheError(f"device GDS {path} has top cells {tops}, expected {device.cell_name}; "

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from .. import draw, tech
 from ..errors import BulkdriveError
 from ..primitives import CELLS
 
@@ -95,16 +95,10 @@ def _box_text(box):
 
 def read_top(path, name=None):
     """Read a GDS and return its layout and its one top cell, which must hold shapes."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    if path.stat().st_size == 0:
-        raise CheckError(f"{path}: the file is empty")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot be read as GDS ({str(error).strip()})")
+        layout = draw.read_gds(path)
+    except BulkdriveError as error:
+        raise CheckError(str(error))
     tops = [cell for cell in layout.each_cell() if cell.is_top()]
     if not tops:
         raise CheckError(f"{path}: the GDS holds no top cell")
