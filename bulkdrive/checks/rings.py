@@ -142,7 +142,6 @@ class Nets:
         flat = layout.dup()
         flat_top = flat.cell(top.name)
         flat.flatten(flat_top.cell_index(), -1, True)
-        self.dbu = flat.dbu
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
         self.layers = {name: self.l2n.make_layer(_layer_index(flat, name), name) for name in CONDUCTORS}
         for name in CONDUCTORS:
