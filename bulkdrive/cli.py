@@ -4,20 +4,29 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import draw
+from . import draw, schematic
 from .errors import BulkdriveError
 from .magic import build_devices
 from .netlist import write_atomic
 from .primitives import CELLS
 
 
+def names():
+    return sorted([*CELLS, *schematic.BLOCKS])
+
+
 def find_cell(name):
+    if name in schematic.BLOCKS:
+        raise BulkdriveError(f"'{name}' is drawn in xschem and has no layout yet")
     if name not in CELLS:
-        raise BulkdriveError(f"unknown cell '{name}'; the library has {', '.join(sorted(CELLS))}")
+        raise BulkdriveError(f"unknown cell '{name}'; the library has {', '.join(names())}")
     return CELLS[name]
 
 
 def write_netlist(name, output):
+    if name in schematic.BLOCKS:
+        schematic.write_netlist(name, output)
+        return
     cell = find_cell(name)
     write_atomic(output, cell.subckt().text())
 
@@ -53,7 +62,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
-            print("\n".join(sorted(CELLS)))
+            print("\n".join(names()))
         elif args.command == "netlist":
             write_netlist(args.cell, args.output or f"build/netlist/{args.cell}.spice")
         elif args.command == "layout":

@@ -24,3 +24,11 @@ class SimError(BulkdriveError):
 
 class StudyError(BulkdriveError):
     pass
+
+
+class SchematicError(BulkdriveError):
+    pass
+
+
+class HandCheckError(BulkdriveError):
+    pass
