@@ -102,7 +102,7 @@ def _logical_lines(deck):
 
 def _instance_parts(line):
     """Name, and the subcircuit name of an X line (the last token that is not a parameter)."""
-    line = re.sub(r"\{[^}]*\}", "0", line)
+    line = re.sub(r"\{[^}]*\}|'[^']*'", "0", line)
     line = re.sub(r"\s*=\s*", "=", line)
     tokens = [t for t in line.split() if "=" not in t and t.lower() != "params:"]
     return tokens[0].lower(), tokens[-1].lower()

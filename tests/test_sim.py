@@ -132,6 +132,20 @@ def test_devices_inside_subcircuits():
     assert [sim.instance_name(full) for _, full in sim.mos_devices(deck)] == ["x1.xmn", "x1.m1", "xm9"]
 
 
+def test_quoted_expressions_of_xschem_lines_are_parameters():
+    deck = "\n".join([
+        "* xschem",
+        ".subckt ota a b vdd",
+        "XM1 a b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29'",
+        "+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' mult=1 m=1",
+        ".ends",
+        "xdut a b vdd ota",
+        ".end",
+    ])
+
+    assert sim.mos_devices(deck) == [("xdut.xm1", "m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt")]
+
+
 def test_missing_ngspice_fails(tmp_path):
     with pytest.raises(sim.SimError, match="not found"):
         sim.run("* empty\n.end\n", tmp_path, "/nonexistent/ngspice")

@@ -1,0 +1,135 @@
+import pytest
+
+from bulkdrive import handcheck, sim
+from bulkdrive.errors import HandCheckError
+
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def dump(**devices):
+    """An op dump of devices given as name=(gm, gmbs, gds)."""
+    points = {}
+    for name, (gm, gmbs, gds) in devices.items():
+        full = f"m.xdut.{name}.m{PFET}"
+        points[f"xdut.{name}"] = sim.OpPoint(f"xdut.{name}", full, gm, gmbs, gds, 1e-8, 0.3, 0.3, 0.3)
+    return sim.OpDump(points)
+
+
+def devices(*lines):
+    return handcheck.mos_devices([".subckt ota inp inn out ibias vdd vss", *lines, ".ends"])
+
+
+# A common-source stage: xm1 from OUT to VSS driven at its gate, xm2 a load from VDD.
+STAGE = devices(f"xm1 out inp vss vss {NFET} w=1 l=1", f"xm2 out bias vdd vdd {PFET} w=1 l=1")
+
+
+@pytest.mark.parametrize("first, second", [(2e-6, 5e-8), (5e-8, 2e-6)])
+def test_common_source_gain(first, second):
+    op = dump(xm1=(first, 1e-7, 3e-8), xm2=(1e-6, 2e-7, second))
+
+    voltages, _ = handcheck.small_signal(STAGE, op, grounded=("vdd", "vss", "bias"))
+
+    assert voltages["out"] == pytest.approx(-first / (3e-8 + second), rel=1e-9)
+
+
+def test_held_output_draws_gm_times_the_input():
+    op = dump(xm1=(2e-6, 1e-7, 3e-8), xm2=(1e-6, 2e-7, 5e-8))
+
+    _, sunk = handcheck.small_signal(STAGE, op, grounded=("vdd", "vss", "bias"), held=("out",))
+
+    assert sunk["out"] == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_driven_output_draws_the_output_conductance():
+    op = dump(xm1=(2e-6, 1e-7, 3e-8), xm2=(1e-6, 2e-7, 5e-8))
+
+    _, sunk = handcheck.small_signal(STAGE, op, driven="out", grounded=("vdd", "vss", "bias", "inp"))
+
+    assert sunk["out"] == pytest.approx(8e-8, rel=1e-9)
+
+
+def test_follower_on_the_bulk_counts_gmbs():
+    follower = devices(f"xm1 vdd bias out inp {PFET} w=1 l=1", f"xm2 out bias2 vss vss {NFET} w=1 l=1")
+    op = dump(xm1=(2e-6, 5e-7, 3e-8), xm2=(1e-6, 2e-7, 4e-8))
+
+    voltages, _ = handcheck.small_signal(follower, op, grounded=("vdd", "vss", "bias", "bias2"))
+
+    assert voltages["out"] == pytest.approx(5e-7 / (2e-6 + 5e-7 + 3e-8 + 4e-8), rel=1e-9)
+
+
+def test_floating_net_fails():
+    floating = devices(f"xm1 out inp vss vss {NFET} w=1 l=1")
+    op = dump(xm1=(0.0, 0.0, 0.0))
+
+    with pytest.raises(HandCheckError, match="no single solution"):
+        handcheck.small_signal(floating, op, grounded=("vss",))
+
+
+def test_missing_device_in_the_dump_fails():
+    op = dump(xm1=(2e-6, 1e-7, 3e-8))
+
+    with pytest.raises(sim.SimError, match="xm2"):
+        handcheck.small_signal(STAGE, op, grounded=("vdd", "vss", "bias"))
+
+
+def test_subcircuit_without_ends_fails():
+    with pytest.raises(HandCheckError, match="no .ends"):
+        handcheck.subckt_lines("* netlist\n.subckt ota a b\nxm1 a b 0 0 nfet\n")
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(HandCheckError, match="0 subcircuits named ota"):
+        handcheck.subckt_lines("* netlist\n.subckt amp a b\n.ends\n")
+
+
+def test_edit_that_finds_no_place_fails():
+    with pytest.raises(HandCheckError, match="nf=5"):
+        handcheck.edited("XM7b p2 g7 VSS VSS nfet W=10 nf=4 m=1\n", (("XM7b ", "nf=5 ", "nf=10 "),))
+
+
+def test_unequal_capacitor_units_fail():
+    lines = [".subckt ota a b", "XRc y c VSS res W=0.35 L=170", "XCc1 c OUT cap W=30 L=30 MF=1",
+             "XCc2 c OUT cap W=30 L=20 MF=1", ".ends"]
+
+    with pytest.raises(HandCheckError, match="Cc units differ"):
+        handcheck.check_elements(lines)
+
+
+def test_missing_printed_value_fails():
+    with pytest.raises(HandCheckError, match="hand_gain_db"):
+        handcheck.values("gain_db = 60\nphase_low_deg = 0.1\n", "run", ("gain_db", "hand_gain_db"))
+
+
+@pytest.mark.parametrize("phase, sign", [(-179.9, -1), (0.2, 1), (89.0, 1), (91.0, -1)])
+def test_signed_gain_follows_the_phase(phase, sign):
+    check = handcheck.Check(0, 0, 100.0, phase, 0, 0, 0, 0, 0, 0, 1e-12, 1e6, 1e-6, {})
+
+    assert handcheck.signed_gain(check) == sign * 100.0
+
+
+def compensation(resistance, gm14=4e-6):
+    return handcheck.Check(0, 0, 0, 0, 0, 0, 0, 0, 1e-6, 0, 10e-12, resistance, gm14, {})
+
+
+def test_output_pole_and_zero():
+    check = compensation(1.25e6 + 2.5e5)
+
+    assert check.output_pole == pytest.approx(4e-6 / (2 * 3.141592653589793 * 15e-12))
+    assert check.zero == pytest.approx(1 / (2 * 3.141592653589793 * 10e-12 * 1.25e6))
+
+
+@pytest.mark.parametrize("resistance, more", [(2.5e5 + 1e6, True), (2.5e5 - 1e5, False)])
+def test_zero_in_the_left_half_plane_adds_phase(resistance, more):
+    check = compensation(resistance)
+    plain = 90 - handcheck.math.degrees(handcheck.math.atan(1e4 / check.output_pole))
+
+    margin = check.hand_margin(1e4)
+
+    assert (margin > plain) == more
+
+
+def test_resistance_equal_to_one_over_gm14_puts_the_zero_at_infinity():
+    check = compensation(2.5e5)
+
+    assert check.hand_margin(1e4) == pytest.approx(90 - handcheck.math.degrees(handcheck.math.atan(1e4 / check.output_pole)))
