@@ -281,7 +281,9 @@ def report(drawn, variant, made, netlist):
              f"`{OP_BENCH}` and `{AC_BENCH}` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, "
              "the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses "
              "only the gm, gmbs and gds of the operating point that the same run dumps "
-             "(`bulkdrive.sim`). The variant has M7b and M8b at 10 units in place of 5.", "",
+             "(`bulkdrive.sim`). The variant has M7b and M8b at 10 units in place of 5. Where the hand "
+             "gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a "
+             "phase margin.", "",
              row("figure", "drawn, by hand", "drawn, simulated", "variant, by hand", "variant, simulated"),
              "|---|---|---|---|---|"]
 
@@ -300,10 +302,11 @@ def report(drawn, variant, made, netlist):
         ("fold conductance G (uS)", lambda c: c.fold, lambda c: None, 1e6, 3),
         ("Gm, drawn from Y held at 0 V (uS)", lambda c: c.transconductance, lambda c: None, 1e6, 3),
         ("conductance at Y with the inputs at rest (nS)", lambda c: c.output_conductance, lambda c: None, 1e9, 2),
-        ("UGF (kHz), abs(Gm)/(2 pi Cc) against the bench", lambda c: c.hand_ugf,
+        ("UGF (kHz), Gm/(2 pi Cc) against the bench", lambda c: c.hand_ugf if c.hand_gain > 0 else None,
          lambda c: c.printed.get("ugf_hz"), 1e-3, 2),
         ("phase margin (deg), output pole and zero against the bench",
-         lambda c: c.hand_margin(c.hand_ugf), lambda c: c.printed.get("pm_deg"), 1, 1),
+         lambda c: c.hand_margin(c.hand_ugf) if c.hand_gain > 0 else None,
+         lambda c: c.printed.get("pm_deg"), 1, 1),
     ]
     for label, hand, simulated, scale, digits in entries:
         lines.append(row(label, *pair(drawn, hand, simulated, scale, digits),
