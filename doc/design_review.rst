@@ -24,8 +24,10 @@ the last column says which step of the plan's order of work, or which part, it w
        mismatch twin (``gain_mc``) is a row of its own.
      - The locked limits ``signoff/ota.limits.toml`` and ``signoff/ota-full.limits.toml``,
        and the corners each ``signoff run`` lists for a row.
-     - yes for the limits. The OTA runs that would show it wait for the OTA schematic
-       (step 4).
+     - yes for the limits and the short form. ``signoff run signoff/ota.toml``, run by
+       ``make check``, judges ``gain`` at the five corners and ``gain_mc`` over ten
+       samples at tt_27 as separate items on the schematic. The full form waits for
+       ``make acceptance``.
    * - R2
      - high
      - The ring cells hold no device, and signoff's LVS fails a cell whose schematic holds
@@ -46,8 +48,9 @@ the last column says which step of the plan's order of work, or which part, it w
      - The stage times in the CI log. ``make check`` prints ``stage test: N s`` and so on
        for each stage, and ``.ci/run`` prints its own stages. The primitives stage runs
        ``signoff run signoff/primitives.toml``.
-     - yes for the stages we have. The OTA stages do not exist yet, so the OTA's share of
-       the budget is not shown yet (step 4 onwards).
+     - yes for the stages we have. ``make check`` prints ``stage signoff-ota`` for the OTA
+       schematic run, 6 s on two cores in ``doc/reports/ota-schematic.md``. The extracted
+       OTA runs wait for the layout.
    * - R4
      - high
      - Judging the schematic run in project code would rebuild a check signoff already
@@ -78,16 +81,24 @@ the last column says which step of the plan's order of work, or which part, it w
        ``ugf_hz`` and ``pm_deg`` only at a 0 dB crossing (listed in ``may_fail``), and
        takes the phase with ``cph()``. ``ota.gds`` depends on ``ota.spice``, which
        depends on ``ota.sch``.
-     - The fault runs ``well_short_gain``, ``cc_open_pm`` and ``m7b_double``.
-     - not yet, the OTA's ac bench (step 4) and the faults (steps 11 and 12)
+     - ``tests/test_benches.py``: ``test_dead_signal_path_prints_the_floored_gain_and_no_ugf``
+       runs ``benches/ota/ac.sp`` through ``signoff sim`` on an ideal amplifier with no
+       gain, which prints -600 dB and no UGF and completes. The ``Makefile`` makes
+       ``build/netlist/ota.spice`` from ``blocks/ota/ota.sch``. Later, the fault runs
+       ``well_short_gain``, ``cc_open_pm`` and ``m7b_double``.
+     - yes for the bench and the netlist's dependency. The faults wait for the layout
+       (steps 11 and 12), and ``ota.gds`` does not exist yet.
    * - R7
      - high
      - xschem with the planned flags writes the ``.subckt ota`` line commented out, so
        netgen and the benches find no ``ota`` cell.
      - Netlisting adds ``--tcl 'set top_is_subckt 1'``.
-     - A unit test that the OTA netlist holds ``.subckt ota`` with the ports in the order
-       INP INN OUT IBIAS VDD VSS.
-     - not yet, the OTA schematic and its netlist test (step 4)
+     - ``tests/test_schematic.py``: ``test_netlist_holds_the_subckt_line`` netlists
+       ``blocks/ota/ota.sch`` with xschem and finds ``.subckt ota INP INN OUT IBIAS VDD VSS``,
+       and ``bulkdrive netlist ota`` refuses a netlist without that line or with other ports
+       (``test_netlist_without_the_subckt_fails``, ``test_schematic_without_ibias_pin_fails``,
+       ``test_schematic_with_swapped_pins_fails``).
+     - yes
    * - R8
      - high
      - ``nfet_03v3_nvt`` is modelled only for L from 0.5 um to 0.908 um. At L = 1 um Magic
@@ -230,8 +241,11 @@ exist yet, so we ran nothing for them. For case 3 we ran one study deck at tt an
        rail while ``gain_db`` still passes the row.
      - In the rail runs the ac bench prints the floored ``gain_db`` unless the DC voltages
        of both inputs lie within 20 mV of ``vicm``.
-     - not built yet (the OTA benches). The case is on the pending list in the reason of
-       ``unbuilt:ota_benches``.
+     - built. ``benches/ota/ac.sp`` prints the floored gain unless the mean of the two
+       inputs lies within 20 mV of ``vicm``, in every run and not only at the rails, and
+       it prints both input voltages and ``e``. ``tests/test_benches.py`` holds it to the
+       rule with ``test_offset_in_a_rail_run_keeps_the_common_mode_and_the_true_gain`` and
+       ``test_loop_that_moves_inn_alone_floors_the_gain_past_20_mv`` (R25).
    * - The cascode and mirror cells cannot be joined into the OTA
      - the primitives ``cascode`` and ``ratio_mirror``
      - M3 to M12, with M7 and M8 split, are twelve devices in six composites. M7a with
@@ -347,8 +361,10 @@ copies unchanged.
        input offset matters most.
      - The short form holds ``gain_mc``, ``ugf_mc``, ``pm_mc``, ``idd_mc`` and
        ``gain_rails_mc`` over 10 samples, and the full form adds ``gain_rails_mc`` over 40.
-     - The OTA run in CI, once the ac bench exists.
-     - yes for the locks. The run waits for the OTA benches.
+     - ``signoff run signoff/ota.toml`` in ``make check``.
+     - yes. The short form runs ``gain_mc``, ``ugf_mc``, ``pm_mc``, ``idd_mc`` and
+       ``gain_rails_mc`` over 10 samples at tt_27 on the schematic. ``cmrr_mc`` waits for
+       the cmrr bench.
    * - R24
      - high
      - The mirror drew both devices of a composite side from one unit count, so the
@@ -367,9 +383,11 @@ copies unchanged.
        ``gain_rails_mc``.
      - The loop splits its correction, INP at ``vicm + e/2`` and INN at ``vicm - e/2``. The
        rail rule checks the mean of the two inputs, and the bench prints ``e``.
-     - Tests of the ac bench: a 42 mV offset keeps the true gain, and a patched copy that
-       moves INN alone floors it at 42 mV and not at 38 mV.
-     - not yet, the OTA's ac bench
+     - ``tests/test_benches.py``: ``test_offset_in_a_rail_run_keeps_the_common_mode_and_the_true_gain``
+       (42 mV keeps the inputs at +21 and -21 mV and the true gain), and
+       ``test_loop_that_moves_inn_alone_floors_the_gain_past_20_mv`` on a copy patched by
+       ``tests/cases/ac_moves_inn_alone.patch`` (floored at 42 mV, true gain at 38 mV).
+     - yes
    * - R26
      - medium
      - Enabling the OTA charges 15 pF and Cc to mid-rail, about 6 mV from 1 nF, with up to
@@ -387,7 +405,9 @@ copies unchanged.
      - The table is recounted, and the budget is priced again from the first timed OTA
        stage, whose time and run count are recorded.
      - The OTA schematic report and the CI log.
-     - not yet, the OTA schematic and its benches
+     - yes for the schematic run. ``doc/reports/ota-schematic.md`` records 60 ngspice
+       runs in 6 s on two cores for the op and ac benches. The six other benches, the
+       fault entries and the extracted runs are not priced yet.
    * - paths
      - low
      - ``blocks/harvest/study/bridge_case.md`` gave the commands of its run with one
@@ -397,3 +417,66 @@ copies unchanged.
        from ``$PDK_ROOT``, which ngspice expands in ``.lib``.
      - The commands in ``bridge_case.md``, run as written from the project root.
      - yes
+
+Review of the CMRR change
+-------------------------
+
+The rows R28 to R32 are the findings of the review of the CMRR change in the plan. They
+all rest on variant runs of the study bench. The OTA schematic run later showed that the
+study's sized design latches, and that the study bench measured it at its unstable middle
+point, where INP inverts (``doc/reports/ota-schematic.md``). So the figures behind these
+rows describe that point, and the work on the OTA's bias and balance takes them up again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - exists
+   * - R28
+     - high
+     - At sf_m20, ss_m20, and at tt_27 with ``vicm`` 0.6 V the regulated tail's gate node
+       sits at VSS, and the phase margin at sf_m20 is then 48.2 degrees.
+     - The plan says where the loop regulates and where it does not, and Cc is sized for
+       the state where it does not.
+     - The runs of the CMRR attempts at all five corners with every row, and the OTA run in
+       CI.
+     - not yet, the work on the OTA's bias and balance
+   * - R29
+     - high
+     - The 77.4 dB at fs_85 with the gates at 0.25 V is a null of the common-mode gain, and
+       at ff_85 no tail voltage reaches 70 dB.
+     - The figure is dropped as evidence, and a load at a higher inversion level is a
+       candidate.
+     - The CMRR study, which reports the common-mode phase beside each CMRR.
+     - not yet, the work on the OTA's bias and balance
+   * - R30
+     - high
+     - Holding Y at X through the second stage puts M14's gate at X, which draws 17.5 uA at
+       ff_85 and 7.4 pA at sf_m20.
+     - A stacked output driver is struck as a candidate.
+     - The plan, and the CMRR study, which names it as rejected.
+     - not yet, the CMRR study
+   * - R31
+     - medium
+     - A forward well bias of the load composite lifts X at sf_m20 but leaves Y where it
+       was, and at the hot corners it leaves 16 to 39 mV across the composite.
+     - The well bias has a window, forward only where the load's VGS is large, capped near
+       0.4 V and zero at ff and fs.
+     - The CMRR study, with the well current at each corner.
+     - not yet, the CMRR study
+   * - R32
+     - low
+     - A lifted tail raises the source-well forward bias at fs_85 and ``vicm`` 0 V, and
+       the study netlists gave no junction geometry, so the runs showed no junction
+       current.
+     - Study netlists give the junction geometry that the kit's xschem symbols write, and
+       the bulk-current estimate is written for the design's own tail voltage.
+     - The input bulk-current bench, and the written estimate in the CMRR study.
+     - in part. The OTA schematic keeps the kit symbols' ad, as, pd and ps, so its netlist
+       and every signoff run of it carry the junction geometry. The study netlists and the
+       bulk-current bench do not yet.

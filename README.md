@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, layouts, `signoff run` on every configuration, then the pending list |
-| `make check` | the tests: unit tests, netlists, layouts, the ring check, sign-off, then the pending list, with the time of each stage |
+| `make check` | the tests: unit tests, netlists, layouts, the ring check, sign-off of the primitives and of the OTA, then the pending list, with the time of each stage |
 
 Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `python3`) and
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
@@ -32,7 +32,8 @@ sympy, jinja2, klayout, pytest) is served by PyPI, so nothing stands in for anot
 | KLayout (klayout.db) | assembly of each cell, and the kit's DRC deck inside signoff |
 | ngspice 45 | benches |
 | netgen | LVS inside signoff |
-| xschem, OpenVAF | schematics and the behavioural model (later steps) |
+| xschem | the OTA schematic and its netlist |
+| OpenVAF | the behavioural model (a later step) |
 | `signoff` | the project's sign-off |
 
 `signoff` is the project's sign-off, and we need it to land anything. It judges DRC, LVS,
@@ -76,11 +77,34 @@ To draw one cell by hand, run `build/venv/bin/bulkdrive layout bulk_pair_m` and
 `build/devices` under a hash of their parameters, the kit's files and Magic's version, so a
 kit or Magic update draws every device again. `make clean` removes all of `build/`.
 
+## OTA
+
+The OTA is drawn as an xschem schematic, `blocks/ota/ota.sch`, which
+`blocks/ota/schematic.py` types out with the devices and sizes of the study. It has no
+layout yet. `make netlists` writes `build/netlist/ota.spice` through `bulkdrive netlist ota`,
+which runs xschem and refuses a netlist whose ports are not `INP INN OUT IBIAS VDD VSS` in
+that order. `make check` runs `signoff run signoff/ota.toml` on that netlist with the op and
+ac benches in `benches/ota/`, at the five short-form corners and over ten mismatch samples.
+
+| port | direction | note |
+|---|---|---|
+| INP, INN | input | n-wells of M2 and M1 |
+| OUT | output | drives 15 pF |
+| IBIAS | input | drain of the diode Mb, the benches sink 35 nA from it |
+| VDD, VSS | supply | 0.6 V |
+
+The sized design does not work yet. Its first stage latches at every corner, so the ac
+bench prints the floored gain, and the rows stand in `signoff/pending`.
+`doc/reports/ota-schematic.md` gives the run, the benches and their tests, and the hand
+checks that `make handcheck` writes into `doc/reports/ota-handcheck.md`. To run a changed
+netlist through the same benches, give it with `signoff sim signoff/ota.toml op ac -D
+netlist=PATH`.
+
 ## OTA study
 
-The OTA is not drawn yet. Its circuit, rebuilt from the reference paper, is in
-`doc/study/topology.md`, and its sizes for sky130 at 0.6 V in `doc/study/sizing.md`. Two
-targets outside `make check` make the figures these pages use.
+The circuit, rebuilt from the reference paper, is in `doc/study/topology.md`, and its sizes
+for sky130 at 0.6 V in `doc/study/sizing.md`. Two targets outside `make check` make the
+figures these pages use.
 
 | command | what it does |
 |---|---|
@@ -96,9 +120,10 @@ operating point (gm, gmbs, gds, id, vgs, vds and vth) of every MOS device of a d
 
 | path | contents |
 |---|---|
-| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the command line |
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the OTA hand checks (`handcheck`), the command line |
+| `blocks/ota/` | the OTA schematic and the script that types it out |
 | `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench and the single-device noise deck |
-| `benches/primitives/` | ngspice decks of the primitive benches |
+| `benches/primitives/`, `benches/ota/` | ngspice decks of the primitive benches and of the OTA benches |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `doc/` | the project's review table, reports, and the OTA study in `doc/study/` |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for the planted faults that signoff applies to a copy |

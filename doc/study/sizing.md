@@ -8,6 +8,13 @@ in [corners.md](corners.md) (`make study` at commit f3ec1df), which runs the siz
 and two variants at the five short-form corners with the kit's continuous models, no
 mismatch.
 
+The schematic run later showed that this design latches. Where the study bench's DC loop
+holds OUT, INP inverts (the phase at 1 mHz is -179.9 degrees at tt_27), and the bench never
+looked at that phase. So the gain, UGF, phase margin and CMRR figures below describe the
+unstable middle point of a latch, not a working amplifier. The sizes stand, and the currents
+and node voltages are those of that point. See
+[../reports/ota-schematic.md](../reports/ota-schematic.md).
+
 ## What the process allows
 
 All devices run in weak inversion, so we size by inversion level ID/(W/L). What sets the
