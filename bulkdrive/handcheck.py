@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import sim
+from . import schematic, sim, study
 from .errors import BulkdriveError, HandCheckError
 from .netlist import write_atomic
 from .provenance import stamp
@@ -25,8 +25,7 @@ LOAD = 15e-12
 GROUNDED = ("vdd", "vss", "inn")
 DRIVEN = "inp"
 INSTANCE = "xdut"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
+OPTIONAL = ("ugf_hz", "pm_deg")
 
 # M7b and M8b at 10 units in place of 5, a ratio of 12:10, the variant that keeps INP
 # non-inverting at the five corners in the variant runs of doc/reports/ota-schematic.md.
@@ -66,13 +65,13 @@ def subckt_lines(text, cell="ota"):
 def mos_devices(lines):
     devices = []
     for line in lines[1:-1]:
-        name, model = sim._instance_parts(line)
+        instance = schematic.read_instance(line)
+        model = instance.model.lower()
         if not (model.startswith(sim.MOS_PREFIX) and "fet" in model):
             continue
-        nets = [token.lower() for token in line.split()[1:5]]
-        if len(nets) < 4:
+        if len(instance.nets) != 4:
             raise HandCheckError(f"cannot read the four nets of {line!r}")
-        devices.append(Mos(name, *nets, model))
+        devices.append(Mos(instance.name.lower(), *(net.lower() for net in instance.nets), model))
     if not devices:
         raise HandCheckError("the subcircuit holds no MOS device")
     return devices
@@ -167,7 +166,7 @@ def check_elements(lines):
 def bench_deck(bench, netlist, extra="", probes=""):
     """The bench with the kit's models, VDD and temperature, the netlist and extra elements."""
     title, _, body = bench.partition("\n")
-    header = [title, sim.lib_line(CORNER), f".temp {TEMP}", f".param vdd={VDD}", netlist.strip(), extra]
+    header = [title, f".temp {TEMP}", f".param vdd={VDD}", netlist.strip(), extra]
     if probes:
         anchor = "print loop_gain phase_low_deg\n"
         if body.count(anchor) != 1:
@@ -178,19 +177,7 @@ def bench_deck(bench, netlist, extra="", probes=""):
         if body.count(anchor) != 1:
             raise HandCheckError("the ac bench has no single 'op' line to dump after")
         body = body.replace(anchor, anchor + "\n".join(sim.dump_lines(devices)) + "\n")
-    return "\n".join(header) + "\n" + body
-
-
-def values(output, source, required):
-    found = {}
-    for line in output.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in required if name not in found]
-    if missing:
-        raise HandCheckError(f"{source}: the run printed no {', '.join(missing)}")
-    return found
+    return sim.with_models("\n".join(header) + "\n" + body, CORNER)
 
 
 @dataclass
@@ -235,14 +222,15 @@ def check(netlist_text, name, ac_bench, op_bench):
     folder = BUILD / name
 
     op_output = sim.run(bench_deck(op_bench, netlist_text), folder / "op")
-    idd = values(op_output, f"{name} op", ("idd_a",))["idd_a"]
+    idd = study.parse_values(op_output, f"{name} op", ("idd_a",), ())["idd_a"]
 
     dump = folder / "ac" / sim.OP_DUMP
     if dump.exists():
         dump.unlink()
     ac_output = sim.run(bench_deck(ac_bench, netlist_text, elements, AC_PROBES), folder / "ac")
-    printed = values(ac_output, f"{name} ac", ("gain_db", "phase_low_deg", "e_v", "hand_gain_db",
-                                                "hand_second_gain", "hand_capacitance", "hand_resistance"))
+    printed = study.parse_values(ac_output, f"{name} ac", ("gain_db", "phase_low_deg", "e_v", "hand_gain_db",
+                                                            "hand_second_gain", "hand_capacitance",
+                                                            "hand_resistance"), OPTIONAL)
     op = sim.read_op(dump)
 
     voltages, _ = small_signal(devices, op)

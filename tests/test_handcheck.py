@@ -1,7 +1,7 @@
 import pytest
 
 from bulkdrive import handcheck, sim
-from bulkdrive.errors import HandCheckError
+from bulkdrive.errors import BulkdriveError, HandCheckError
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -96,9 +96,6 @@ def test_unequal_capacitor_units_fail():
         handcheck.check_elements(lines)
 
 
-def test_missing_printed_value_fails():
-    with pytest.raises(HandCheckError, match="hand_gain_db"):
-        handcheck.values("gain_db = 60\nphase_low_deg = 0.1\n", "run", ("gain_db", "hand_gain_db"))
 
 
 @pytest.mark.parametrize("phase, sign", [(-179.9, -1), (0.2, 1), (89.0, 1), (91.0, -1)])
@@ -133,3 +130,9 @@ def test_resistance_equal_to_one_over_gm14_puts_the_zero_at_infinity():
     check = compensation(2.5e5)
 
     assert check.hand_margin(1e4) == pytest.approx(90 - handcheck.math.degrees(handcheck.math.atan(1e4 / check.output_pole)))
+
+
+def test_missing_printed_value_fails():
+    with pytest.raises(BulkdriveError, match="hand_gain_db"):
+        handcheck.study.parse_values("gain_db = 60\nphase_low_deg = 0.1\n", "run", ("gain_db", "hand_gain_db"),
+                                     handcheck.OPTIONAL)
