@@ -81,5 +81,32 @@ study: $(INSTALLED)
 handcheck: $(INSTALLED) build/netlist/ota.spice
 	$(PYTHON) -m bulkdrive.handcheck
 
+# The full acceptance and the crossings run outside CI, over all of the machine's cores.
+# make acceptance returns at once. Its log is build/acceptance/ota-full.log, and the report
+# is rendered into doc/reports when the run ends.
+JOBS ?= $(shell nproc)
+ACCEPTANCE = build/acceptance
+ACCEPTANCE_REPORT = doc/reports/acceptance-schematic.md
+CROSSINGS = ss_m20_rc_low,ff_85_rc_high,sf_m20_rc_swapped,fs_85_rc_swapped,ff_85_vdd_0v57,ff_85_rc_high_vdd_0v57
+.PHONY: acceptance crossings
+
+acceptance: $(INSTALLED) build/netlist/ota.spice
+	@mkdir -p $(ACCEPTANCE)
+	$(PYTHON) -m bulkdrive.acceptance stamp $(ACCEPTANCE)/stamp.json --report $(ACCEPTANCE_REPORT)
+	nohup sh -c 'signoff run signoff/ota-full.toml -j $(JOBS); status=$$?; \
+	  echo "signoff exit status $$status"; \
+	  $(PYTHON) -m bulkdrive.acceptance report --config signoff/ota-full.toml \
+	    --run build/signoff/ota-full --stamp $(ACCEPTANCE)/stamp.json --status $$status \
+	    -o $(ACCEPTANCE_REPORT) && echo "wrote $(ACCEPTANCE_REPORT)"' \
+	  > $(ACCEPTANCE)/ota-full.log 2>&1 < /dev/null &
+	@echo "make acceptance: running in the background, log in $(ACCEPTANCE)/ota-full.log"
+
+# signoff sim exits 1 on any miss, so only a higher status fails the target.
+crossings: $(INSTALLED) build/netlist/ota.spice
+	@mkdir -p build/crossings
+	@signoff sim signoff/ota-crossings.toml op ac --corner $(CROSSINGS) --samples 0 --schematic \
+	  -j $(JOBS) --out build/signoff/ota-crossings > build/crossings/sim.log 2>&1; status=$$?; \
+	  cat build/crossings/sim.log; echo "signoff sim exit status $$status"; test $$status -le 1
+
 clean:
 	rm -rf build

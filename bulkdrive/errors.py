@@ -32,3 +32,7 @@ class SchematicError(BulkdriveError):
 
 class HandCheckError(BulkdriveError):
     pass
+
+
+class AcceptanceError(BulkdriveError):
+    pass

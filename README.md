@@ -101,6 +101,15 @@ checks that `make handcheck` writes into `doc/reports/ota-handcheck.md`. To run 
 netlist through the same benches, give it with `signoff sim signoff/ota.toml op ac -D
 netlist=PATH`.
 
+Two more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
+fewer). The three OTA configurations share their benches and netlist through
+`signoff/ota.benches.toml`.
+
+| command | what it does |
+|---|---|
+| `make acceptance` | `signoff run signoff/ota-full.toml` in the background, at 15 corners and over 40 mismatch samples, with its log in `build/acceptance/ota-full.log`. When the run ends, `python -m bulkdrive.acceptance` renders `doc/reports/acceptance-schematic.md` from signoff's `report.json` and `spec/values.csv` |
+| `make crossings` | the op and ac benches through `signoff sim signoff/ota-crossings.toml` at the corners where the resistor and MIM corners move apart from the devices, and fast and hot at 0.57 V, reported in `doc/reports/crossings.md` |
+
 ## OTA study
 
 The circuit, rebuilt from the reference paper, is in `doc/study/topology.md`, and its sizes
@@ -122,7 +131,7 @@ operating point (gm, gmbs, gds, id, vgs, vds and vth) of every MOS device of a d
 
 | path | contents |
 |---|---|
-| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the OTA hand checks (`handcheck`), the command line |
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the OTA hand checks (`handcheck`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
 | `blocks/ota/` | the OTA schematic and the script that types it out |
 | `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the single-device noise deck and the PNP estimate deck |
 | `benches/primitives/`, `benches/ota/` | ngspice decks of the primitive benches and of the OTA benches |
