@@ -24,10 +24,10 @@ the last column says which step of the plan's order of work, or which part, it w
        mismatch twin (``gain_mc``) is a row of its own.
      - The locked limits ``signoff/ota.limits.toml`` and ``signoff/ota-full.limits.toml``,
        and the corners each ``signoff run`` lists for a row.
-     - yes for the limits and the short form. ``signoff run signoff/ota.toml``, run by
-       ``make check``, judges ``gain`` at the five corners and ``gain_mc`` over ten
-       samples at tt_27 as separate items on the schematic. The full form waits for
-       ``make acceptance``.
+     - yes. ``signoff run signoff/ota.toml``, run by ``make check``, judges ``gain`` at
+       the five corners and ``gain_mc`` over ten samples at tt_27 as separate items on the
+       schematic. ``make acceptance`` at commit 1148e57 judged them at the 15 corners and
+       over 40 samples, ``doc/reports/acceptance-schematic.md``.
    * - R2
      - high
      - The ring cells hold no device, and signoff's LVS fails a cell whose schematic holds
@@ -60,8 +60,12 @@ the last column says which step of the plan's order of work, or which part, it w
        judges the schematic as ``ROW/schematic``. Afterwards ``make acceptance`` records
        the exit status of ``signoff sim --schematic``, and its misses stand as
        ``schematic:`` rows.
-     - The report of ``make acceptance``.
-     - not yet, ``make acceptance`` (step 6)
+     - The report of ``make acceptance``, ``doc/reports/acceptance-schematic.md``, which
+       names signoff's exit status.
+     - yes for the schematic before the layout. ``make acceptance`` at commit 1148e57 ran
+       ``signoff run signoff/ota-full.toml``, exit status 0 with every miss an ``ota-full:``
+       row. No project code judges a figure. ``signoff sim --schematic`` and the
+       ``schematic:`` rows wait for the layout (step 6).
    * - R5
      - high
      - The ratio mirror could draw only 2:1 or 3:1, so neither the OTA's 2.4 ratio nor the

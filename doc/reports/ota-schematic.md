@@ -186,6 +186,43 @@ corner, as it should, since both benches sit at the same unstable point.
 Each failing binding item stands in `signoff/pending` with its figure. The stretch rows gate
 nothing, and signoff prints them as notes.
 
+## The full acceptance
+
+`make acceptance` runs `signoff run signoff/ota-full.toml` in the background, over the 15
+corners of the full table and 40 mismatch samples at tt_27, and renders
+[acceptance-schematic.md](acceptance-schematic.md) from signoff's report when it ends. We ran
+it at commit 1148e57 on 2026-12-25 with signoff 1.6c on eight cores. That is 375 ngspice runs,
+the ac bench three times and the op and cmrr benches once at each corner and in each sample,
+the psrr, noise, slew and ibulk benches at each corner and the offset bench in each sample.
+signoff took 11 s for them, and the verdict is OPEN, every miss on the pending list as an
+`ota-full:` row.
+
+The full table says what the short form says. The gain is floored at all 15 corners and in
+all 40 samples, so neither UGF nor phase margin is measured, and the rail gain holds only at
+ff_85 and fs_85 with vicm at 0 V (73.0 and 57.6 dB). The supply current meets its row
+everywhere, 452.5 nA at most, at fs_85. Of the stretch rows, slew is least at fs_85 again
+(2.54 V/ms). The offset over 40 samples has a sigma of 10.7 mV, so its 3 sigma is 32.1 mV
+against 39.5 mV over the first ten. The largest input current is 237 pA at sf_85, a corner
+the short form lacks, which [../study/bulk-current.md](../study/bulk-current.md) already
+covers.
+
+The cmrr bench prints the signed common-mode ratio beside its floored figure. From those
+ratios, in the logs of the same run, the raw CMRR in dB at each corner is this:
+
+| devices | -20 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 57.7 | 72.5 | 56.8 |
+| ss | 52.7 | 60.6 | 71.7 |
+| ff | 65.1 | 65.7 | 39.7 |
+| sf | 45.8 | 58.8 | 71.8 |
+| fs | 66.7 | 62.2 | 23.7 |
+
+Over the 40 samples it runs from 38.4 to 67.2 dB. The four lowest corners of the table are
+the short form's four extremes, so CI sees the worst CMRR of the full table.
+
+The crossings of the resistor and MIM corners with the devices, and fast and hot at 0.57 V,
+are in [crossings.md](crossings.md).
+
 ## The first stage latches
 
 At the point where the loop holds OUT, the gain from INP is negative. The hand checks below
