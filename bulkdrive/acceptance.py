@@ -59,14 +59,6 @@ class Row:
         return [" ".join(filter(None, (corner, combination)))
                 for corner in self.corners for combination in self.combinations]
 
-    def limit_words(self):
-        words = []
-        if self.minimum is not None:
-            words.append(f"at least {self.minimum:g}")
-        if self.maximum is not None:
-            words.append(f"at most {self.maximum:g}")
-        return " and ".join(words) or "no limit"
-
     def margin(self, value):
         """How far a value lies inside the limit, negative outside it, or None without one."""
         margins = []
@@ -99,12 +91,8 @@ class Result:
     values: dict = field(default_factory=dict)
     missing: list = field(default_factory=list)
 
-    @property
-    def measured(self):
-        return bool(self.values)
-
     def worst(self):
-        """The place and value furthest from the limit's side, or None without a limit."""
+        """The place and value with the least margin, or None without a limit."""
         places = [(place, value) for place, found in self.values.items() for value in found]
         if not places or self.row.margin(places[0][1]) is None:
             return None
@@ -229,13 +217,19 @@ def read_values(path, specification, view):
     return found
 
 
-def read_report(path):
+def read_json(path):
     try:
-        report = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except OSError as error:
         raise AcceptanceError(f"cannot read {path} ({error.strerror})")
     except json.JSONDecodeError as error:
         raise AcceptanceError(f"{path} is not JSON: {error}")
+
+
+def read_report(path):
+    report = read_json(path)
+    if not isinstance(report, dict):
+        raise AcceptanceError(f"{path} is not a report")
     for key in ("version", "name", "verdict", "checks"):
         if key not in report:
             raise AcceptanceError(f"{path} has no section {key!r}")
@@ -314,8 +308,7 @@ def summary(result):
     every = [value for found in result.values.values() for value in found]
     factor, unit = scale(every + [bound for bound in (row.minimum, row.maximum) if bound], row.unit)
     worst = result.worst()
-    line = {"name": row.name, "about": row.about, "unit": unit, "stretch": row.stretch,
-            "limit": _limit(row, factor), "status": result.judgement.status,
+    line = {"name": row.name, "unit": unit, "limit": limit_text(row, factor), "status": result.judgement.status,
             "pending": bool(result.judgement.pending), "worst": "", "where": "", "margin": "",
             "least": number(min(every), factor) if every else "",
             "greatest": number(max(every), factor) if every else "",
@@ -328,7 +321,7 @@ def summary(result):
     return line
 
 
-def _limit(row, factor):
+def limit_text(row, factor):
     words = []
     if row.minimum is not None:
         words.append(f"at least {number(row.minimum, factor)}")
@@ -403,7 +396,7 @@ def statistic_table(found):
         lines.append({
             "title": row.name, "unit": unit, "statistic": row.statistic, "samples": row.samples,
             "mean": number((low + high) / 2, factor), "sigma": number((high - low) / (2 * spread), factor),
-            "low": number(low, factor), "high": number(high, factor), "limit": _limit(row, factor),
+            "low": number(low, factor), "high": number(high, factor), "limit": limit_text(row, factor),
             "margin": number(min(margins), factor) if None not in margins else ""})
     return lines
 
@@ -430,12 +423,7 @@ def render(config, run, run_stamp, status, view="schematic", root=Path(".")):
 
 
 def read_stamp(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise AcceptanceError(f"cannot read {path} ({error.strerror})")
-    except json.JSONDecodeError as error:
-        raise AcceptanceError(f"{path} is not JSON: {error}")
+    data = read_json(path)
     if not isinstance(data, dict) or not all(isinstance(data.get(key), str) for key in ("date", "commit")):
         raise AcceptanceError(f"{path} has no date and commit")
     return data

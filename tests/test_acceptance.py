@@ -123,22 +123,22 @@ def test_a_row_missing_one_corner_fails(run):
         render(run)
 
 
-def test_a_count_of_missing_runs_that_does_not_match_fails(run):
+def set_item_text(run, name, text):
     def change(report):
         for item in report["checks"]["spec"]["items"]:
-            if item["name"] == "ugf/schematic":
-                item["text"] = item["text"].replace("2 of 2 runs", "1 of 2 runs")
+            if item["name"] == name:
+                item["text"] = text
     edit_report(run, change)
+
+
+def test_a_count_of_missing_runs_that_does_not_match_fails(run):
+    set_item_text(run, "ugf/schematic", "1 of 2 runs gave no value: at tt_27; see build/run.log")
     with pytest.raises(AcceptanceError, match="row ugf"):
         render(run)
 
 
 def test_values_that_signoff_says_were_never_given_fail(run):
-    def change(report):
-        for item in report["checks"]["spec"]["items"]:
-            if item["name"] == "idd/schematic":
-                item["text"] = "1 of 2 runs gave no value: at ss_m20; see build/run.log"
-    edit_report(run, change)
+    set_item_text(run, "idd/schematic", "1 of 2 runs gave no value: at ss_m20; see build/run.log")
     with pytest.raises(AcceptanceError, match="row idd: report.json says 1 of 2 runs gave no value"):
         render(run)
 
@@ -158,9 +158,10 @@ def test_a_report_missing_a_section_fails(run, change, words):
         render(run)
 
 
-def test_a_report_that_is_not_json_fails(run):
-    (run / "report.json").write_text('{"version": "1.6c",')
-    with pytest.raises(AcceptanceError, match="is not JSON"):
+@pytest.mark.parametrize("text, words", [('{"version": "1.6c",', "is not JSON"), ("[]", "is not a report")])
+def test_a_report_that_is_not_json_fails(run, text, words):
+    (run / "report.json").write_text(text)
+    with pytest.raises(AcceptanceError, match=words):
         render(run)
 
 
