@@ -19,7 +19,7 @@ netlist, with no mismatch:
 
     signoff sim signoff/ota-crossings.toml op ac --corner ss_m20_rc_low,ff_85_rc_high,sf_m20_rc_swapped,fs_85_rc_swapped,ff_85_vdd_0v57,ff_85_rc_high_vdd_0v57 --samples 0 --schematic -j 8 --out build/signoff/ota-crossings
 
-We ran it at commit 1148e57 on 2026-12-25 with signoff 1.6c. That is 18 ngspice runs, the op
+We ran it at commit 1148e57 on 2026-12-25 with signoff 1.6c. That is 24 ngspice runs, the op
 bench and the ac bench at VDD/2 and at both rails at each corner. signoff sim exits 1, as
 rows miss.
 
