@@ -111,35 +111,29 @@ def test_rows_that_gave_no_value_are_named_with_the_reason(run):
     assert "| ibulk | no limit |" in text
 
 
-def test_a_row_without_its_values_fails(run):
-    edit_values(run, "gain,tt_27,70.0,dB,schematic\ngain,ss_m20,65.0,dB,schematic\n", "")
-    with pytest.raises(AcceptanceError, match="row gain: values.csv has no value at tt_27, ss_m20"):
+@pytest.mark.parametrize("lines, words", [
+    ("gain,tt_27,70.0,dB,schematic\ngain,ss_m20,65.0,dB,schematic\n",
+     "row gain: values.csv has no value at tt_27, ss_m20"),
+    ("idd,ss_m20,4.5e-07,A,schematic\n", "row idd: values.csv has no value at ss_m20"),
+])
+def test_a_row_without_all_its_values_fails(run, lines, words):
+    edit_values(run, lines, "")
+    with pytest.raises(AcceptanceError, match=words):
         render(run)
 
 
-def test_a_row_missing_one_corner_fails(run):
-    edit_values(run, "idd,ss_m20,4.5e-07,A,schematic\n", "")
-    with pytest.raises(AcceptanceError, match="row idd: values.csv has no value at ss_m20"):
-        render(run)
-
-
-def set_item_text(run, name, text):
+@pytest.mark.parametrize("name, text, words", [
+    ("ugf/schematic", "1 of 2 runs gave no value: at tt_27; see build/run.log", "row ugf"),
+    ("idd/schematic", "1 of 2 runs gave no value: at ss_m20; see build/run.log",
+     "row idd: report.json says 1 of 2 runs gave no value"),
+])
+def test_a_count_of_runs_without_value_that_values_csv_contradicts_fails(run, name, text, words):
     def change(report):
         for item in report["checks"]["spec"]["items"]:
             if item["name"] == name:
                 item["text"] = text
     edit_report(run, change)
-
-
-def test_a_count_of_missing_runs_that_does_not_match_fails(run):
-    set_item_text(run, "ugf/schematic", "1 of 2 runs gave no value: at tt_27; see build/run.log")
-    with pytest.raises(AcceptanceError, match="row ugf"):
-        render(run)
-
-
-def test_values_that_signoff_says_were_never_given_fail(run):
-    set_item_text(run, "idd/schematic", "1 of 2 runs gave no value: at ss_m20; see build/run.log")
-    with pytest.raises(AcceptanceError, match="row idd: report.json says 1 of 2 runs gave no value"):
+    with pytest.raises(AcceptanceError, match=words):
         render(run)
 
 
