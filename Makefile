@@ -14,13 +14,13 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all check test netlists layout check-layout signoff signoff-primitives signoff-ota pending clean
+.PHONY: all check test netlists layout check-layout loop-margin signoff signoff-primitives signoff-ota pending clean
 
 all: netlists layout check-layout signoff pending
 
 # Each stage prints its own time, so a slow stage shows in the CI log.
 check: $(INSTALLED)
-	@for stage in test netlists layout check-layout signoff-primitives signoff-ota; do \
+	@for stage in test netlists layout check-layout loop-margin signoff-primitives signoff-ota; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -56,6 +56,11 @@ build/netlist/ota.spice: $(INSTALLED) $(CORE) blocks/ota/ota.sch
 check-layout: $(LAYOUTS)
 	$(PYTHON) -m bulkdrive.checks.rings $(CELLS)
 
+# The locked rows sample mismatch at tt_27 alone, so the margin of the cross-coupled
+# mirrors' loop is held here over 40 samples at its peak corner, sf_85.
+loop-margin: build/netlist/ota.spice
+	$(PYTHON) -m bulkdrive.loop margin --corner sf_85 --samples 40 -j 2
+
 signoff: signoff-primitives signoff-ota
 
 signoff-primitives: netlists layout
@@ -69,14 +74,17 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@grep -v '^#' signoff/pending
 
-# Device sweeps and the OTA study runs, into doc/study, and the hand checks of the OTA
-# schematic, into doc/reports; not part of check.
-.PHONY: sweeps study handcheck
+# Device sweeps, the OTA study runs and the loop gain of its mirrors, into doc/study, and the
+# hand checks of the OTA schematic, into doc/reports; not part of check.
+.PHONY: sweeps study latch handcheck
 sweeps: $(INSTALLED)
 	$(PYTHON) -m bulkdrive.sweeps $(SWEEPS_FLAGS)
 
 study: $(INSTALLED)
 	$(PYTHON) -m bulkdrive.study $(STUDY_FLAGS)
+
+latch: $(INSTALLED) build/netlist/ota.spice
+	$(PYTHON) -m bulkdrive.loop report -j $(JOBS)
 
 handcheck: $(INSTALLED) build/netlist/ota.spice
 	$(PYTHON) -m bulkdrive.handcheck

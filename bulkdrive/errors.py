@@ -36,3 +36,7 @@ class HandCheckError(BulkdriveError):
 
 class AcceptanceError(BulkdriveError):
     pass
+
+
+class LoopError(BulkdriveError):
+    pass

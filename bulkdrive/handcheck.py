@@ -35,11 +35,6 @@ CHARGE = 1.602176634e-19
 WIDER = (("XM1 ", "W=40 ", "W=50 "), ("XM1 ", "nf=8 ", "nf=10 "))
 WIDER_FACTOR = 50 / 40
 
-# M7b and M8b at 10 units in place of 5, a ratio of 12:10, the variant that keeps INP
-# non-inverting at the five corners in the variant runs of doc/reports/ota-schematic.md.
-VARIANT = (("XM7b ", "W=10 ", "W=20 "), ("XM7b ", "nf=5 ", "nf=10 "),
-           ("XM8b ", "W=10 ", "W=20 "), ("XM8b ", "nf=5 ", "nf=10 "))
-
 AC_PROBES = """let hand_gain_db = gain[0]
 let second_stage = v(out) / v(xdut.y)
 let hand_second_gain = real(second_stage[0])
@@ -260,6 +255,7 @@ class Check:
     noise_terms: dict
     pair_thermal: float
     rise_current: float
+    units: int
 
     @property
     def hand_ugf(self):
@@ -421,7 +417,8 @@ def check(netlist_text, name, benches):
         signs=signs(netlist_text, name, benches, point),
         noise_terms=referred_noise(devices, op, currents),
         pair_thermal=math.sqrt(thermal["xm1"] ** 2 + thermal["xm2"] ** 2),
-        rise_current=abs(op[f"{INSTANCE}.xm13"].id))
+        rise_current=abs(op[f"{INSTANCE}.xm13"].id),
+        units=point.units)
 
 
 def signed_gain(check):
@@ -429,7 +426,7 @@ def signed_gain(check):
     return sign * check.gain
 
 
-def report(drawn, variant, wider, made, netlist):
+def report(drawn, wider, made, netlist):
     def row(*cells):
         return "| " + " | ".join(cells) + " |"
 
@@ -439,11 +436,9 @@ def report(drawn, variant, wider, made, netlist):
              f"in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, "
              "the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses "
              "only the gm, gmbs and gds of the operating point that the same run dumps "
-             "(`bulkdrive.sim`). The variant has M7b and M8b at 10 units in place of 5. Where the hand "
-             "gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a "
-             "phase margin.", "",
-             row("figure", "drawn, by hand", "drawn, simulated", "variant, by hand", "variant, simulated"),
-             "|---|---|---|---|---|"]
+             "(`bulkdrive.sim`). Where the hand gain is negative, INP inverts and neither the bench "
+             "nor the hand check gives a UGF or a phase margin.", "",
+             row("figure", "by hand", "simulated"), "|---|---|---|"]
 
     def number(value, scale=1.0, digits=1):
         return "none" if value is None else f"{value * scale:.{digits}f}"
@@ -467,17 +462,16 @@ def report(drawn, variant, wider, made, netlist):
          lambda c: c.printed.get("pm_deg"), 1, 1),
     ]
     for label, hand, simulated, scale, digits in entries:
-        lines.append(row(label, *pair(drawn, hand, simulated, scale, digits),
-                         *pair(variant, hand, simulated, scale, digits)))
+        lines.append(row(label, *pair(drawn, hand, simulated, scale, digits)))
 
-    lines += ["", row("element", "drawn", "variant"), "|---|---|---|"]
-    for label, pick, scale, digits in (("Cc (pF), six units measured in the run", lambda c: c.capacitance, 1e12, 2),
+    lines += ["", row("element", "value"), "|---|---|"]
+    for label, pick, scale, digits in ((f"Cc (pF), {drawn.units} units measured in the run", lambda c: c.capacitance, 1e12, 2),
                                        ("Rc (MOhm), measured in the run", lambda c: c.resistance, 1e-6, 3),
                                        ("gm14 (uS)", lambda c: c.gm14, 1e6, 3),
                                        ("output pole gm14/(2 pi CL) (kHz)", lambda c: c.output_pole, 1e-3, 1),
                                        ("zero 1/(2 pi Cc (Rc - 1/gm14)) (kHz)", lambda c: c.zero, 1e-3, 1),
                                        ("e of the DC loop (mV)", lambda c: c.printed["e_v"], 1e3, 3)):
-        lines.append(row(label, number(pick(drawn), scale, digits), number(pick(variant), scale, digits)))
+        lines.append(row(label, number(pick(drawn), scale, digits)))
 
     lines += ["", "## Rejection, noise and slew", "",
               "The rejection ratios are signed, the common-mode or supply gain over the differential gain "
@@ -488,8 +482,7 @@ def report(drawn, variant, wider, made, netlist):
               "gate), and the nodal solve refers that current to INP. The pair's thermal term is shot "
               "noise, 2qI, referred the same way. The rising slew is M13's current into the load and "
               "Cc with Y held near VSS.", "",
-              row("figure", "drawn, by hand", "drawn, simulated", "variant, by hand", "variant, simulated"),
-              "|---|---|---|---|---|"]
+              row("figure", "by hand", "simulated"), "|---|---|---|"]
 
     def cmrr(ratio):
         return -20 * math.log10(abs(ratio))
@@ -518,8 +511,7 @@ def report(drawn, variant, wider, made, netlist):
         ("falling slew (V/ms)", lambda c: None, lambda c: c.benches["slew_fall_v_per_ms"], 1, 2),
     ]
     for label, hand, simulated, scale, digits in further:
-        lines.append(row(label, *pair(drawn, hand, simulated, scale, digits),
-                         *pair(variant, hand, simulated, scale, digits)))
+        lines.append(row(label, *pair(drawn, hand, simulated, scale, digits)))
 
     shift = wider.benches["vos_v"] - drawn.signs.benches["vos_v"]
     lines += ["", "## Signs on an unbalanced copy", "",
@@ -548,9 +540,8 @@ def main(argv=None):
         netlist = Path(args.netlist).read_text()
         benches = {name: path.read_text() for name, path in BENCHES.items()}
         drawn = check(netlist, "drawn", benches)
-        variant = check(edited(netlist, VARIANT), "variant", benches)
         wider = signs(edited(netlist, WIDER), "wider", benches)
-        write_atomic(args.output, report(drawn, variant, wider, stamp([args.output]), args.netlist))
+        write_atomic(args.output, report(drawn, wider, stamp([args.output]), args.netlist))
     except (BulkdriveError, OSError) as error:
         print(f"bulkdrive.handcheck: error: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ LEVELS = ("nom", "high", "low")
 MIDDLE = 0.3
 RAILS = (0.0, 0.6)
 NODES = ("tail", "p1", "p2", "x", "y", "g7", "g8")
-REQUIRED = ("idd", "vout", "e", "gain_db", "gain_100hz_db", "first_stage_db", "vn_1hz") + tuple(f"node_{n}" for n in NODES)
+REQUIRED = ("idd", "vout", "e", "gain_db", "phase_deg", "gain_100hz_db", "first_stage_db", "vn_1hz") + tuple(f"node_{n}" for n in NODES)
 OPTIONAL = ("ugf_hz", "pm_deg")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -128,14 +128,23 @@ def read_corners(path=LIMITS):
     return corners
 
 
-def models(corner):
-    """The kit's continuous model files for a process corner with its own R and C corners."""
+def models(corner, seed=None):
+    """The kit's continuous model files for a process corner with its own R and C corners.
+
+    With a seed, the devices carry the kit's mismatch, drawn from that seed. signoff's
+    mismatch sample N is the draw of seed N on the same model files.
+    """
     folder = tech.pdk_root() / MODEL_FOLDER
     names = [f"parameters_fet_{corner.process}", f"parameters_res_{corner.res}",
              f"parameters_cap_{corner.cap}", "models_global", "models_fet",
              "models_resistors", "models_capacitors"]
-    lines = [".param mc_mm_switch=0", ".param mc_pr_switch=0", ".param corner_factor=1",
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise StudyError(f"a mismatch seed is a whole number from 1 up, not {seed!r}")
+    switch = 0 if seed is None else 1
+    lines = [f".param mc_mm_switch={switch}", ".param mc_pr_switch=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     for name in names:
         path = folder / f"{name}.spice"
         if not path.is_file():
@@ -251,12 +260,18 @@ def number(value, scale=1.0, digits=1):
 
 
 def held(values, corner, within=1e-3):
-    """Whether the DC loop holds OUT at VDD/2; a lost loop voids the run's other figures."""
-    return abs(values["vout"] - corner.vdd / 2) <= within
+    """Whether the DC loop holds OUT at VDD/2 with INP as the non-inverting input.
+
+    The loop also settles at the unstable middle point of a latch, where INP inverts, so a
+    phase at 1 mHz more than 90 degrees from 0 voids the run's other figures as a lost loop does.
+    """
+    return abs(values["vout"] - corner.vdd / 2) <= within and abs(values["phase_deg"]) < 90
 
 
 def lost(values, corner):
-    return "" if held(values, corner) else " (OUT not held)"
+    if abs(values["vout"] - corner.vdd / 2) > 1e-3:
+        return " (OUT not held)"
+    return "" if held(values, corner) else " (INP inverts)"
 
 
 def cmrr(results, job):
@@ -358,8 +373,9 @@ def report(corners, results, own, made):
         for corner in corners:
             values = middle(corner, design)[0]
             if not held(values, corner):
-                lines.append(row([design.name, corner.name, f"OUT not held at VDD/2 (it rests "
-                                  f"at {values['vout']:.3f} V)", "", "", "", ""]))
+                reason = (f"OUT not held at VDD/2 (it rests at {values['vout']:.3f} V)" if lost(values, corner) == " (OUT not held)"
+                          else f"INP inverts (phase {values['phase_deg']:.1f} degrees at 1 mHz)")
+                lines.append(row([design.name, corner.name, reason, "", "", "", ""]))
                 continue
             ratio, _ = cmrr(results, Job(design, corner, MIDDLE, False))
             lines.append(row([design.name, corner.name, number(values["gain_db"]),

@@ -152,13 +152,13 @@ def test_unequal_capacitor_units_fail():
 
 @pytest.mark.parametrize("phase, sign", [(-179.9, -1), (0.2, 1), (89.0, 1), (91.0, -1)])
 def test_signed_gain_follows_the_phase(phase, sign):
-    check = handcheck.Check(0, 0, 100.0, phase, 0, 0, 0, 0, 0, 0, 1e-12, 1e6, 1e-6, {}, {}, None, {}, 0, 0)
+    check = handcheck.Check(0, 0, 100.0, phase, 0, 0, 0, 0, 0, 0, 1e-12, 1e6, 1e-6, {}, {}, None, {}, 0, 0, 1)
 
     assert handcheck.signed_gain(check) == sign * 100.0
 
 
 def compensation(resistance, gm14=4e-6):
-    return handcheck.Check(0, 0, 0, 0, 0, 0, 0, 0, 1e-6, 0, 10e-12, resistance, gm14, {}, {}, None, {}, 0, 0)
+    return handcheck.Check(0, 0, 0, 0, 0, 0, 0, 0, 1e-6, 0, 10e-12, resistance, gm14, {}, {}, None, {}, 0, 0, 1)
 
 
 def test_output_pole_and_zero():

@@ -18,6 +18,7 @@ node_y = 0.345
 node_g7 = 0.312
 node_g8 = 0.312
 gain_db             =  6.91e+01
+phase_deg = 0.1
 gain_100hz_db = 45.1
 first_stage_db = 37.1
 ugf_hz              =  2.314e+04
@@ -98,9 +99,18 @@ def test_worst_of_nothing_fails():
 
 def test_loop_holds_within_a_millivolt():
     corner = study.Corner("tt_27", "tt", 27, 0.6)
-    assert study.held({"vout": 0.3009}, corner)
-    assert not study.held({"vout": 0.3011}, corner)
-    assert not study.held({"vout": 0.2989}, corner)
+    assert study.held({"vout": 0.3009, "phase_deg": 0.1}, corner)
+    assert not study.held({"vout": 0.3011, "phase_deg": 0.1}, corner)
+    assert not study.held({"vout": 0.2989, "phase_deg": 0.1}, corner)
+
+
+@pytest.mark.parametrize("phase, held", [(-89, True), (89, True), (-91, False), (91, False), (-179.9, False)])
+def test_point_where_inp_inverts_is_not_held(phase, held):
+    corner = study.Corner("tt_27", "tt", 27, 0.6)
+    values = {"vout": 0.3, "phase_deg": phase}
+
+    assert study.held(values, corner) == held
+    assert study.lost(values, corner) == ("" if held else " (INP inverts)")
 
 
 def test_bench_leaves_no_token():

@@ -87,13 +87,13 @@ DEVICES = (
 
     Device("M3", NFET, ("x", "g7", "p1", "VSS"), 33, 1, 3, 0, -560),
     Device("M5", NFET, ("g7", "g7", "p2", "VSS"), 33, 1, 3, 250, -560),
-    Device("M7a", NFET, ("p1", "g7", "VSS", "VSS"), 24, 2, 12, 0, -400),
-    Device("M7b", NFET, ("p2", "g7", "VSS", "VSS"), 10, 2, 5, 250, -400),
+    Device("M7a", NFET, ("p1", "g7", "VSS", "VSS"), 22, 2, 11, 0, -400),
+    Device("M7b", NFET, ("p2", "g7", "VSS", "VSS"), 18, 2, 9, 250, -400),
 
     Device("M4", NFET, ("y", "g8", "p2", "VSS"), 33, 1, 3, 500, -560),
     Device("M6", NFET, ("g8", "g8", "p1", "VSS"), 33, 1, 3, 750, -560),
-    Device("M8a", NFET, ("p2", "g8", "VSS", "VSS"), 24, 2, 12, 500, -400),
-    Device("M8b", NFET, ("p1", "g8", "VSS", "VSS"), 10, 2, 5, 750, -400),
+    Device("M8a", NFET, ("p2", "g8", "VSS", "VSS"), 22, 2, 11, 500, -400),
+    Device("M8b", NFET, ("p1", "g8", "VSS", "VSS"), 18, 2, 9, 750, -400),
 
     Device("M11", PFET, ("xi", "x", "VDD", "VDD"), 18, 2, 2, 250, -180),
     Device("M9", PFET, ("x", "x", "xi", "VDD"), 36, 1, 4, 250, -20),
@@ -106,21 +106,17 @@ DEVICES = (
     Device("Rc", RESISTOR, ("y", "c", "VSS"), 0.35, 170, 1, 1100, -560),
     Device("Cc1", CAPACITOR, ("c", "OUT"), 30, 30, 1, 1100, -400),
     Device("Cc2", CAPACITOR, ("c", "OUT"), 30, 30, 1, 1260, -400),
-    Device("Cc3", CAPACITOR, ("c", "OUT"), 30, 30, 1, 1420, -400),
-    Device("Cc4", CAPACITOR, ("c", "OUT"), 30, 30, 1, 1580, -400),
-    Device("Cc5", CAPACITOR, ("c", "OUT"), 30, 30, 1, 1740, -400),
-    Device("Cc6", CAPACITOR, ("c", "OUT"), 30, 30, 1, 1900, -400),
 )
 
 TITLES = (
     Title("ports", PORT_X - 80, PORT_Y - 80),
     Title("bias and tail, 2:6:1:1 units of 9/2", -20, -1080),
     Title("input pair on the wells", 230, -860),
-    Title("mirror 7, M7a:M7b 12:5, M3:M5 1:1", -20, -640),
-    Title("mirror 8, M8a:M8b 12:5, M4:M6 1:1", 480, -640),
+    Title("mirror 7, M7a:M7b 11:9, M3:M5 1:1", -20, -640),
+    Title("mirror 8, M8a:M8b 11:9, M4:M6 1:1", 480, -640),
     Title("load composites, M11 and M9 as the diode", 230, -260),
     Title("output stage, M13 8 units of 9/2", 1080, -1080),
-    Title("compensation, Rc in series with six 30 x 30 MIM units", 1080, -640),
+    Title("compensation, Rc in series with two 30 x 30 MIM units", 1080, -640),
 )
 
 

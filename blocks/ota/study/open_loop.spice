@@ -34,6 +34,7 @@ let floored = magnitude * (magnitude ge 1e-30) + 1e-30 * (magnitude lt 1e-30)
 let gain = db(floored)
 let phase = 180 / pi * cph(v(out))
 meas ac gain_db find gain at=1e-3
+meas ac phase_deg find phase at=1e-3
 meas ac gain_100hz_db find gain at=100
 let first_stage = db(mag(v(xdut.y)))
 meas ac first_stage_db find first_stage at=1e-3
