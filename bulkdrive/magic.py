@@ -13,9 +13,6 @@ from pathlib import Path
 from . import draw, tech
 from .errors import BulkdriveError, CacheError, DeviceError, MagicError
 
-TIMEOUT_SECONDS = 600
-VERSION_TIMEOUT_SECONDS = 60
-
 
 @dataclass(frozen=True)
 class Device:
@@ -59,21 +56,18 @@ class Device:
         return f"{self.flavour} w={self.w:g} l={self.l:g} nf={self.nf} ({self.cell_name})"
 
 
-def _run(command, timeout, folder=None):
+def _run(command, folder=None):
+    # A closed stdin ends Magic at the end of its script, even one that fails before its quit.
     try:
         return subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise MagicError(f"Magic not found: '{command[0]}' is not on PATH")
-    except subprocess.TimeoutExpired:
-        place = f" in {folder}" if folder else ""
-        raise MagicError(f"'{' '.join(command)}' did not finish within {timeout} s{place}")
 
 
 def magic_version(magic="magic"):
     """Magic's own version string, as `magic --version` prints it."""
-    result = _run([magic, "--version"], VERSION_TIMEOUT_SECONDS)
+    result = _run([magic, "--version"])
     text = result.stdout.strip()
     if result.returncode != 0 or not re.fullmatch(r"\d+\.\d+\.\d+", text):
         raise MagicError(f"'{magic} --version' exited with {result.returncode} and printed "
@@ -140,7 +134,7 @@ def run_magic(script, folder, magic="magic"):
     script_path = Path(folder) / "devices.tcl"
     script_path.write_text(script)
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), script_path.name]
-    result = _run(command, TIMEOUT_SECONDS, folder)
+    result = _run(command, folder)
     log = result.stdout
     (Path(folder) / "magic.out").write_text(log)
     messages = [line for line in log.splitlines()

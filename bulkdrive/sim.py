@@ -15,16 +15,51 @@ NGSPICE = "ngspice"
 DECK = "deck.spice"
 LOG = "ngspice.log"
 OP_DUMP = "op.txt"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 LIB_FILE = "libs.tech/combined/sky130.lib.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# An optran step of 0 turns off ngspice's search for an operating point by a transient. That
+# search ends at a simulated time, not at a count, and after ngspice's own stepping it reports
+# success at 1e12 V on a circuit that has no DC solution (tests/cases/saturating_sink.spice).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\noptran 1 0 0 0 1 0\n"
+
+# count bounds of every run
+# ngspice raises an iteration limit below 100 to 100, so no limit here is set lower.
+LEAST_ITERATION_LIMIT = 100
+# With ngspice 45 the project's decks reach their operating points in 8 to 46 iterations, but
+# the study's pmos_output design needs 145 at sf_m20, and at ss_m20 it reaches its point only
+# by gmin stepping. The ibulk bench's DC sweep needs about 12 a point, the device sweeps about 4.
+OP_ITERATIONS = 2000
+STEP_ITERATIONS = 500
+TIME_POINT_ITERATIONS = 100
+# Step counts of 2 and up select ngspice's fixed stepping. A count of 1 selects its adaptive
+# stepping, which shrinks its steps with no count to end it. Gmin stepping starts at gmin
+# times 10 to the power of the count, so 20 steps start the ibulk bench (gmin 1e-18 S) at 100 S.
+GMIN_STEPS = 20
+SOURCE_STEPS = 20
+# The slew bench writes 4,121 time points at tt. ngspice's `stop after` counts the points of
+# every analysis, so this is also the longest AC, DC or noise sweep a deck may run.
+POINTS = 100_000
+
+BOUND_OPTIONS = ("itl1", "itl2", "itl3", "itl4", "itl5", "itl6", "gminsteps", "srcsteps")
+SETTING_COMMANDS = (".option", ".options", ".opt", "option", "options", "set", "unset")
+# optran would turn the transient search back on, the breakpoint commands would move or
+# drop the point bound, and source would load a circuit without the bounds. A control-language
+# loop ends only on a condition of its own.
+REFUSED_COMMANDS = ("optran", "stop", "resume", "delete", "source", "while", "dowhile", "goto")
 
 # Lines by which ngspice reports a failed load, a failed analysis or a failed measure while
 # still exiting with 0.
 ERROR_LINE = re.compile(
     r"^\s*(error\b|error:|warning from checkvalid|.*\bfailed!\s*$|.*simulation interrupted|"
-    r".*could not find|.*not found\s*$|.*run simulation\(s\) aborted|.*no simulations run)",
+    r".*could not find|.*not found\s*$|.*simulation\(s\) aborted|.*no simulations run|"
+    r"doanalyses:|.*condition met: stop)",
     re.IGNORECASE)
+ABORTED = re.compile(r"^\s*(\w+) simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+INTERRUPTED = re.compile(r"^\s*(\w+) simulation interrupted", re.IGNORECASE | re.MULTILINE)
+POINT_BOUND = re.compile(r"condition met: stop\s+after\s+\d+", re.IGNORECASE)
+ITERATION_LIMIT = re.compile(r"too many iterations without convergence", re.IGNORECASE)
+TIMESTEP = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
 
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vgs", "vds", "vth")
 MOS_PREFIX = "sky130_fd_pr__"
@@ -55,15 +90,142 @@ def error_lines(output):
     return [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
 
 
-def run(deck, folder, ngspice=NGSPICE):
-    """Run a deck in batch mode in its folder and return what ngspice printed.
+@dataclass(frozen=True)
+class Bounds:
+    """The counts that end a ngspice run.
 
-    Fails when ngspice is missing, exits non-zero or prints a line of a failed load,
-    analysis or measure.  Output files the deck writes land in the folder.
+    op_iterations (itl1) bounds the direct solve of an operating point, step_iterations (itl2)
+    each point of a DC sweep and each gmin or source step, time_point_iterations (itl4) each
+    try at a transient time point, and points the points that one analysis writes.
+    """
+
+    op_iterations: int = OP_ITERATIONS
+    step_iterations: int = STEP_ITERATIONS
+    gmin_steps: int = GMIN_STEPS
+    source_steps: int = SOURCE_STEPS
+    time_point_iterations: int = TIME_POINT_ITERATIONS
+    points: int = POINTS
+
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise SimError(f"bound {name} = {value!r} is not a whole number")
+        for name in ("op_iterations", "step_iterations", "time_point_iterations"):
+            if getattr(self, name) < LEAST_ITERATION_LIMIT:
+                raise SimError(f"bound {name} = {getattr(self, name)} is below {LEAST_ITERATION_LIMIT}, "
+                               f"which ngspice raises to {LEAST_ITERATION_LIMIT}")
+        for name in ("gmin_steps", "source_steps"):
+            if getattr(self, name) == 1 or getattr(self, name) < 0:
+                raise SimError(f"bound {name} = {getattr(self, name)}: a step count is 0 (no stepping) "
+                               "or 2 and up; 1 selects ngspice's adaptive stepping, which no count ends")
+        if self.points < 1:
+            raise SimError(f"bound points = {self.points} is below 1")
+
+    def options_line(self):
+        return (f".options itl1={self.op_iterations} itl2={self.step_iterations} "
+                f"itl4={self.time_point_iterations} gminsteps={self.gmin_steps} srcsteps={self.source_steps}")
+
+    def control_block(self):
+        # stop after N is met at an analysis's Nth point, so one more than the bound lets it write
+        # the bound's number of points.
+        return f".control\nstop after {self.points + 1}\n.endc"
+
+    def op_phrase(self):
+        def stepping(kind, count):
+            return f"{kind} stepping ({count} steps)" if count else f"no {kind} stepping"
+        return (f"the operating-point iteration limit itl1 = {self.op_iterations} with "
+                f"{stepping('gmin', self.gmin_steps)} and {stepping('source', self.source_steps)} "
+                f"of up to itl2 = {self.step_iterations} iterations each")
+
+
+BOUNDS = Bounds()
+
+
+def _command_lines(deck):
+    """Each command of the deck as (line number, text, inside a .control block), with the
+    netlist's continuation lines joined to the line they continue."""
+    commands = []
+    inside = False
+    for number, raw in enumerate(deck.splitlines(), 1):
+        line = raw.strip()
+        word = line.split()[0].lower() if line else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif line.startswith("+") and not inside and commands:
+            start, text, _ = commands[-1]
+            commands[-1] = (start, f"{text} {line[1:]}", False)
+        elif line:
+            commands.append((number, line, inside))
+    return commands
+
+
+def check_deck(deck, where):
+    """Refuse a deck that sets a bound itself or runs a command that would escape the bounds."""
+    for number, line, inside in _command_lines(deck):
+        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
+        command = words[0]
+        if command in SETTING_COMMANDS and (inside or command.startswith(".")):
+            named = [key for key in (word.split("=")[0] for word in words[1:]) if key in BOUND_OPTIONS]
+            if named:
+                raise SimError(f"the deck for {where}: line {number} sets {named[0]} ({line!r}); sim.run sets the "
+                               "count bounds of every run, so a deck sets none of its own (pass bounds= "
+                               "to sim.run to change one)")
+        elif inside and (command in REFUSED_COMMANDS or (command == "repeat" and len(words) == 1)):
+            raise SimError(f"the deck for {where}: line {number} runs '{command}' ({line!r}), which would escape "
+                           "the count bounds that sim.run sets")
+
+
+def bounded(deck, bounds=BOUNDS):
+    """The deck with the point bound in a .control block after its title and the other bounds in a
+    .options line before its .end, so that they follow any .options of the deck or its files."""
+    title, _, rest = deck.partition("\n")
+    lines = [title, bounds.control_block(), *rest.rstrip("\n").split("\n")]
+    end = next((index for index in range(len(lines) - 1, 0, -1)
+                if re.fullmatch(r"\s*\.end\s*", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        lines.append(bounds.options_line())
+    else:
+        lines.insert(end, bounds.options_line())
+    return "\n".join(lines) + "\n"
+
+
+def bound_reached(output, bounds=BOUNDS):
+    """The bound that ended a run, in words, or None when the output names none."""
+    interrupted = INTERRUPTED.search(output)
+    if POINT_BOUND.search(output) or interrupted:
+        analysis = interrupted.group(1).lower() if interrupted else None
+        if analysis == "tran":
+            return f"the largest number of transient time points ({bounds.points})"
+        where = f" in the {analysis} analysis" if analysis else ""
+        return f"the largest number of points of one analysis ({bounds.points}){where}"
+    timestep = TIMESTEP.search(output)
+    if timestep:
+        return (f"the least transient time step (timestep too small at time {timestep.group(1)} s) "
+                f"with the time-point iteration limit itl4 = {bounds.time_point_iterations}")
+    if ITERATION_LIMIT.search(output):
+        aborted = ABORTED.search(output)
+        analysis = aborted.group(1).lower() if aborted else None
+        if analysis == "dc":
+            return (f"the DC sweep iteration limit itl2 = {bounds.step_iterations} at a sweep point and then "
+                    + bounds.op_phrase())
+        return bounds.op_phrase()
+    return None
+
+
+def run(deck, folder, ngspice=NGSPICE, bounds=BOUNDS):
+    """Run a deck in batch mode in its folder, bounded by counts, and return what ngspice printed.
+
+    Fails when the deck sets a bound of its own, when ngspice is missing, exits non-zero or
+    prints a line of a failed load, analysis or measure, and names the bound a run reached.
+    Output files the deck writes land in the folder.
     """
     folder = Path(folder)
+    path = folder / DECK
+    check_deck(deck, path)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(deck)
+    path.write_text(bounded(deck, bounds))
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         result = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
@@ -78,8 +240,11 @@ def run(deck, folder, ngspice=NGSPICE):
     errors = error_lines(output)
     if result.returncode != 0 or errors:
         shown = errors or output.strip().splitlines()[-5:]
-        raise SimError(f"ngspice exited with {result.returncode} on {folder / DECK}: "
-                       + " | ".join(shown[:10]) + (f" | ... {len(shown) - 10} more" if len(shown) > 10 else ""))
+        lines = " | ".join(shown[:10]) + (f" | ... {len(shown) - 10} more" if len(shown) > 10 else "")
+        reached = bound_reached(output, bounds)
+        if reached:
+            raise SimError(f"ngspice reached {reached} on {path}: {lines}")
+        raise SimError(f"ngspice exited with {result.returncode} on {path}: {lines}")
     return output
 
 

@@ -1,3 +1,6 @@
+import os
+import subprocess
+
 import klayout.db as db
 import pytest
 
@@ -19,6 +22,20 @@ def fake_magic(folder, text, code, version=VERSION):
     path = folder / f"fake_magic_{code}_{version}"
     path.write_text(f"#!/bin/sh\nif [ \"$1\" = --version ]; then echo '{version}'; exit 0; fi\n"
                     f"echo '{text}'\nexit {code}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def stdin_magic(folder):
+    """A Magic that reads its stdin to the end only when that stdin is closed, and says which."""
+    path = folder / "stdin_magic"
+    path.write_text("#!/bin/sh\n"
+                    "stdin=$(readlink /proc/self/fd/0)\n"
+                    'if [ "$stdin" != /dev/null ]; then echo "stdin is $stdin"; exit 4; fi\n'
+                    "cat > /dev/null\n"
+                    f'if [ "$1" = --version ]; then echo {VERSION}; exit 0; fi\n'
+                    "echo 'read a closed stdin to its end'\n"
+                    "exit 3\n")
     path.chmod(0o755)
     return str(path)
 
@@ -253,3 +270,34 @@ def test_flavour_without_a_generator_carries_magic_message(tmp_path):
 
     assert "invalid command name" in str(error.value)
     assert not cache_paths([device], tmp_path)[device].exists()
+
+
+def test_magic_runs_with_a_closed_stdin_and_no_time_limit(tmp_path, monkeypatch):
+    calls = []
+    real_run = subprocess.run
+
+    def recording_run(command, **options):
+        calls.append(options)
+        return real_run(command, **options)
+
+    monkeypatch.setattr(subprocess, "run", recording_run)
+    magic = stdin_magic(tmp_path)
+
+    # Our own stdin becomes a pipe that never ends, so a Magic that inherited it would say so.
+    read_end, write_end = os.pipe()
+    saved = os.dup(0)
+    os.dup2(read_end, 0)
+    try:
+        version = magic_version(magic)
+        with pytest.raises(MagicError) as error:
+            build_devices([small_device()], tmp_path / "cache", magic=magic)
+    finally:
+        os.dup2(saved, 0)
+        for descriptor in (saved, read_end, write_end):
+            os.close(descriptor)
+
+    assert version == VERSION
+    assert "read a closed stdin to its end" in str(error.value)
+    assert len(calls) >= 2
+    assert all(options["stdin"] is subprocess.DEVNULL for options in calls)
+    assert all("timeout" not in options for options in calls)

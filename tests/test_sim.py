@@ -1,3 +1,6 @@
+import re
+import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -15,6 +18,24 @@ def fake_ngspice(folder, text, code):
     path.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
     path.chmod(0o755)
     return str(path)
+
+
+def printing_ngspice(folder, lines, code=0):
+    """A ngspice that prints the lines and exits with code."""
+    path = folder / f"printing_ngspice_{code}"
+    path.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines) + f"exit {code}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def printed(output, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
 
 
 def two_devices(first, second):
@@ -167,3 +188,205 @@ def test_error_line_fails(tmp_path, line):
 
     assert line.strip() in str(error.value)
     assert (tmp_path / ".spiceinit").read_text() == sim.SPICEINIT
+
+
+# count bounds
+
+def test_deck_without_a_dc_point_ends_at_the_iteration_limits(tmp_path):
+    with pytest.raises(sim.SimError) as error:
+        sim.run(case("no_dc_solution.spice"), tmp_path)
+
+    message = str(error.value)
+    assert message.startswith(f"ngspice reached the operating-point iteration limit itl1 = {sim.OP_ITERATIONS} "
+                              f"with gmin stepping ({sim.GMIN_STEPS} steps) and source stepping "
+                              f"({sim.SOURCE_STEPS} steps) of up to itl2 = {sim.STEP_ITERATIONS} iterations each "
+                              f"on {tmp_path / sim.DECK}: ")
+    log = (tmp_path / sim.LOG).read_text()
+    assert "spice3 gmin stepping failed" in log
+    assert "source stepping failed" in log
+    assert "Transient op" not in log
+
+
+def test_transient_search_for_an_operating_point_stays_off(tmp_path, monkeypatch):
+    deck = case("saturating_sink.spice")
+
+    with pytest.raises(sim.SimError) as error:
+        sim.run(deck, tmp_path / "bounded")
+
+    # No bound names the singular matrix, so the run fails with ngspice's own lines.
+    assert "matrix is singular" in str(error.value)
+    assert "ngspice reached" not in str(error.value)
+    assert "Transient op" not in (tmp_path / "bounded" / sim.LOG).read_text()
+
+    monkeypatch.setattr(sim, "SPICEINIT", sim.SPICEINIT.replace("optran 1 0 0 0 1 0\n", ""))
+    with pytest.raises(sim.SimError):
+        sim.run(deck, tmp_path / "searched")
+
+    assert "Transient op started" in (tmp_path / "searched" / sim.LOG).read_text()
+
+
+def test_transient_search_passes_a_deck_without_a_dc_point(tmp_path):
+    # ngspice alone, with its own stepping and its transient search, as sim.run no longer runs it
+    (tmp_path / "deck.spice").write_text(case("saturating_sink.spice"))
+    (tmp_path / ".spiceinit").write_text(sim.SPICEINIT.replace("optran 1 0 0 0 1 0\n", ""))
+    result = subprocess.run([sim.NGSPICE, "-b", "deck.spice"], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+
+    assert "Transient op finished successfully" in result.stdout + result.stderr
+    assert printed(result.stdout, "v(n)") > 1e9
+
+
+def test_iteration_bound_at_the_need_passes_and_one_below_fails(tmp_path):
+    deck = case("slow_newton.spice")
+    direct = sim.Bounds(gmin_steps=0, source_steps=0)
+    need = int(printed(sim.run(deck, tmp_path / "need", bounds=direct), "Total iterations"))
+
+    # Above ngspice's own floor of 100, so the limit that ends the run is ours.
+    assert need > sim.LEAST_ITERATION_LIMIT
+
+    output = sim.run(deck, tmp_path / "inside", bounds=replace(direct, op_iterations=need))
+
+    assert printed(output, "v(n)") == pytest.approx(1, rel=1e-3)
+
+    with pytest.raises(sim.SimError) as error:
+        sim.run(deck, tmp_path / "past", bounds=replace(direct, op_iterations=need - 1))
+
+    assert str(error.value).startswith(f"ngspice reached the operating-point iteration limit itl1 = {need - 1} "
+                                       "with no gmin stepping and no source stepping")
+    assert str(tmp_path / "past" / sim.DECK) in str(error.value)
+
+
+def test_point_bound_at_the_need_passes_and_one_below_fails(tmp_path):
+    deck = case("rc_points.spice")
+    need = int(printed(sim.run(deck, tmp_path / "need"), "points"))
+
+    assert need > 100
+
+    output = sim.run(deck, tmp_path / "inside", bounds=sim.Bounds(points=need))
+
+    assert int(printed(output, "points")) == need
+
+    with pytest.raises(sim.SimError) as error:
+        sim.run(deck, tmp_path / "past", bounds=sim.Bounds(points=need - 1))
+
+    assert str(error.value).startswith(f"ngspice reached the largest number of points of one analysis "
+                                       f"({need - 1}) on {tmp_path / 'past' / sim.DECK}")
+
+    with pytest.raises(sim.SimError) as error:
+        sim.run(deck, tmp_path / "further", bounds=sim.Bounds(points=need // 2))
+
+    assert str(error.value).startswith(f"ngspice reached the largest number of transient time points "
+                                       f"({need // 2}) on {tmp_path / 'further' / sim.DECK}")
+
+
+def test_ac_sweep_longer_than_the_point_bound_fails(tmp_path):
+    deck = case("rc_ac.spice")
+
+    assert printed(sim.run(deck, tmp_path / "whole"), "points") == 901
+
+    with pytest.raises(sim.SimError) as error:
+        sim.run(deck, tmp_path / "cut", bounds=sim.Bounds(points=500))
+
+    assert "the largest number of points of one analysis (500) in the ac analysis" in str(error.value)
+
+
+def test_runaway_ends_at_the_least_time_step(tmp_path):
+    with pytest.raises(sim.SimError) as error:
+        sim.run(case("runaway.spice"), tmp_path)
+
+    message = str(error.value)
+    assert message.startswith("ngspice reached the least transient time step (timestep too small at time ")
+    assert f"with the time-point iteration limit itl4 = {sim.TIME_POINT_ITERATIONS} on {tmp_path / sim.DECK}" \
+        in message
+
+
+def test_dc_sweep_that_loses_its_point_names_both_limits(tmp_path):
+    with pytest.raises(sim.SimError) as error:
+        sim.run(case("dc_loses_solution.spice"), tmp_path)
+
+    assert str(error.value).startswith(f"ngspice reached the DC sweep iteration limit itl2 = {sim.STEP_ITERATIONS} "
+                                       f"at a sweep point and then the operating-point iteration limit "
+                                       f"itl1 = {sim.OP_ITERATIONS} ")
+
+
+def test_deck_carries_the_bounds_after_its_own_options(tmp_path):
+    deck = "\n".join(["* own options", "r1 a 0 1k", ".options abstol=1e-16 gmin=1e-18", ".control", "op",
+                      ".endc", ".end", ""])
+    bounds = sim.Bounds(op_iterations=300, step_iterations=400, gmin_steps=0, source_steps=30,
+                        time_point_iterations=150, points=77)
+
+    sim.run(deck, tmp_path, printing_ngspice(tmp_path, ["fine"]), bounds=bounds)
+
+    lines = (tmp_path / sim.DECK).read_text().splitlines()
+    assert lines[:4] == ["* own options", ".control", "stop after 78", ".endc"]
+    assert lines[-2:] == [".options itl1=300 itl2=400 itl4=150 gminsteps=0 srcsteps=30", ".end"]
+    assert lines.index(".options abstol=1e-16 gmin=1e-18") < len(lines) - 2
+    assert (tmp_path / ".spiceinit").read_text() == sim.SPICEINIT
+
+
+@pytest.mark.parametrize("lines, number", [
+    ([".options itl1=5000"], 2),
+    ([".OPTION GMINSTEPS = 1"], 2),
+    ([".options abstol=1e-16", "+ srcsteps=1"], 2),
+    ([".control", "option itl4=1000", ".endc"], 3),
+    ([".control", "set itl2 = 1000", ".endc"], 3),
+    ([".control", "optran 1 1 1 100n 10u 0", ".endc"], 3),
+    ([".control", "stop after 10", ".endc"], 3),
+    ([".control", "delete all", ".endc"], 3),
+    ([".control", "resume", ".endc"], 3),
+    ([".control", "source other.spice", ".endc"], 3),
+    ([".control", "repeat", "op", "end", ".endc"], 3),
+    ([".control", "while 1", "op", "end", ".endc"], 3),
+])
+def test_deck_that_would_escape_the_bounds_is_refused(tmp_path, lines, number):
+    deck = "\n".join(["* escape", "r1 a 0 1k", *lines, ".end"])
+
+    with pytest.raises(sim.SimError) as error:
+        sim.run(deck, tmp_path, "/nonexistent/ngspice")
+
+    assert str(error.value).startswith(f"the deck for {tmp_path / sim.DECK}: line {number + 1} ")
+
+
+def test_deck_own_settings_and_counted_loops_pass(tmp_path):
+    deck = "\n".join(["* own settings", "r1 a 0 1k", ".options abstol=1e-16 gmin=1e-18 noopiter",
+                      ".control", "set numdgt=7", "repeat 3", "op", "end", ".endc", ".end"])
+
+    assert sim.run(deck, tmp_path, printing_ngspice(tmp_path, ["fine"])).strip() == "fine"
+
+
+@pytest.mark.parametrize("settings, word", [
+    ({"op_iterations": 99}, "below 100"),
+    ({"step_iterations": 99}, "below 100"),
+    ({"time_point_iterations": 10}, "below 100"),
+    ({"gmin_steps": 1}, "adaptive"),
+    ({"source_steps": 1}, "adaptive"),
+    ({"source_steps": -2}, "0 (no stepping)"),
+    ({"points": 0}, "below 1"),
+    ({"points": 1.5}, "whole number"),
+])
+def test_bound_that_ngspice_would_not_hold_is_refused(settings, word):
+    with pytest.raises(sim.SimError, match=re.escape(word)):
+        sim.Bounds(**settings)
+
+
+@pytest.mark.parametrize("lines, phrase", [
+    (["doAnalyses: Too many iterations without convergence", "op simulation(s) aborted"],
+     "ngspice reached the operating-point iteration limit"),
+    (["doAnalyses: Too many iterations without convergence", "noise simulation(s) aborted"],
+     "ngspice reached the operating-point iteration limit"),
+    (["doAnalyses: Too many iterations without convergence", "dc simulation(s) aborted"],
+     "ngspice reached the DC sweep iteration limit"),
+    (["1 : condition met: stop  after 100001"], "ngspice reached the largest number of points of one analysis"),
+    (["doAnalyses: pause requested", "tran simulation interrupted"],
+     "ngspice reached the largest number of transient time points"),
+    (['doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-20: trouble with node "n"'],
+     "ngspice reached the least transient time step (timestep too small at time 1e-06 s)"),
+    (["doAnalyses: matrix is singular", "op simulation(s) aborted"], "ngspice exited with 0"),
+    (["op simulation(s) aborted"], "ngspice exited with 0"),
+])
+def test_ngspice_lines_map_to_their_bound(tmp_path, lines, phrase):
+    with pytest.raises(sim.SimError) as error:
+        sim.run("* empty\n.end\n", tmp_path, printing_ngspice(tmp_path, ["Circuit: * empty", *lines]))
+
+    assert str(error.value).startswith(phrase)
+    assert str(tmp_path / sim.DECK) in str(error.value)
