@@ -4,14 +4,12 @@
 @DESIGN@
 
 * The DC loop holds OUT at VDD/2 and splits its correction e evenly between the inputs, so
-* the input common mode stays at vicm. The inductor and capacitor open the loop for AC. tanh
-* limits e to 0.3 V as in the ac bench, so a design that the loop cannot hold rests at a
-* bounded point instead of one with its wells far off the rails.
+* the input common mode stays at vicm. The inductor and capacitor open the loop for AC.
 vsupply vdd 0 @VDD@
 ibias ibias 0 dc 35n
 lloop out fb 1e12
 cloop fb 0 1e3
-bloop e 0 v = {0.3 * tanh(1000 * (@VDD@ / 2 - v(fb)) / 0.3)}
+bloop e 0 v = {1000 * (@VDD@ / 2 - v(fb))}
 bpos inp0 0 v = {@VICM@ + 0.5 * v(e)}
 bneg inn0 0 v = {@VICM@ - 0.5 * v(e)}
 vacp inp inp0 dc 0 ac @ACP@

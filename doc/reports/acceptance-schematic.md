@@ -11,11 +11,11 @@ the page adds only where the worst value lies and how far it is from the limit.
 | | |
 |---|---|
 | configuration | `signoff/ota-full.toml`, named ota-full |
-| commit | 1148e57 |
-| started | 2026-12-25 08:58 UTC |
+| commit | baae2e2 |
+| started | 2026-12-25 10:09 UTC |
 | signoff | 1.6c, verdict OPEN, exit status 0 |
 | netlist | schematic |
-| values | 337 in `spec/values.csv` |
+| values | 447 in `spec/values.csv` |
 
 ## Worst case of each row
 
@@ -25,74 +25,70 @@ without a limit shows its range only. The last column is signoff's verdict on th
 
 | row | limit | worst | where | margin | least | greatest | values | signoff |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 60 dB | -600 | tt_27 | -660 | -600 | -600 | 15 | fail, pending |
-| ugf | at least 5 kHz | not measured |  |  |  |  | 0, 15 gave none | fail, pending |
-| pm | at least 50 deg | not measured |  |  |  |  | 0, 15 gave none | fail, pending |
-| idd | at most 800 nA | 452.5 | fs_85 | 347.5 | 315.6 | 452.5 | 15 | pass |
-| cmrr | at least 70 dB | -600 | tt_27 | -670 | -600 | -600 | 15 | fail, pending |
-| gain_rails | at least 40 dB | -600 | tt_27 vicm=0.0 | -640 | -600 | 73 | 30 | fail, pending |
-| gain_mc | at least 60 dB | -600 | tt_27 sample 1 | -660 | -600 | -600 | 40 | fail, pending |
-| ugf_mc | at least 5 kHz | not measured |  |  |  |  | 0, 40 gave none | fail, pending |
-| pm_mc | at least 50 deg | not measured |  |  |  |  | 0, 40 gave none | fail, pending |
-| idd_mc | at most 800 nA | 379.6 | tt_27 sample 2 | 420.4 | 314 | 379.6 | 40 | pass |
-| cmrr_mc | at least 70 dB | -600 | tt_27 sample 1 | -670 | -600 | -600 | 40 | fail, pending |
-| gain_rails_mc | at least 40 dB | -600 | tt_27 vicm=0.0 sample 1 | -640 | -600 | -600 | 80 | fail, pending |
-| offset | at most 10 mV | 32.08 | tt_27, 3sigma of 40 samples | -22.08 | -32.07 | 32.08 | 2 | stretch, missed on the schematic |
-| noise | at most 5e-06 V/rtHz | 1 | tt_27 | -1 | 1 | 1 | 15 | stretch, missed on the schematic |
-| slew | at least 2 V/ms | 2.539 | fs_85 | 0.5394 | 2.539 | 5.613 | 15 | stretch, met on the schematic |
-| psrr | at least 60 dB | -600 | tt_27 | -660 | -600 | -600 | 15 | stretch, missed on the schematic |
+| gain | at least 60 dB | 62.64 | fs_85 | 2.643 | 62.64 | 77.08 | 15 | pass |
+| ugf | at least 5 kHz | 8.886 | fs_85 | 3.886 | 8.886 | 15.78 | 15 | pass |
+| pm | at least 50 deg | 77.34 | ff_27 | 27.34 | 77.34 | 88.99 | 15 | pass |
+| idd | at most 800 nA | 452.8 | fs_85 | 347.2 | 316.4 | 452.8 | 15 | pass |
+| cmrr | at least 70 dB | 24.83 | fs_85 | -45.17 | 24.83 | 83.28 | 15 | fail, pending |
+| gain_rails | at least 40 dB | 54.34 | fs_85 vicm=0.0 | 14.34 | 54.34 | 78.38 | 30 | pass |
+| gain_mc | at least 60 dB | 73.37 | tt_27 sample 13 | 13.37 | 73.37 | 79.04 | 40 | pass |
+| ugf_mc | at least 5 kHz | 11.83 | tt_27 sample 15 | 6.83 | 11.83 | 15.14 | 40 | pass |
+| pm_mc | at least 50 deg | 79.47 | tt_27 sample 15 | 29.47 | 79.47 | 84.48 | 40 | pass |
+| idd_mc | at most 800 nA | 379.9 | tt_27 sample 2 | 420.1 | 314.3 | 379.9 | 40 | pass |
+| cmrr_mc | at least 70 dB | 38.89 | tt_27 sample 1 | -31.11 | 38.89 | 95.21 | 40 | fail, pending |
+| gain_rails_mc | at least 40 dB | 72.25 | tt_27 vicm=0.6 sample 13 | 32.25 | 72.25 | 79.88 | 80 | pass |
+| offset | at most 10 mV | 31.52 | tt_27, 3sigma of 40 samples | -21.52 | -31.67 | 31.52 | 2 | stretch, missed on the schematic |
+| noise | at most 5 uV/rtHz | 18.57 | fs_85 | -13.57 | 12.23 | 18.57 | 15 | stretch, missed on the schematic |
+| slew | at least 2 V/ms | 5.46 | fs_85 | 3.46 | 5.46 | 8.067 | 15 | stretch, met on the schematic |
+| psrr | at least 60 dB | 26.16 | sf_m20 | -33.84 | 26.16 | 45.91 | 15 | stretch, missed on the schematic |
 | area | at most 100000 um2 | not measured |  |  |  |  | 0, 1 gave none | stretch, not measured |
-| ibulk | no limit |  |  |  | 0.0009234 | 237.4 | 15 | stretch, measured on the schematic |
+| ibulk | no limit |  |  |  | 0.0008307 | 216.5 | 15 | stretch, measured on the schematic |
 
 Rows with places that gave no value, in signoff's words:
 
-- ugf: 15 of 15 runs gave no value: at tt_27, no line 'ugf_hz = number' was printed (only: vinp_v, vinn_v, e_v, vout_v, loop_gain, phase_low_deg, gain_db)
-- pm: 15 of 15 runs gave no value: at tt_27, no line 'pm_deg = number' was printed (only: vinp_v, vinn_v, e_v, vout_v, loop_gain, phase_low_deg, gain_db)
-- ugf_mc: 40 of 40 runs gave no value: at tt_27 sample 1, no line 'ugf_hz = number' was printed (only: vinp_v, vinn_v, e_v, vout_v, loop_gain, phase_low_deg, gain_db)
-- pm_mc: 40 of 40 runs gave no value: at tt_27 sample 1, no line 'pm_deg = number' was printed (only: vinp_v, vinn_v, e_v, vout_v, loop_gain, phase_low_deg, gain_db)
 - area: ota has no layout yet
 
 ## Every corner
 
 The binding rows, where "none" marks a run that gave no value.
 
-| corner | gain (dB) | ugf (Hz) | pm (deg) | idd (nA) | cmrr (dB) | gain_rails vicm=0.0 (dB) | gain_rails vicm=0.6 (dB) |
+| corner | gain (dB) | ugf (kHz) | pm (deg) | idd (nA) | cmrr (dB) | gain_rails vicm=0.0 (dB) | gain_rails vicm=0.6 (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | -600 | none | none | 349 | -600 | -600 | -600 |
-| tt_m20 | -600 | none | none | 334.6 | -600 | -600 | -600 |
-| tt_85 | -600 | none | none | 365.4 | -600 | -600 | -600 |
-| ss_27 | -600 | none | none | 339.7 | -600 | -600 | -600 |
-| ss_m20 | -600 | none | none | 324.2 | -600 | -600 | -600 |
-| ss_85 | -600 | none | none | 354.7 | -600 | -600 | -600 |
-| ff_27 | -600 | none | none | 359.4 | -600 | -600 | -600 |
-| ff_m20 | -600 | none | none | 344.9 | -600 | -600 | -600 |
-| ff_85 | -600 | none | none | 387.9 | -600 | 73 | -600 |
-| sf_27 | -600 | none | none | 335.2 | -600 | -600 | -600 |
-| sf_m20 | -600 | none | none | 315.6 | -600 | -600 | -600 |
-| sf_85 | -600 | none | none | 350.6 | -600 | -600 | -600 |
-| fs_27 | -600 | none | none | 367 | -600 | -600 | -600 |
-| fs_m20 | -600 | none | none | 350.6 | -600 | -600 | -600 |
-| fs_85 | -600 | none | none | 452.5 | -600 | 57.61 | -600 |
+| tt_27 | 74.78 | 13.32 | 82.01 | 349.2 | 79.94 | 75.81 | 73.67 |
+| tt_m20 | 73.32 | 14.01 | 84.32 | 334.9 | 63.23 | 74.98 | 71.86 |
+| tt_85 | 74.23 | 11.91 | 79.96 | 365.7 | 81.81 | 71.59 | 74.23 |
+| ss_27 | 74.23 | 12.38 | 86.73 | 340 | 67.24 | 75.64 | 72.92 |
+| ss_m20 | 72.25 | 12.95 | 88.99 | 324.5 | 57.92 | 74.11 | 70.46 |
+| ss_85 | 75.07 | 11.22 | 84.09 | 354.9 | 82.76 | 75.23 | 74.27 |
+| ff_27 | 74.77 | 14.39 | 77.34 | 359.6 | 76.66 | 74.59 | 74 |
+| ff_m20 | 73.95 | 15.21 | 79.46 | 345.2 | 71.03 | 75.34 | 72.65 |
+| ff_85 | 69.69 | 12.05 | 77.71 | 388.2 | 43.46 | 61.8 | 72.12 |
+| sf_27 | 76.82 | 15.65 | 80.45 | 335.5 | 67.5 | 78.38 | 75.3 |
+| sf_m20 | 75.54 | 15.78 | 82.01 | 316.4 | 54.03 | 77.65 | 72.93 |
+| sf_85 | 77.08 | 14.16 | 77.82 | 350.8 | 83.28 | 77.68 | 76.09 |
+| fs_27 | 71.13 | 11.09 | 83.25 | 367.3 | 80.75 | 69.35 | 70.76 |
+| fs_m20 | 69.5 | 11.76 | 84.96 | 350.9 | 69.77 | 70.67 | 68.31 |
+| fs_85 | 62.64 | 8.886 | 86.43 | 452.8 | 24.83 | 54.34 | 66.4 |
 
 The stretch rows, printed only.
 
-| corner | noise (V/rtHz) | slew (V/ms) | psrr (dB) | ibulk (pA) |
+| corner | noise (uV/rtHz) | slew (V/ms) | psrr (dB) | ibulk (pA) |
 |---|---|---|---|---|
-| tt_27 | 1 | 5.182 | -600 | 0.9169 |
-| tt_m20 | 1 | 5.021 | -600 | 0.03127 |
-| tt_85 | 1 | 5.354 | -600 | 24.03 |
-| ss_27 | 1 | 4.795 | -600 | 5.214 |
-| ss_m20 | 1 | 4.627 | -600 | 0.2412 |
-| ss_85 | 1 | 4.937 | -600 | 93.1 |
-| ff_27 | 1 | 5.613 | -600 | 0.1672 |
-| ff_m20 | 1 | 5.441 | -600 | 0.003976 |
-| ff_85 | 1 | 5.385 | -600 | 8.969 |
-| sf_27 | 1 | 5.245 | -600 | 16.04 |
-| sf_m20 | 1 | 4.887 | -600 | 0.9174 |
-| sf_85 | 1 | 5.391 | -600 | 237.4 |
-| fs_27 | 1 | 5.188 | -600 | 0.05171 |
-| fs_m20 | 1 | 5.001 | -600 | 0.0009234 |
-| fs_85 | 1 | 2.539 | -600 | 13.13 |
+| tt_27 | 14.73 | 6.883 | 43.1 | 0.8347 |
+| tt_m20 | 13.79 | 6.497 | 40.94 | 0.02806 |
+| tt_85 | 16.22 | 7.339 | 43.43 | 22.04 |
+| ss_27 | 13.98 | 6.453 | 42.14 | 4.703 |
+| ss_m20 | 12.94 | 6.063 | 37.21 | 0.2126 |
+| ss_85 | 15.48 | 6.884 | 43.79 | 84.76 |
+| ff_27 | 15.52 | 7.356 | 43.31 | 0.1518 |
+| ff_m20 | 14.67 | 6.962 | 42.06 | 0.003574 |
+| ff_85 | 17.21 | 8.067 | 42.48 | 8.928 |
+| sf_27 | 13.43 | 7.038 | 43.83 | 14.4 |
+| sf_m20 | 12.23 | 6.637 | 26.16 | 0.7543 |
+| sf_85 | 14.95 | 7.38 | 45.91 | 216.5 |
+| fs_27 | 16.21 | 6.789 | 39.76 | 0.04751 |
+| fs_m20 | 15.38 | 6.355 | 37.65 | 0.0008307 |
+| fs_85 | 18.57 | 5.46 | 45.01 | 15.21 |
 
 ## Mismatch
 
@@ -101,17 +97,17 @@ and the worst sample is the one nearest to the limit or furthest past it.
 
 | row | unit | samples | mean | sigma | least | greatest | worst sample | margin |
 |---|---|---|---|---|---|---|---|---|
-| gain_mc | dB | 40 of 40 | -600 | 0 | -600 | -600 | 1 | -660 |
-| ugf_mc | Hz | 0 of 40 |  |  |  |  |  |  |
-| pm_mc | deg | 0 of 40 |  |  |  |  |  |  |
-| idd_mc | nA | 40 of 40 | 351.9 | 13.85 | 314 | 379.6 | 2 | 420.4 |
-| cmrr_mc | dB | 40 of 40 | -600 | 0 | -600 | -600 | 1 | -670 |
-| gain_rails_mc vicm=0.0 | dB | 40 of 40 | -600 | 0 | -600 | -600 | 1 | -640 |
-| gain_rails_mc vicm=0.6 | dB | 40 of 40 | -600 | 0 | -600 | -600 | 1 | -640 |
+| gain_mc | dB | 40 of 40 | 75.1 | 1.327 | 73.37 | 79.04 | 13 | 13.37 |
+| ugf_mc | kHz | 40 of 40 | 13.59 | 0.8351 | 11.83 | 15.14 | 15 | 6.83 |
+| pm_mc | deg | 40 of 40 | 82 | 1.034 | 79.47 | 84.48 | 15 | 29.47 |
+| idd_mc | nA | 40 of 40 | 352.1 | 13.87 | 314.3 | 379.9 | 2 | 420.1 |
+| cmrr_mc | dB | 40 of 40 | 51.69 | 11.48 | 38.89 | 95.21 | 1 | -31.11 |
+| gain_rails_mc vicm=0.0 | dB | 40 of 40 | 76.12 | 1.276 | 74.45 | 79.88 | 13 | 34.45 |
+| gain_rails_mc vicm=0.6 | dB | 40 of 40 | 73.99 | 1.329 | 72.25 | 77.93 | 13 | 32.25 |
 
 Rows judged on a statistic, where signoff prints the mean less and plus the spread. The
 mean and sigma here are worked back from those two bounds.
 
 | row | unit | statistic | samples | mean | sigma | bounds | limit | margin |
 |---|---|---|---|---|---|---|---|---|
-| offset | mV | 3sigma | 40 | 0.001766 | 10.69 | -32.07 to 32.08 | at most 10 | -22.08 |
+| offset | mV | 3sigma | 40 | -0.07638 | 10.53 | -31.67 to 31.52 | at most 10 | -21.52 |

@@ -2,47 +2,47 @@
 
 # Hand checks of the OTA schematic at tt, 27 C
 
-Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 08:36 UTC at 7c4a10e, from `build/netlist/ota.spice` and the benches in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses only the gm, gmbs and gds of the operating point that the same run dumps (`bulkdrive.sim`). The variant has M7b and M8b at 10 units in place of 5. Where the hand gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a phase margin.
+Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 10:08 UTC at b5cfc49, from `build/netlist/ota.spice` and the benches in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses only the gm, gmbs and gds of the operating point that the same run dumps (`bulkdrive.sim`). Where the hand gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a phase margin.
 
-| figure | drawn, by hand | drawn, simulated | variant, by hand | variant, simulated |
-|---|---|---|---|---|
-| idd (nA), branch sum against the op bench | 349.0 | 349.0 | 349.4 | 349.4 |
-| second stage v(out)/v(y), -gm14/(gds13 + gds14) | -39.7 | -39.7 | -39.7 | -39.7 |
-| gain v(out)/v(inp), nodal solve against AC | -2850 | -2850 | 4515 | 4511 |
-| phase of the gain at 1 mHz (deg) | 180.0 | -179.9 | 0.0 | 0.0 |
-| fold conductance G (uS) | 0.277 | none | 1.195 | none |
-| Gm, drawn from Y held at 0 V (uS) | 1.257 | none | 0.301 | none |
-| conductance at Y with the inputs at rest (nS) | -17.51 | none | 2.65 | none |
-| UGF (kHz), Gm/(2 pi Cc) against the bench | none | none | 4.39 | 4.43 |
-| phase margin (deg), output pole and zero against the bench | none | none | 100.3 | 98.4 |
-
-| element | drawn | variant |
+| figure | by hand | simulated |
 |---|---|---|
-| Cc (pF), six units measured in the run | 10.91 | 10.91 |
-| Rc (MOhm), measured in the run | 1.254 | 1.254 |
-| gm14 (uS) | 3.778 | 3.778 |
-| output pole gm14/(2 pi CL) (kHz) | 40.1 | 40.1 |
-| zero 1/(2 pi Cc (Rc - 1/gm14)) (kHz) | 14.8 | 14.8 |
-| e of the DC loop (mV) | 0.500 | -0.290 |
+| idd (nA), branch sum against the op bench | 349.2 | 349.2 |
+| second stage v(out)/v(y), -gm14/(gds13 + gds14) | -39.7 | -39.7 |
+| gain v(out)/v(inp), nodal solve against AC | 5489 | 5484 |
+| phase of the gain at 1 mHz (deg) | 0.0 | 0.1 |
+| fold conductance G (uS) | 1.124 | none |
+| Gm, drawn from Y held at 0 V (uS) | 0.318 | none |
+| conductance at Y with the inputs at rest (nS) | 2.30 | none |
+| UGF (kHz), Gm/(2 pi Cc) against the bench | 13.90 | 13.32 |
+| phase margin (deg), output pole and zero against the bench | 88.3 | 82.0 |
+
+| element | value |
+|---|---|
+| Cc (pF), 2 units measured in the run | 3.64 |
+| Rc (MOhm), measured in the run | 1.254 |
+| gm14 (uS) | 3.778 |
+| output pole gm14/(2 pi CL) (kHz) | 40.1 |
+| zero 1/(2 pi Cc (Rc - 1/gm14)) (kHz) | 44.3 |
+| e of the DC loop (mV) | -0.235 |
 
 ## Rejection, noise and slew
 
 The rejection ratios are signed, the common-mode or supply gain over the differential gain at 1 mHz, and the hand figures come from the same nodal solve with both inputs, or VDD, at 1 V. The bench floors CMRR and PSRR where INP inverts, so this table takes both from the printed ratios. For the noise, each device alone at its drain current gives gm times its gate noise at 1 Hz (`device_noise_deck`, the well at the source and the drain at the gate), and the nodal solve refers that current to INP. The pair's thermal term is shot noise, 2qI, referred the same way. The rising slew is M13's current into the load and Cc with Y held near VSS.
 
-| figure | drawn, by hand | drawn, simulated | variant, by hand | variant, simulated |
-|---|---|---|---|---|
-| common-mode over differential gain (1e-3) | -0.2368 | -0.2368 | 0.1276 | 0.1275 |
-| CMRR from that ratio (dB) | 72.5 | 72.5 | 77.9 | 77.9 |
-| tail per volt of common mode, gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.216 | 0.213 | 0.215 | 0.212 |
-| VDD over differential gain (1e-3) | 13.947 | 13.945 | -8.541 | -8.548 |
-| PSRR from that ratio (dB) | 37.1 | 37.1 | 41.4 | 41.4 |
-| gain from VDD, second stage times Y per volt of VDD | -40.2 | -39.7 | -39.0 | -38.6 |
-| noise at 1 Hz (uV/rtHz), every device against the bench | 17.12 | 16.91 | 14.52 | 14.26 |
-| of which the input pair M1 and M2 | 5.39 | none | 5.40 | none |
-| of which the pair's thermal term, 2qI | 0.534 | none | 0.535 | none |
-| of which the lower fold devices M7a, M7b, M8a and M8b | 14.08 | none | 12.44 | none |
-| rising slew (V/ms), I13/(CL + Cc) against the bench | 5.38 | 5.18 | 5.38 | 4.13 |
-| falling slew (V/ms) | none | 7.51 | none | 3.29 |
+| figure | by hand | simulated |
+|---|---|---|
+| common-mode over differential gain (1e-3) | 0.1008 | 0.1007 |
+| CMRR from that ratio (dB) | 79.9 | 79.9 |
+| tail per volt of common mode, gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.215 | 0.213 |
+| VDD over differential gain (1e-3) | -6.995 | -7.001 |
+| PSRR from that ratio (dB) | 43.1 | 43.1 |
+| gain from VDD, second stage times Y per volt of VDD | -38.8 | -38.4 |
+| noise at 1 Hz (uV/rtHz), every device against the bench | 14.97 | 14.73 |
+| of which the input pair M1 and M2 | 5.40 | none |
+| of which the pair's thermal term, 2qI | 0.534 | none |
+| of which the lower fold devices M7a, M7b, M8a and M8b | 13.02 | none |
+| rising slew (V/ms), I13/(CL + Cc) against the bench | 7.49 | 6.88 |
+| falling slew (V/ms) | none | 11.26 |
 
 ## Signs on an unbalanced copy
 
@@ -50,6 +50,6 @@ The rejection ratios are signed, the common-mode or supply gain over the differe
 
 | figure | by hand | simulated |
 |---|---|---|
-| offset shift of the copy against the drawn design (mV) | 38.13 | 34.03 |
-| common-mode over differential gain of the copy (1e-3) | 14.124 | 14.124 |
-| VDD over differential gain of the copy (1e-3) | 14.273 | 14.271 |
+| offset shift of the copy against the drawn design (mV) | 38.19 | 34.08 |
+| common-mode over differential gain of the copy (1e-3) | 14.443 | 14.443 |
+| VDD over differential gain of the copy (1e-3) | -6.354 | -6.361 |
