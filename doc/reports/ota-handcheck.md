@@ -2,7 +2,7 @@
 
 # Hand checks of the OTA schematic at tt, 27 C
 
-Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 10:08 UTC at b5cfc49, from `build/netlist/ota.spice` and the benches in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses only the gm, gmbs and gds of the operating point that the same run dumps (`bulkdrive.sim`). Where the hand gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a phase margin.
+Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 10:14 UTC at 818c520, from `build/netlist/ota.spice` and the benches in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses only the gm, gmbs and gds of the operating point that the same run dumps (`bulkdrive.sim`). Where the hand gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a phase margin.
 
 | figure | by hand | simulated |
 |---|---|---|

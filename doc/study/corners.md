@@ -2,7 +2,7 @@
 
 # Study runs of the OTA over the short-form corners
 
-Made by `make study (python -m bulkdrive.study)` on 2026-12-25 10:06 UTC at commit b5cfc49. Each run is the open-loop bench `blocks/ota/study/open_loop.spice` with the kit's continuous models at the corner's device, resistor and capacitor corners, one thread, no mismatch. `e` is the differential input the DC loop needs to hold OUT at VDD/2, and CMRR is the differential gain over the gain with the same AC signal on both inputs, both at 1 mHz.
+Made by `make study (python -m bulkdrive.study)` on 2026-12-25 10:13 UTC at commit 818c520. Each run is the open-loop bench `blocks/ota/study/open_loop.spice` with the kit's continuous models at the corner's device, resistor and capacitor corners, one thread, no mismatch. `e` is the differential input the DC loop needs to hold OUT at VDD/2, and CMRR is the differential gain over the gain with the same AC signal on both inputs, both at 1 mHz.
 
 ## Sized design at vicm = 0.3 V
 
@@ -121,9 +121,9 @@ As BSIM4 reports it, in each device's own polarity.
 | gates_vss | sf_m20 | 75.6 | 15.75 | 81.6 | -2.31 | 55.5 |
 | gates_vss | fs_85 | 54.3 | 4.92 | 88.1 | 86.20 | 13.0 |
 | pmos_output | tt_27 | 78.8 | 12.66 | 69.7 | -0.01 | 108.2 |
-| pmos_output | ss_m20 | OUT not held at VDD/2 (it rests at 0.273 V) |  |  |  |  |
+| pmos_output | ss_m20 | 75.1 | 12.29 | 75.2 | 0.05 | 89.7 |
 | pmos_output | ff_85 | 45.5 | 9.86 | 72.0 | -2.79 | 59.6 |
-| pmos_output | sf_m20 | 56.6 | 13.64 | 63.7 | 0.55 | 68.0 |
+| pmos_output | sf_m20 | OUT not held at VDD/2 (it rests at 0.299 V) |  |  |  |  |
 | pmos_output | fs_85 | 25.8 | 3.86 | 89.7 | -34.75 | 26.3 |
 
 ## Decks with their own bench, tt at 27 C
