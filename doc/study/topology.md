@@ -84,7 +84,13 @@ where gds of the lower devices is their triode conductance at the fold voltage. 
 -gm7a is the recycling: the current of one side, copied N times into the other, returns to
 the first side with the sign that adds. G is a difference of terms several times larger
 than itself, which makes Gm high and sensitive, and G must stay positive at every corner and
-over mismatch, or the fold nodes latch. For a common-mode signal the gates move with both
+over mismatch, or the fold nodes latch. A positive G is not enough, though. The first sizing,
+with the lower rows at 12:5, had G = +0.28 uS at the point where the benches held it and still
+latched. What decides is the loop of the cross-coupled mirrors (P2, composite 7, M7a into P1,
+composite 8, M8a into P2), whose gain at DC we take as the larger of its return ratios with
+the loop opened at the gate of M7a or of M8a. Above 1 the first stage latches.
+[latch.md](latch.md) gives that figure at every corner and over mismatch, and
+[sizing.md](sizing.md) how it bounds N. For a common-mode signal the gates move with both
 fold nodes together, G has +gm7a instead, and the two sides' currents cancel at Y when the
 halves are equal and the load mirror copies with a gain of 1.
 
@@ -92,7 +98,7 @@ halves are equal and the load mirror copies with a gain of 1.
 
 | equation and term | in our netlist | maps |
 |---|---|---|
-| (1) N | M7a:M7b and M8a:M8b lower-row ratio, 12:5 in the sized design | yes |
+| (1) N | M7a:M7b and M8a:M8b lower-row ratio, 11:9 in the sized design | yes |
 | (1) (N+1) gmb1 | Gm = gmb1 2 gm3/G from the half-circuit above; (N+1) is not a factor of it | no, see below |
 | (1) gm14, go13 + go14 | output driver M14 and load M13 at OUT | yes |
 | (1) L + K | conductance at Y | yes, with L short of the cross-coupling |
@@ -112,14 +118,20 @@ halves are equal and the load mirror copies with a gain of 1.
 Where the terms do not map, this is why.
 
 - **(N+1).** In our netlist the recycling gain is 2 gm3 / G. It equals N+1 only for one
-  ratio of currents and triode conductances, not in general. At the sized point it is 3.6 in
-  the study run against N+1 = 3.4, which is near by sizing, not by identity. The split
+  ratio of currents and triode conductances, not in general. On the working design at tt_27
+  it is 0.92 against N+1 = 2.22, from the operating point in [corners.md](corners.md) (2 gm3
+  = 1.038 uS over G = 1.124 uS). The first sizing's 3.6 against 3.4 was taken at the unstable
+  point of its latch and is withdrawn. The split
   input of the recycling folded cascode would give N+1 exactly, but the text names only M1
   and M2 as inputs, so we kept them whole.
 - **L and the cross-coupling.** L treats P2 as a node held by gm5 + gmb5 + GO. In our
-  netlist P2 also feeds back through g7, M7a, P1, g8 and M8a to itself, which raises its
-  impedance and lowers the cascode's output resistance. The sized run's first-stage gain is
-  37.1 dB where L + K gives 45.7 dB.
+  netlist P2 also feeds back through g7, M7a, P1, g8 and M8a to itself, with a loop gain of
+  0.74 at tt_27 ([latch.md](latch.md)), which raises its impedance and with it the
+  cascode's output resistance. From the operating point at tt_27, L = 4.45 nS and K = 2.78
+  nS, which with the hand checks' Gm of 0.318 uS give 32.9 dB for the first stage. The run
+  gives 42.8 dB, and the nodal solve of the hand checks, which keeps the cross-coupling,
+  finds 2.30 nS at Y and the same 42.8 dB. The first sizing's 37.1 dB against 45.7 dB was
+  taken at the unstable point of its latch and is withdrawn.
 - **go1 in GO.** M1 drains into P1. We read go1 as a half-circuit lumping of both input
   devices and keep it out.
 - **go14 in (4).** The output stage does not load the first stage at low frequency, so the
@@ -131,7 +143,7 @@ Where the terms do not map, this is why.
   and side 2. That needs equal halves (mirror 7 equal to mirror 8, M3 equal to M4) and a load
   mirror whose small-signal gain gm12/gm11 is 1, which holds only while Y sits at the voltage
   of X. So the balance we design to is symmetry and Y at X. The paper's condition would also
-  need I8a = I3 in weak inversion, which our currents do not meet (NJ = 61.8 nA against
+  need I8a = I3 in weak inversion, which our currents do not meet (NJ = 48.2 nA against
   Ic = 17.5 nA in the sized design).
 
 ## Readings tried and rejected
@@ -153,7 +165,7 @@ sizes, with M1 and M2 at 40/1 (the pair cell's m size), M3 and M4 at 46.7/5 (M5 
 the mirror ratio), M14 at 20/1 as a first guess, Rc as a 0.35 by 95 um `res_xhigh_po` and Cc
 as one 47.4 um square `cap_mim_m3_1`. Its own bench holds OUT at the input common mode with
 a DC loop and runs AC from INP at tt, 27 C, VDD 0.6 V and 35 nA. The study run (`make study`
-at commit f3ec1df, [corners.md](corners.md)) gives:
+at commit 818c520, [corners.md](corners.md)) gives, as it did at f3ec1df:
 
 | figure | value |
 |---|---|
