@@ -298,26 +298,31 @@ def report(corners, results, own, made):
              f"`{BENCH}` with the kit's continuous models at the corner's device, resistor and "
              "capacitor corners, one thread, no mismatch. `e` is the differential input the DC "
              "loop needs to hold OUT at VDD/2, and CMRR is the differential gain over the gain "
-             "with the same AC signal on both inputs, both at 1 mHz."]
+             "with the same AC signal on both inputs, both at 1 mHz. A run whose phase at 1 mHz "
+             "lies more than 90 degrees from 0 is marked as one where INP inverts, the unstable "
+             "middle point of a latch, and its figures do not count. The study runs before commit "
+             "b5cfc49 lacked that mark, and their figures for the first sizing, with the lower rows "
+             "at 12:5, were taken at such a point and are withdrawn."]
     sized = DESIGNS[0]
 
     def middle(corner, design=sized):
         return results[Job(design, corner, MIDDLE, False)]
 
     lines += section("Sized design at vicm = 0.3 V",
-                     ["corner", "idd (nA)", "gain (dB)", "UGF (kHz)", "PM (deg)", "e (mV)",
-                      "CM gain (dB)", "CMRR (dB)", "noise at 1 Hz (uV/rtHz)"])
+                     ["corner", "idd (nA)", "gain (dB)", "phase at 1 mHz (deg)", "UGF (kHz)", "PM (deg)",
+                      "e (mV)", "CM gain (dB)", "CMRR (dB)", "noise at 1 Hz (uV/rtHz)"])
     rows = []
     for corner in corners:
         values = middle(corner)[0]
         ratio, common = cmrr(results, Job(sized, corner, MIDDLE, False))
         rows.append((values, ratio))
         lines.append(row([corner.name + lost(values, corner), number(values["idd"], 1e9),
-                          number(values["gain_db"]), number(values["ugf_hz"], 1e-3, 2),
+                          number(values["gain_db"]), number(values["phase_deg"], 1, 2),
+                          number(values["ugf_hz"], 1e-3, 2),
                           number(values["pm_deg"]), number(values["e"], 1e3, 2), number(common),
                           number(ratio), number(values["vn_1hz"], 1e6)]))
     lines.append(row(["worst", number(worst((r[0]["idd"] for r in rows), max), 1e9),
-                      number(worst((r[0]["gain_db"] for r in rows), min)),
+                      number(worst((r[0]["gain_db"] for r in rows), min)), "",
                       number(worst((r[0]["ugf_hz"] for r in rows), min), 1e-3, 2),
                       number(worst((r[0]["pm_deg"] for r in rows), min)), "", "",
                       number(worst((r[1] for r in rows), min)),
@@ -399,7 +404,7 @@ def report(corners, results, own, made):
                      f"From `{NOISE}`, each device alone at its current in the sized design, at 1 Hz.")
     lines += [row([f"input pfet_01v8_lvt 40/1 at 52.5 nA (gmb {noise['gmb_in'] * 1e6:.3f} uS)",
                    f"{noise['gm_in'] * 1e6:.3f}", f"{noise['vn_in'] * 1e6:.2f}"]),
-              row(["lower nfet_01v8_lvt 24/2 at 61.8 nA", f"{noise['gm_lower'] * 1e6:.3f}",
+              row(["lower nfet_01v8_lvt 22/2 at 48.2 nA", f"{noise['gm_lower'] * 1e6:.3f}",
                    f"{noise['vn_lower'] * 1e6:.2f}"]),
               row(["bias pfet_01v8_lvt 9/2 at 17.5 nA", f"{noise['gm_unit'] * 1e6:.3f}",
                    f"{noise['vn_unit'] * 1e6:.2f}"])]

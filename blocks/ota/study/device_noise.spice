@@ -10,9 +10,9 @@ lin din gdc 1e12
 cin gdc vdd 1e3
 vgin gin gdc dc 0 ac 1
 
-* lower fold device, 61.8 nA
-xlo dlo glo 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=12
-ilo vdd dlo 61.8n
+* lower fold device, 48.2 nA
+xlo dlo glo 0 0 sky130_fd_pr__nfet_01v8_lvt w=22 l=2 nf=11
+ilo vdd dlo 48.2n
 llo dlo gldc 1e12
 clo gldc 0 1e3
 vglo glo gldc dc 0 ac 1
