@@ -2,18 +2,18 @@
 
 # Study runs of the OTA over the short-form corners
 
-Made by `make study (python -m bulkdrive.study)` on 2026-12-25 10:13 UTC at commit 818c520. Each run is the open-loop bench `blocks/ota/study/open_loop.spice` with the kit's continuous models at the corner's device, resistor and capacitor corners, one thread, no mismatch. `e` is the differential input the DC loop needs to hold OUT at VDD/2, and CMRR is the differential gain over the gain with the same AC signal on both inputs, both at 1 mHz.
+Made by `make study (python -m bulkdrive.study)` on 2026-12-25 10:17 UTC at commit 081a5cc. Each run is the open-loop bench `blocks/ota/study/open_loop.spice` with the kit's continuous models at the corner's device, resistor and capacitor corners, one thread, no mismatch. `e` is the differential input the DC loop needs to hold OUT at VDD/2, and CMRR is the differential gain over the gain with the same AC signal on both inputs, both at 1 mHz. A run whose phase at 1 mHz lies more than 90 degrees from 0 is marked as one where INP inverts, the unstable middle point of a latch, and its figures do not count. The study runs before commit b5cfc49 lacked that mark, and their figures for the first sizing, with the lower rows at 12:5, were taken at such a point and are withdrawn.
 
 ## Sized design at vicm = 0.3 V
 
-| corner | idd (nA) | gain (dB) | UGF (kHz) | PM (deg) | e (mV) | CM gain (dB) | CMRR (dB) | noise at 1 Hz (uV/rtHz) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27 | 349.2 | 74.8 | 13.33 | 82.4 | -0.24 | -5.2 | 79.9 | 14.7 |
-| ss_m20 | 324.5 | 72.3 | 12.96 | 89.4 | -1.82 | 14.3 | 57.9 | 12.9 |
-| ff_85 | 388.2 | 69.7 | 12.06 | 78.0 | 9.55 | 26.2 | 43.5 | 17.2 |
-| sf_m20 | 316.4 | 75.5 | 15.79 | 82.4 | -2.33 | 21.5 | 54.1 | 12.2 |
-| fs_85 | 452.8 | 62.6 | 8.89 | 86.6 | 42.15 | 37.8 | 24.8 | 18.6 |
-| worst | 452.8 | 62.6 | 8.89 | 78.0 |  |  | 24.8 | 18.6 |
+| corner | idd (nA) | gain (dB) | phase at 1 mHz (deg) | UGF (kHz) | PM (deg) | e (mV) | CM gain (dB) | CMRR (dB) | noise at 1 Hz (uV/rtHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 349.2 | 74.8 | 0.07 | 13.33 | 82.4 | -0.24 | -5.2 | 79.9 | 14.7 |
+| ss_m20 | 324.5 | 72.3 | 0.07 | 12.96 | 89.4 | -1.82 | 14.3 | 57.9 | 12.9 |
+| ff_85 | 388.2 | 69.7 | 0.09 | 12.06 | 78.0 | 9.55 | 26.2 | 43.5 | 17.2 |
+| sf_m20 | 316.4 | 75.5 | 0.07 | 15.79 | 82.4 | -2.33 | 21.5 | 54.1 | 12.2 |
+| fs_85 | 452.8 | 62.6 | 0.08 | 8.89 | 86.6 | 42.15 | 37.8 | 24.8 | 18.6 |
+| worst | 452.8 | 62.6 |  | 8.89 | 78.0 |  |  | 24.8 | 18.6 |
 
 ## Stages of the sized design at vicm = 0.3 V
 
@@ -140,5 +140,5 @@ From `blocks/ota/study/device_noise.spice`, each device alone at its current in 
 | device | gm (uS) | gate-referred noise (uV/rtHz) |
 |---|---|---|
 | input pfet_01v8_lvt 40/1 at 52.5 nA (gmb 0.345 uS) | 1.209 | 1.08 |
-| lower nfet_01v8_lvt 24/2 at 61.8 nA | 1.785 | 1.61 |
+| lower nfet_01v8_lvt 22/2 at 48.2 nA | 1.402 | 1.68 |
 | bias pfet_01v8_lvt 9/2 at 17.5 nA | 0.374 | 1.77 |
