@@ -1,7 +1,7 @@
 Findings of the plan's review
 =============================
 
-This table holds the findings of the plan's review, R1 to R17, each with the test or run
+This table holds the findings of the plan's review, R1 to R37, each with the test or run
 in this repository that covers it. A row names its test by file and test function, or by
 the make target and the configuration it runs. Where the test or run does not exist yet,
 the last column says which step of the plan's order of work, or which part, it waits for.
@@ -26,7 +26,7 @@ the last column says which step of the plan's order of work, or which part, it w
        and the corners each ``signoff run`` lists for a row.
      - yes. ``signoff run signoff/ota.toml``, run by ``make check``, judges ``gain`` at
        the five corners and ``gain_mc`` over ten samples at tt_27 as separate items on the
-       schematic. ``make acceptance`` at commit 1148e57 judged them at the 15 corners and
+       schematic. ``make acceptance`` at commit baae2e2 judged them at the 15 corners and
        over 40 samples, ``doc/reports/acceptance-schematic.md``.
    * - R2
      - high
@@ -62,7 +62,7 @@ the last column says which step of the plan's order of work, or which part, it w
        ``schematic:`` rows.
      - The report of ``make acceptance``, ``doc/reports/acceptance-schematic.md``, which
        names signoff's exit status.
-     - yes for the schematic before the layout. ``make acceptance`` at commit 1148e57 ran
+     - yes for the schematic before the layout. ``make acceptance`` at commit baae2e2 ran
        ``signoff run signoff/ota-full.toml``, exit status 0 with every miss an ``ota-full:``
        row. No project code judges a figure. ``signoff sim --schematic`` and the
        ``schematic:`` rows wait for the layout (step 6).
@@ -429,9 +429,12 @@ Review of the CMRR change
 
 The rows R28 to R32 are the findings of the review of the CMRR change in the plan. They
 all rest on variant runs of the study bench. The OTA schematic run later showed that the
-study's sized design latches, and that the study bench measured it at its unstable middle
-point, where INP inverts (``doc/reports/ota-schematic.md``). So the figures behind these
-rows describe that point, and the work on the OTA's bias and balance takes them up again.
+study's first sizing, with the lower rows at 12:5, latches, and that the study bench
+measured it at its unstable middle point, where INP inverts (``doc/reports/ota-schematic.md``).
+So the runs behind R28 to R31 were taken at that point, and their figures are withdrawn as
+evidence. R29's rule that a null of the common-mode gain is not a margin, and R31's well
+currents, taken on single devices, still hold. The work on the OTA's CMRR takes these rows
+up again on the working design, with the lower rows at 11:9.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +454,8 @@ rows describe that point, and the work on the OTA's bias and balance takes them 
        the state where it does not.
      - The runs of the CMRR attempts at all five corners with every row, and the OTA run in
        CI.
-     - not yet, the work on the OTA's bias and balance
+     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
+       work on the OTA's CMRR takes it up again on the 11:9 design.
    * - R29
      - high
      - The 77.4 dB at fs_85 with the gates at 0.25 V is a null of the common-mode gain, and
@@ -459,14 +463,16 @@ rows describe that point, and the work on the OTA's bias and balance takes them 
      - The figure is dropped as evidence, and a load at a higher inversion level is a
        candidate.
      - The CMRR study, which reports the common-mode phase beside each CMRR.
-     - not yet, the work on the OTA's bias and balance
+     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
+       work on the OTA's CMRR takes it up again on the 11:9 design.
    * - R30
      - high
      - Holding Y at X through the second stage puts M14's gate at X, which draws 17.5 uA at
        ff_85 and 7.4 pA at sf_m20.
      - A stacked output driver is struck as a candidate.
      - The plan, and the CMRR study, which names it as rejected.
-     - not yet, the CMRR study
+     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
+       work on the OTA's CMRR takes it up again on the 11:9 design.
    * - R31
      - medium
      - A forward well bias of the load composite lifts X at sf_m20 but leaves Y where it
@@ -474,7 +480,8 @@ rows describe that point, and the work on the OTA's bias and balance takes them 
      - The well bias has a window, forward only where the load's VGS is large, capped near
        0.4 V and zero at ff and fs.
      - The CMRR study, with the well current at each corner.
-     - not yet, the CMRR study
+     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
+       work on the OTA's CMRR takes it up again on the 11:9 design.
    * - R32
      - low
      - A lifted tail raises the source-well forward bias at fs_85 and ``vicm`` 0 V, and
@@ -488,3 +495,74 @@ rows describe that point, and the work on the OTA's bias and balance takes them 
        prints the input current in the OTA run. ``doc/study/bulk-current.md`` gives the
        estimate for the drawn design's tail voltage. The study netlists still lack the
        geometry, and the estimate for the design that the CMRR work chooses waits for it.
+
+The latch and the review of the latch and CMRR change
+-----------------------------------------------------
+
+R33 is the finding of the schematic run, which showed that the study's first sizing latches.
+R34 to R37 are the findings of the review of the plan's change that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - exists
+   * - R33
+     - high
+     - With the lower rows at 12:5, INP inverts at the point where the DC loop holds OUT, at
+       every corner and in every sample (phase -179.9 degrees at 1 mHz at tt_27, -17.5 nS at
+       Y). The study bench accepted that inverted point and printed gain, UGF, phase margin
+       and CMRR there.
+     - The ac bench floors a point where INP inverts, and the study marks it. The loop gain
+       of the cross-coupled mirrors bounds N with a margin, and the lower rows are 11:9.
+       Figures from before are withdrawn.
+     - ``tests/test_benches.py::test_inverting_amplifier_floors_the_gain`` holds the ac
+       bench's phase condition at -89 and +91 degrees. ``tests/test_study.py::test_point_where_inp_inverts_is_not_held`` holds the
+       study's. ``tests/test_loop.py::test_study_copy_at_12_5_latches`` gives a loop gain
+       above 1 on the copy that ``tests/cases/ota_lower_row_12_5.patch`` puts back at 12:5,
+       and ``test_margin_check_fails_on_the_study_copy`` a failed margin. ``make latch``
+       reports the figure at every corner and sample, ``doc/study/latch.md``.
+     - yes
+   * - R34
+     - high
+     - A PMOS driver with Y at X leaves too little across M4 or M10 at sf_m20 and fs_85, so
+       Y must stay within about 0.13 to 0.48 V while X spans 0.47 V.
+     - The tracking driver, the load's inversion level and a cold-corner forward well bias
+       form one attempt, checked first by operating point for 4 UT on M4 and M10.
+     - The CMRR study's first attempt and its operating-point table.
+     - not yet, the work on the OTA's CMRR
+   * - R35
+     - high
+     - The loop gain depends on where the loop is broken (0.70 at M7a's gate, 0.54 at
+       M8a's, -0.40 at all g8 gates at once, 12:10 at tt_27), and it peaks at sf_85, a
+       corner the locked rows do not sample, where 12:9 reached 0.987 over 40 samples.
+     - The figure is the larger of the M7a-gate and M8a-gate return ratios, computed by an AC
+       break and by a nodal solve, and its samples run at tt_27 and sf_85. The margin (below
+       0.9 everywhere, the mean over 40 samples at the peak corner five standard deviations
+       below 1) is applied before the choice of N.
+     - ``make loop-margin``, a stage of ``make check``, runs 40 samples at sf_85 and fails
+       when the margin is missed. ``tests/test_loop.py`` holds the larger break and the
+       peak in both orders, the limits one step either side, and the nodal solve against
+       AC on the drawn design. ``doc/study/latch.md`` gives both methods at every point.
+     - yes
+   * - R36
+     - medium
+     - The mirror with a 1:1 upper row over a 12:10 lower row copies 1.135, not the 1.2 of
+       its lower row, so the locked ratio row with its 2 % bound would fail.
+     - Mirror cells keep mA:mB equal to nA:nB. The OTA's own instances come from the same
+       code and are judged by the OTA's LVS and rows.
+     - The mirror bench at three sizes.
+     - not yet, the ratioed mirror
+   * - R37
+     - medium
+     - Area alone cannot buy CMRR over mismatch. From 39 dB to 70 dB the mismatch share of
+       the common-mode gain must fall 25 to 58 times, far past the area row.
+     - No attempt on area alone. The mismatch attempt starts with one-device mismatch runs
+       that find the dominant device.
+     - The CMRR study's mismatch attempt.
+     - not yet, the work on the OTA's CMRR

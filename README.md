@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, layouts, `signoff run` on every configuration, then the pending list |
-| `make check` | the tests: unit tests, netlists, layouts, the ring check, sign-off of the primitives and of the OTA, then the pending list, with the time of each stage |
+| `make check` | the tests: unit tests, netlists, layouts, the ring check, the loop margin of the OTA's cross-coupled mirrors, sign-off of the primitives and of the OTA, then the pending list, with the time of each stage |
 
 Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `python3`) and
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
@@ -94,12 +94,30 @@ short-form corners and over ten mismatch samples.
 | IBIAS | input | drain of the diode Mb, the benches sink 35 nA from it |
 | VDD, VSS | supply | 0.6 V |
 
-The sized design does not work yet. Its first stage latches at every corner, so the
-open-loop benches print floored figures, and the rows stand in `signoff/pending`.
-`doc/reports/ota-schematic.md` gives the run, the benches and their tests, and the hand
-checks that `make handcheck` writes into `doc/reports/ota-handcheck.md`. To run a changed
-netlist through the same benches, give it with `signoff sim signoff/ota.toml op ac -D
-netlist=PATH`.
+The lower rows of the two cross-coupled mirrors are 11:9 and Cc is two MIM units. On the
+schematic every binding row but CMRR holds at the five short-form corners and over the ten
+samples, and at the 15 corners and 40 samples of the full table (`make acceptance` at commit
+baae2e2).
+
+| figure | limit | worst on the schematic |
+|---|---|---|
+| gain | at least 60 dB | 62.6 dB at fs_85 |
+| UGF | at least 5 kHz | 8.89 kHz at fs_85 |
+| phase margin | at least 50 degrees | 77.3 degrees at ff_27 |
+| supply current | at most 0.8 uA | 452.8 nA at fs_85 |
+| gain at either rail | at least 40 dB | 54.3 dB at fs_85, vicm 0 V |
+| CMRR | at least 70 dB | 24.8 dB at fs_85, short at 8 of 15 corners and in 36 of 40 samples |
+
+The CMRR items stand in `signoff/pending` with their figures. `doc/reports/ota-schematic.md`
+gives the runs, the benches and their tests, and the hand checks that `make handcheck` writes
+into `doc/reports/ota-handcheck.md`. To run a changed netlist through the same benches, give
+it with `signoff sim signoff/ota.toml op ac -D netlist=PATH`.
+
+The two mirrors form a positive-feedback loop, and our first sizing, at 12:5, latched. `make
+check` holds the loop's gain below 0.9 in each of 40 mismatch samples at sf_85, its peak
+corner, and their mean at least five standard deviations below 1, with `python -m
+bulkdrive.loop margin`. On the drawn design the peak is 0.898 and the mean 6.1 standard
+deviations below 1 ([doc/study/latch.md](doc/study/latch.md), `make latch` at commit 818c520).
 
 Two more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
 fewer). The three OTA configurations share their benches and netlist through
@@ -121,19 +139,28 @@ figures these pages use.
 |---|---|
 | `make sweeps` | gm/ID, gmb/ID and gds/ID of `pfet_01v8_lvt`, `nfet_01v8_lvt` and `nfet_01v8` at the five process corners and three temperatures, into `doc/study/sweeps/` (15 ngspice runs) |
 | `make study` | the sized netlist and its variants at the short-form corners, the paper's sizes at tt, 27 C, into `doc/study/corners.md` (43 ngspice runs) |
+| `make latch` | the loop gain of the cross-coupled mirrors at the 15 corners and over 40 samples at tt_27 and at sf_85, by an AC break and a nodal solve, into `doc/study/latch.md` (95 ngspice runs) |
 
-Both spread their runs over 4 workers, one ngspice thread each, and take `-j` through
-`SWEEPS_FLAGS` and `STUDY_FLAGS`. `python -m bulkdrive.sim DECK -o DUMP` writes the
+The first two spread their runs over 4 workers, one ngspice thread each, and take `-j` through
+`SWEEPS_FLAGS` and `STUDY_FLAGS`. `make latch` runs over all of the machine's cores, and
+`JOBS=N` sets fewer. `python -m bulkdrive.sim DECK -o DUMP` writes the
 operating point (gm, gmbs, gds, id, vgs, vds and vth) of every MOS device of a deck, which
 `bulkdrive.sim.read_op` reads back.
+
+Every ngspice run that bulkdrive starts ends on counts, not seconds. `bulkdrive.sim` adds the
+operating-point, sweep and time-point iteration limits, fixed gmin and source step counts,
+and a largest number of points per analysis to every deck, turns off ngspice's transient
+search for an operating point, and refuses a deck that sets a bound of its own. A run that
+reaches a bound fails with a message naming the deck and the bound. Magic and xschem run
+with a fixed script and a closed stdin, so neither can wait for input.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the OTA hand checks (`handcheck`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the loop gain of the OTA's mirrors (`loop`), the OTA hand checks (`handcheck`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
 | `blocks/ota/` | the OTA schematic and the script that types it out |
-| `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the single-device noise deck and the PNP estimate deck |
+| `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the loop-gain deck, the single-device noise deck and the PNP estimate deck |
 | `benches/primitives/`, `benches/ota/` | ngspice decks of the primitive benches and of the OTA benches |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `doc/` | the project's review table, reports, and the OTA study in `doc/study/` |

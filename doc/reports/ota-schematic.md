@@ -1,18 +1,19 @@
 # OTA schematic and its benches
 
-The OTA is now an xschem schematic, `blocks/ota/ota.sch`, with the devices, names and sizes
-of the sized design in [../study/sizing.md](../study/sizing.md). Eight benches measure every
+The OTA is an xschem schematic, `blocks/ota/ota.sch`, with the devices, names and sizes of
+the sized design in [../study/sizing.md](../study/sizing.md). Eight benches measure every
 row of the specification except the layout's area, and CI runs them on the schematic
-netlist through `signoff run signoff/ota.toml`. The main result is that the sized design
-does not work. At every short-form corner its first stage latches, so the open-loop benches
-print floored figures. In unity-gain feedback the outer loop holds it, and the slew and
-offset benches measure it.
+netlist through `signoff run signoff/ota.toml`. With the lower rows of its mirrors at 11:9
+and two Cc units, the schematic meets every binding row but CMRR at the five short-form
+corners and over the ten samples, and also at the 15 corners and 40 samples of the full
+table. The first sizing, at 12:5 with six Cc units, latched, and the section on it below says
+how the benches showed that.
 
 ## The schematic
 
 `blocks/ota/schematic.py` types out the schematic from a table of its own, and the file says
 so in its first line. It uses the kit's `sky130_fd_pr` symbols only (`pfet_01v8_lvt`,
-`nfet_01v8_lvt`, `res_xhigh_po` and `cap_mim_m3_1`), with a net label on every pin. Cc is six
+`nfet_01v8_lvt`, `res_xhigh_po` and `cap_mim_m3_1`), with a net label on every pin. Cc is two
 separate 30 x 30 um MIM units, and every MOS device keeps the kit symbol's template, so the
 netlist carries the junction geometry (ad, as, pd, ps) that the study netlist lacked (R32).
 
@@ -81,7 +82,7 @@ lines say it is a deliberate test bug.
 The open-loop benches `cmrr.sp`, `psrr.sp` and `noise.sp` use the DC loop of the ac bench
 and count their figure only at a point it trusts, by the same four conditions. Otherwise
 CMRR and PSRR print -600 dB and the noise 1 V/rtHz, so the row fails. Each also prints its
-raw figure, which the hand checks and the pending list use while the design latches.
+raw figure, which the hand checks and the pending list use.
 
 | bench | prints | how |
 |---|---|---|
@@ -128,163 +129,122 @@ limit for each edge.
 
 ## The run in CI
 
-`make check` runs `signoff run signoff/ota.toml` as its own stage, `signoff-ota`. The figures
-below come from `.ci/run` on a clean clone of commit `81fa369` with an empty HOME, on
-2026-12-25, with signoff 1.6c, held to two cores with `taskset -c 0,1`.
+`make check` runs `signoff run signoff/ota.toml` as its own stage, `signoff-ota`, after the
+`loop-margin` stage that holds the loop gain of the cross-coupled mirrors over 40 samples at
+sf_85 ([../study/latch.md](../study/latch.md)). The figures below come from `signoff run
+signoff/ota.toml -j 3` on a clean tree at commit bdd2294 on 2026-12-25, with signoff 1.6c. The
+stage times of a whole CI run are in the README.
 
-| stage | ngspice runs | time (s) |
-|---|---|---|
-| test | | 71 |
-| signoff-ota | 105 | 13 |
-| the whole `make check` | | 102 |
+The run makes 105 ngspice runs: the ac bench at 5 corners at VDD/2 and at both rails (15),
+the op, cmrr, psrr, noise, slew and ibulk benches at 5 corners (30), and in each of the 10
+mismatch samples at tt_27 the ac bench three times and the op, cmrr and offset benches once
+(60).
 
-The 105 runs are the ac bench at 5 corners at VDD/2 and at both rails (15), the op, cmrr,
-psrr, noise, slew and ibulk benches at 5 corners (30), and in each of the 10 mismatch samples
-at tt_27 the ac bench three times and the op, cmrr and offset benches once (60). That is
-about a quarter of a second of one core a run. RC extraction will lengthen the runs once
-the layout exists.
+| corner | idd (nA) | phase at 1 mHz (deg) | e (mV) | gain (dB) | UGF (kHz) | PM (deg) | CMRR (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 349.2 | 0.07 | -0.24 | 74.8 | 13.32 | 82.0 | 79.9 |
+| ss_m20 | 324.5 | 0.07 | -1.82 | 72.3 | 12.95 | 89.0 | 57.9 |
+| ff_85 | 388.2 | 0.08 | 9.55 | 69.7 | 12.05 | 77.7 | 43.5 |
+| sf_m20 | 316.4 | 0.07 | -2.33 | 75.5 | 15.78 | 82.0 | 54.0 |
+| fs_85 | 452.8 | 0.08 | 42.16 | 62.6 | 8.89 | 86.4 | 24.8 |
 
-| corner | idd (nA) | gain (dB) | phase at 1 mHz (deg) | e (mV) |
-|---|---|---|---|---|
-| tt_27 | 349.0 | -600 | -179.9 | 0.50 |
-| ss_m20 | 324.2 | -600 | -179.9 | 4.46 |
-| ff_85 | 387.9 | -600 | -179.9 | -0.09 |
-| sf_m20 | 315.6 | -600 | -179.9 | 10.46 |
-| fs_85 | 452.5 | -600 | -179.5 | 17.96 |
+INP is the non-inverting input at every corner, and gain, UGF, phase margin, supply current
+and rail gain meet their rows at all five. The least margins are the gain at fs_85 (2.6 dB)
+and, far behind, the UGF at fs_85 and the phase margin at ff_85. The rail gain is least at
+fs_85 with vicm at 0 V, 54.3 dB. Over the ten samples the gain runs from 73.8 to 79.0 dB, the
+UGF from 12.36 to 15.14 kHz, the phase margin from 80.7 to 84.5 degrees, the rail gain from
+72.6 to 79.9 dB and the supply current from 329 to 380 nA, all inside their rows.
 
-`idd` meets its row at every corner and in every sample (329 to 380 nA over the samples). The
-gain is floored at all five corners and in all ten samples, so neither UGF nor phase margin
-is measured. In the rail runs only ff_85 and fs_85 at `vicm` = 0 V keep the sense of INP,
-with 73.0 and 57.6 dB.
-
-CMRR, PSRR and the noise are floored at every corner for the same reason. The table gives
-their raw figures, CMRR and PSRR from the printed ratios, and the figures of the closed-loop
-benches.
-
-| corner | CMRR, raw (dB) | PSRR, raw (dB) | noise, raw (uV/rtHz) | slew, rise and fall (V/ms) | largest input current (pA) |
-|---|---|---|---|---|---|
-| tt_27 | 72.5 | 37.1 | 16.9 | 5.18, 7.51 | 0.92 |
-| ss_m20 | 52.7 | 28.7 | 14.8 | 4.63, 6.15 | 0.24 |
-| ff_85 | 39.7 | 39.6 | 19.7 | 6.00, 5.38 | 8.97 |
-| sf_m20 | 45.8 | 11.4 | 14.1 | 5.07, 4.89 | 0.92 |
-| fs_85 | 23.7 | 41.5 | 20.9 | 6.25, 2.54 | 13.1 |
-
-Over the ten samples the raw CMRR runs from 39.1 to 59.7 dB, and the offset from -16.6 to
-+24.4 mV, a mean of 0.6 mV and a sigma of 13.0 mV. The raw CMRR equals the study's at every
-corner, as it should, since both benches sit at the same unstable point.
+CMRR meets its row at tt_27 alone and in one sample of ten (38.9 to 73.2 dB over the samples).
+Those items stand in `signoff/pending` with their figures, and they are the next piece of
+work. The stretch rows:
 
 | row | limit | figure | |
 |---|---|---|---|
-| cmrr, cmrr_mc | at least 70 dB | -600 dB, floored | pending with the raw figures |
-| offset, stretch | 3 sigma at most 10 mV | 39.5 mV | missed |
-| noise, stretch | at most 5 uV/rtHz | 1 V/rtHz, floored (raw 14.1 to 20.9) | missed |
-| slew, stretch | at least 2 V/ms | 2.54 V/ms at fs_85 | met |
-| psrr, stretch | at least 60 dB | -600 dB, floored (raw 11.4 to 41.5) | missed |
-| ibulk, stretch | none | 13.1 pA at fs_85 | printed |
-| area, stretch | at most 0.1 mm2 | no layout yet | not measured |
-
-Each failing binding item stands in `signoff/pending` with its figure. The stretch rows gate
-nothing, and signoff prints them as notes.
+| offset | 3 sigma at most 10 mV | 33.7 mV, mean 0.5 mV and sigma 11.1 mV over the ten samples | missed |
+| noise | at most 5 uV/rtHz | 12.2 to 18.6 uV/rtHz, most at fs_85 | missed |
+| slew | at least 2 V/ms | 5.46 V/ms at fs_85, the falling edge | met |
+| psrr | at least 60 dB | 26.2 to 45.0 dB, least at sf_m20 | missed |
+| ibulk | none | 15.2 pA at fs_85 | printed |
+| area | at most 0.1 mm2 | no layout yet | not measured |
 
 ## The full acceptance
 
 `make acceptance` runs `signoff run signoff/ota-full.toml` in the background, over the 15
 corners of the full table and 40 mismatch samples at tt_27, and renders
 [acceptance-schematic.md](acceptance-schematic.md) from signoff's report when it ends. We ran
-it at commit 1148e57 on 2026-12-25 with signoff 1.6c on eight cores. That is 375 ngspice runs,
-the ac bench three times and the op and cmrr benches once at each corner and in each sample,
-the psrr, noise, slew and ibulk benches at each corner and the offset bench in each sample.
-signoff took 11 s for them, and the verdict is OPEN, every miss on the pending list as an
+it with `make acceptance JOBS=4` at commit baae2e2 on 2026-12-25 with signoff 1.6c, on a clean
+tree. That is 375 ngspice runs, and the verdict is OPEN, every miss on the pending list as an
 `ota-full:` row.
 
-The full table says what the short form says. The gain is floored at all 15 corners and in
-all 40 samples, so neither UGF nor phase margin is measured, and the rail gain holds only at
-ff_85 and fs_85 with vicm at 0 V (73.0 and 57.6 dB). The supply current meets its row
-everywhere, 452.5 nA at most, at fs_85. Of the stretch rows, slew is least at fs_85 again
-(2.54 V/ms). The offset over 40 samples has a sigma of 10.7 mV, so its 3 sigma is 32.1 mV
-against 39.5 mV over the first ten. The largest input current is 237 pA at sf_85, a corner
-the short form lacks, which [../study/bulk-current.md](../study/bulk-current.md) already
-covers.
-
-The cmrr bench prints the signed common-mode ratio beside its floored figure. From those
-ratios, in the logs of the same run, the raw CMRR in dB at each corner is this:
-
-| devices | -20 C | 27 C | 85 C |
-|---|---|---|---|
-| tt | 57.7 | 72.5 | 56.8 |
-| ss | 52.7 | 60.6 | 71.7 |
-| ff | 65.1 | 65.7 | 39.7 |
-| sf | 45.8 | 58.8 | 71.8 |
-| fs | 66.7 | 62.2 | 23.7 |
-
-Over the 40 samples it runs from 38.4 to 67.2 dB. The four lowest corners of the table are
-the short form's four extremes, so CI sees the worst CMRR of the full table.
+Every binding row but CMRR holds at the 15 corners and over the 40 samples. The gain is least
+at fs_85, 62.6 dB, as is the UGF, 8.89 kHz, and the phase margin is least at ff_27, 77.3
+degrees. The rail gain is least at fs_85 with vicm at 0 V, 54.3 dB, and the supply current
+largest at fs_85, 452.8 nA. Over the samples the gain runs from 73.4 to 79.0 dB. CMRR misses
+at 8 of the 15 corners, from 24.8 dB at fs_85 to 69.8 dB at fs_m20, and in 36 of the 40
+samples (38.9 to 95.2 dB). Of the stretch rows, the offset's 3 sigma over 40 samples is 31.5
+mV, and the largest input current is 216.5 pA at sf_85, which
+[../study/bulk-current.md](../study/bulk-current.md) covers.
 
 The crossings of the resistor and MIM corners with the devices, and fast and hot at 0.57 V,
-are in [crossings.md](crossings.md).
+are in [crossings.md](crossings.md). Every row holds at the crossings inside the
+specification.
 
-## The first stage latches
+## The latch of the first sizing
 
-At the point where the loop holds OUT, the gain from INP is negative. The hand checks below
-give the reason: the conductance at Y is negative, -17.5 nS at tt_27, so the first stage
-is a latch held at its unstable middle point by the bench's loop. We also swept the input
-difference once by hand, with the loop taken out, on the tt_27 deck of a signoff run of the
-study netlist `blocks/ota/study/sized.spice`. Sweeping up, OUT stays near VSS up to 1.7 mV and then jumps to VDD.
-Sweeping back down, it stays at VDD down to -2 mV, the end of the sweep.
+Our first sizing, with the lower rows at 12:5 and six Cc units, did not work. At the point
+where the DC loop held OUT, the gain from INP was negative at every corner and in every
+sample (phase -179.9 degrees at 1 mHz at tt_27), so the ac bench floored the gain and gave no
+UGF or phase margin. The hand checks found a conductance of -17.5 nS at Y at tt_27, and a DC
+sweep of the input difference with the loop taken out showed more than 3.7 mV of hysteresis.
+The study bench, which never looked at the phase at low frequency, had measured that design at
+the same unstable middle point of its latch.
 
-The study's figures for gain, UGF, phase margin and CMRR come from the same point. Its bench
-took the phase margin as 180 degrees plus the phase at the crossing and never looked at the
-phase at low frequency. We ran the study's bench once more at tt_27 with that phase printed,
-and it gives -179.9 degrees as well. So the 69.1 dB, 23.1 kHz and 79.6 degrees of
-`doc/study/sizing.md`, and the CMRR figures of the study and of the variant runs behind
-review findings R28 to R32, describe the unstable point and not a working amplifier.
-
-The topology page warns that the fold conductance G must stay positive or the fold nodes
-latch. G from the operating point is +0.28 uS, so that half-circuit misses the loop that
-closes here, which runs through the load mirror to Y.
+The loop that latches is that of the cross-coupled mirrors, and
+[../study/sizing.md](../study/sizing.md) says how we measure its gain, why the study bench
+missed it, and how we chose 11:9 and two Cc units from nine candidates. The gain of that loop
+is 0.74 at tt_27 and peaks at 0.898 over 40 samples at sf_85 ([../study/latch.md](../study/latch.md)).
+`tests/cases/ota_lower_row_12_5.patch`, a deliberate test bug, puts the lower rows back at
+12:5 on a copy of the schematic, and `tests/test_loop.py` holds its loop gain above 1 and
+the margin check that CI runs failing on it.
 
 ## Hand checks
 
 `make handcheck` runs the benches at tt_27 on the schematic netlist, with an operating-point
-dump, and writes [ota-handcheck.md](ota-handcheck.md), made at commit 7c4a10e. The hand column uses only the gm,
-gmbs and gds of the dump, solved as a small-signal network. The same is done for a variant
-with M7b and M8b at 10 units, where the OTA works, so that UGF and phase margin have a
-bench figure to meet.
+dump, and writes [ota-handcheck.md](ota-handcheck.md), made at commit 818c520. The hand column
+uses only the gm, gmbs and gds of the dump, solved as a small-signal network.
 
-| figure | drawn design | variant 12:10 |
+| figure | by hand | simulated |
 |---|---|---|
-| idd, branch sum against the op bench | 349.0 against 349.0 nA | 349.4 against 349.4 nA |
-| gain, nodal solve against AC at 1 mHz | -2850 against -2850 | 4515 against 4511 |
-| UGF, Gm/(2 pi Cc) against the bench | none | 4.39 against 4.43 kHz |
-| phase margin, output pole and zero against the bench | none | 100.3 against 98.4 degrees |
+| idd, branch sum against the op bench | 349.2 nA | 349.2 nA |
+| gain, nodal solve against AC at 1 mHz | 5489 | 5484 |
+| UGF, Gm/(2 pi Cc) against the bench | 13.90 kHz | 13.32 kHz |
+| phase margin, output pole and zero against the bench | 88.3 degrees | 82.0 degrees |
 
 The phase-margin estimate takes only the output pole gm14/(2 pi CL) at 40.1 kHz and the zero
-of Rc and Cc at 14.8 kHz, which lies in the left half plane since Rc is 1.25 MOhm against
-1/gm14 of 265 kOhm. The poles at the load diode and the mirror gates are left out. A zero
-in the right half plane would give about 67 degrees instead.
+of Rc and Cc at 44.3 kHz, which lies in the left half plane since Rc is 1.25 MOhm against
+1/gm14 of 265 kOhm. The poles at the load diode and the mirror gates are left out, and they
+take the other 6 degrees.
 
 The hand checks of the other benches use the same dump. The nodal solve, with both inputs or
 VDD at 1 V, gives the common-mode and supply gains. For the noise, each device alone at its
 drain current gives gm times its gate noise at 1 Hz, and the nodal solve refers that current
 to INP. The rising slew is M13's current into the load and Cc.
 
-| figure | drawn design | variant 12:10 |
+| figure | by hand | simulated |
 |---|---|---|
-| common-mode over differential gain, nodal solve against the cmrr bench | -2.368e-4 against -2.368e-4 | 1.276e-4 against 1.275e-4 |
-| tail per volt of common mode, the study's gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.216 against 0.213 | 0.215 against 0.212 |
-| VDD over differential gain, nodal solve against the psrr bench | 13.95e-3 against 13.95e-3 | -8.54e-3 against -8.55e-3 |
-| gain from VDD, second stage times Y per volt of VDD, against the psrr bench | -40.2 against -39.7 | -39.0 against -38.6 |
-| noise at 1 Hz, every device against the noise bench | 17.1 against 16.9 uV/rtHz | 14.5 against 14.3 uV/rtHz |
-| rising slew, I13/(CL + Cc) against the slew bench | 5.38 against 5.18 V/ms | 5.38 against 4.13 V/ms |
-| current out of INN at `vicm` = 0 V, M1's source diode against the ibulk bench | 0.915 against 0.917 pA | not worked |
+| common-mode over differential gain, nodal solve against the cmrr bench | 1.008e-4 | 1.007e-4 |
+| tail per volt of common mode, the study's gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.215 | 0.213 |
+| VDD over differential gain, nodal solve against the psrr bench | -6.995e-3 | -7.001e-3 |
+| gain from VDD, second stage times Y per volt of VDD, against the psrr bench | -38.8 | -38.4 |
+| noise at 1 Hz, every device against the noise bench | 14.97 uV/rtHz | 14.73 uV/rtHz |
+| rising slew, I13/(CL + Cc) against the slew bench | 7.49 V/ms | 6.88 V/ms |
 
 So the PSRR is the output stage's: Y follows VDD almost one for one, through the load
-mirror, and the second stage's gain of about -40 carries that to OUT. The input pair gives
-only 5.4 uV/rtHz of the noise, its thermal part 0.53 uV/rtHz, and the four lower fold devices
-give 14.1 uV/rtHz. Their flicker noise sets the noise row, as the study's area estimate
-found. The rising edge of the variant is 23 % slower than I13/(CL + Cc), and we have no hand
-figure for it or for the falling edges. Where M13's current is the limit, on the drawn
-design, the two agree within 4 %.
+mirror, and the second stage's gain of about -39 carries that to OUT. The input pair gives
+5.40 uV/rtHz of the noise, its thermal part 0.53 uV/rtHz, and the four lower fold devices
+give 13.02 uV/rtHz. Their flicker noise sets the noise row. The rising edge is 8 % slower than
+I13/(CL + Cc), and we have no hand figure for the falling edge.
 
 For the signs, `tests/cases/ota_m1_wider.patch` draws M1 25 % wider than M2 in fingers of the
 same width, on a copy of the schematic. M1's well is INN, so at equal wells M1 takes more of
@@ -297,9 +257,9 @@ each of the same sign.
 
 | figure, copy with M1 25 % wider | by hand | simulated |
 |---|---|---|
-| shift of the offset from the drawn design | +38.1 mV | +34.0 mV |
-| common-mode over differential gain | 14.12e-3 | 14.12e-3 |
-| VDD over differential gain | 14.27e-3 | 14.27e-3 |
+| shift of the offset from the drawn design | +38.2 mV | +34.1 mV |
+| common-mode over differential gain | 14.44e-3 | 14.44e-3 |
+| VDD over differential gain | -6.354e-3 | -6.361e-3 |
 
 A first try with M1 at 6 um fingers in place of 5 gave a shift of only 10.6 mV against a
 hand figure of 30.5 mV. In the kit's models the wider finger has its own threshold, about 18
@@ -307,31 +267,5 @@ mV higher at the same bias, which the hand figure leaves out. So the patch adds 
 keeps their width.
 
 The input current is worked by hand in [../study/bulk-current.md](../study/bulk-current.md),
-which also estimates the substrate current that the models leave out. The pair cannot
-trigger a latch: even the whole tail current in the substrate falls short of the trigger by
-a factor of about 300.
-
-## The lower-row ratio
-
-A first look at where the latch ends, not a design step. On 2026-12-25 we ran both benches
-at the five corners without mismatch on copies of the schematic netlist of commit `6622ce6`,
-with M7b and M8b at 6, 8, 10 and 12 units, with signoff 1.6c. For 10 units the commands were
-these.
-
-```
-sed -E "/^XM[78]b /s/W=10 nf=5 /W=20 nf=10 /" build/netlist/ota.spice > build/variants/ota_12_10.spice
-signoff sim signoff/ota.toml op ac --samples 0 -D netlist=build/variants/ota_12_10.spice --out build/variants/run_12_10
-```
-
-| lower rows | corners where INP inverts | least gain (dB) | least UGF (kHz) | least PM (deg) |
-|---|---|---|---|---|
-| 12:5, as drawn | all five | | | |
-| 12:6 | all but fs_85 | 75.4 at fs_85 | 5.14 at fs_85 | 98.5 at fs_85 |
-| 12:8 | none | 65.9 | 3.65 | 93.2 |
-| 12:10 | none | 62.0 | 2.93 | 93.1 |
-| 12:12 | none | 59.7 | 2.50 | 92.8 |
-
-Where INP keeps its sense at all five corners, the least gain and UGF are at fs_85 and the
-least phase margin at ff_85, and the phase margin leaves room for a smaller Cc. The choice
-belongs to the work on the OTA's bias and balance, and this report changes nothing in the
-design.
+which also estimates the substrate current that the models leave out and the latch-up
+margin of the input pair.
