@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -192,13 +190,9 @@ def test_missing_printed_value_fails():
 
 # The imbalance of tests/cases/ota_m1_wider.patch, on the schematic and through the benches.
 @pytest.fixture(scope="module")
-def unbalanced(tmp_path_factory):
+def unbalanced(tmp_path_factory, patched_schematic):
     folder = tmp_path_factory.mktemp("signs")
-    copy = folder / "blocks" / "ota" / "ota.sch"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "blocks" / "ota" / "ota.sch", copy)
-    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(ROOT / "tests" / "cases" / "ota_m1_wider.patch")],
-                   cwd=folder, check=True, capture_output=True)
+    copy = patched_schematic(folder, "ota_m1_wider.patch")
     block = schematic.find_block("ota")
     benches = {name: (ROOT / path).read_text() for name, path in handcheck.BENCHES.items()}
     drawn = handcheck.signs(schematic.netlist_text(block), "drawn", benches, build=folder / "runs")

@@ -1,6 +1,4 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -253,13 +251,9 @@ def test_unknown_corner_fails():
 # the drawn design and the study's 12:5 copy
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
+def netlists(tmp_path_factory, patched_schematic):
     folder = tmp_path_factory.mktemp("latch")
-    copy = folder / "blocks" / "ota" / "ota.sch"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "blocks" / "ota" / "ota.sch", copy)
-    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(ROOT / "tests" / "cases" / "ota_lower_row_12_5.patch")],
-                   cwd=folder, check=True, capture_output=True)
+    copy = patched_schematic(folder, "ota_lower_row_12_5.patch")
     block = schematic.find_block("ota")
     latched = folder / "latched.spice"
     latched.write_text(schematic.netlist_text(block, copy))

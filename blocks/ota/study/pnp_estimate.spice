@@ -7,7 +7,7 @@
 .options abstol=1e-18 gmin=1e-18
 
 * M1 at fs_85, vicm = 0 V: source-well forward bias and tail current from the op of the ibulk deck
-.param veb=0.121
+.param veb=0.127
 .param tail_current=142n
 
 * pair device W = 40, nf = 8: as and ps of the netlist, per device
@@ -15,7 +15,7 @@
 .param source_perimeter=52.9
 
 * all NMOS sources at VSS (M7a, M7b, M8a, M8b, M14), as of the netlist
-.param npn_emitter_area=15.66
+.param npn_emitter_area=16.82
 
 * assumed input well: the device's 10.6 by 5 um of diffusion and gates, 1.3 um of enclosure and n-tap all round
 .param well_area=100

@@ -8,32 +8,37 @@ p-substrate is a vertical PNP, and its collector current goes to the substrate, 
 schematic simulation shows. The pfet models also leave out the n-well to substrate diode of
 each input well.
 This note gives the simulated input current, the operating point behind it, an estimate of
-both missing currents from the kit's own models, and the latch-up margin.
+both missing currents from the kit's own models, and the latch-up margin, all on the OTA as
+now drawn, with the lower mirror rows at 11:9 and two Cc units. The earlier figures of this
+note were taken on the 12:5 design, which latched, and are replaced here.
 
 ## Simulated input current
 
 The bench `benches/ota/ibulk.sp` holds OUT at VDD/2 with its DC loop, sweeps vicm from 0 V
-to VDD and prints the current into each input. We ran it at commit 993dae0:
+to VDD and prints the current into each input. We ran it with signoff 1.6c on 2026-12-25 at
+commit 081a5cc, from the project's root:
 
-    signoff sim signoff/ota.toml ibulk --samples 0 -j 5 --out /tmp/ibulk
-    signoff sim signoff/ota.toml ibulk --corner ss_m20,sf_m20 --at temp=85 --samples 0 --out /tmp/ibulk-hot
+    signoff sim signoff/ota.toml ibulk --samples 0 -j 2 --out build/bulk/ibulk
+    signoff sim signoff/ota.toml ibulk --corner ss_m20,sf_m20 --at temp=85 --samples 0 -j 2 --out build/bulk/ibulk-hot
 
 The full table's two slow-PMOS hot corners put the tail highest at 85 C, so the second
 command runs ss_m20 and sf_m20 at 85 C (marked * below, the full table's ss_85 and sf_85 with
-the same resistor and capacitor corners). Currents are in pA, negative out of the pin.
+the same resistor and capacitor corners). Their larger input currents, 84.8 and 216.5 pA,
+are the figures the full acceptance gives at ss_85 and sf_85 (Acceptance of ota-full on the
+schematic, the stretch rows). Currents are in pA, negative out of the pin.
 
 | corner | INP at 0 V | INN at 0 V | INP at VDD | INN at VDD |
 |---|---|---|---|---|
-| tt_27 | -0.91 | -0.92 | 0.002 | 0.002 |
-| ff_85 | -7.25 | -8.97 | 0.83 | 0.83 |
-| fs_85 | -1.85 | -13.13 | 0.83 | 0.83 |
-| ss_85 * | -93.1 | -92.1 | 0.83 | 0.83 |
-| sf_85 * | -237.4 | -234.7 | 0.83 | 0.83 |
+| tt_27 | -0.835 | -0.830 | 0.002 | 0.002 |
+| ff_85 | -5.75 | -8.93 | 0.83 | 0.83 |
+| fs_85 | -1.02 | -15.21 | 0.83 | 0.83 |
+| ss_85 * | -84.2 | -84.8 | 0.83 | 0.83 |
+| sf_85 * | -215.5 | -216.5 | 0.83 | 0.83 |
 
 The bench sets gmin to 1e-18 S. With ngspice's default of 1e-12 S across each junction of
-each device, an earlier run of the same bench gave 0.79 pA at VDD at tt_27 and 1.6 to 1.8 pA
-at 85 C, mostly gmin, and figures at 0 V that differ by under 5 % at 85 C and by 25 % at
-tt_27.
+each device, copies of the same runs (in `build/bulk/gmin`, the option dropped) give 0.79 pA
+at VDD at tt_27 and 1.6 to 1.8 pA at 85 C, mostly gmin, and figures at 0 V that differ by
+5 % at most at 85 C and by a third at tt_27.
 
 As a hand check at tt_27, the current is the source-to-well diode of BSIM4 with the kit's
 parameters for these devices (`plowvt_model.12` in the kit's `models_fet.spice`, the bin of
@@ -41,33 +46,38 @@ L = 1 um and fingers of 5 to 7 um): jss = 2.1483e-5 A/m2, jsws = 1.4472e-10 A/m,
 xtis = 5.2, tnom = 30 C. The source has `as` = 7.25 um2 and 12.9 um of perimeter off the
 gate (`ps` 52.9 um less 8 fingers of 5 um), so its saturation current is 2.02e-15 A at 30 C
 and 1.39e-15 A at 27 C by BSIM4's temperature law. The bench's own operating point at
-vicm = 0 V puts the tail at 228.62 mV and the wells at +0.21 mV (INP) and -0.21 mV (INN), so
-M2 sees 228.41 mV and M1 228.83 mV. With njs times UT = 35.26 mV that gives 0.905 pA out of
-INP and 0.915 pA out of INN, against 0.906 and 0.917 pA from the bench. We read that
+vicm = 0 V puts the tail at 225.42 mV and the wells at -0.10 mV (INP) and +0.10 mV (INN), so
+M2 sees 225.53 mV and M1 225.32 mV. With njs times UT = 35.26 mV that gives 0.833 pA out of
+INP and 0.828 pA out of INN, against 0.835 and 0.830 pA from the bench. We read that
 operating point from the tt_27 run folder of the first command, with `alter vcommon dc=0`,
 `op` and prints in place of its control section, under the run's own `.spiceinit`. Without
-that file (`set ngbehavior=hsa`) ngspice gives 1.01 pA, so a deck run by hand must use it.
+that file (`set ngbehavior=hsa`) ngspice gives 0.937 pA, so a deck run by hand must use it.
+The junction is not what differs there: the tail sits 4.1 mV higher, at 229.48 mV, and
+exp(4.06 mV / 35.26 mV) = 1.12 is the whole step.
 
 ## Operating point at vicm = 0 V
 
-We copied each run's `run.sp` and `cells.spice` to a scratch folder, replaced the control
-section by `alter vcommon dc=0`, `op` and prints of node voltages and of the devices' `id`,
-`ibs` and `ibd`, and ran `ngspice -b` with the run's `.spiceinit` (one thread). These runs
-were made with the earlier bench, which kept the default gmin, at commit 550fa6d. gmin does
-not move the voltages, and the currents below carry its share.
+We copied each run's `run.sp` and `cells.spice` to a folder of its own under `build/bulk/op`,
+replaced the control section by `alter vcommon dc=0`, `op` and prints of node voltages and of
+the devices' `id`, `ibs` and `ibd`, and ran `ngspice -b` with the run's `.spiceinit` (one
+thread), at the same commit as the bench. These runs keep the bench's gmin of 1e-18 S, so the
+currents below carry no gmin share, and the op gives the same input currents as the sweep's
+first point.
 
 | corner | tail (V) | INP (mV) | INN (mV) | forward bias M1, M2 (V) | ID M1, M2 (nA) | ID M0 (nA) |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.229 | 0.2 | -0.2 | 0.229, 0.228 | 53.4, 53.2 | 106.6 |
-| ff_85 | 0.104 | 3.9 | -3.9 | 0.108, 0.100 | 59.5, 60.4 | 119.9 |
-| fs_85 | 0.087 | 34.2 | -34.2 | 0.121, 0.052 | 71.4, 70.6 | 142.0 |
-| ss_85 * | 0.207 | -0.2 | 0.2 | 0.207, 0.207 | 54.1, 54.2 | 108.5 |
-| sf_85 * | 0.246 | -0.2 | 0.2 | 0.246, 0.246 | 52.9, 53.1 | 106.4 |
+| tt_27 | 0.225 | -0.1 | 0.1 | 0.225, 0.226 | 53.3, 53.4 | 106.7 |
+| ff_85 | 0.100 | 8.2 | -8.2 | 0.108, 0.092 | 61.1, 58.9 | 120.1 |
+| fs_85 | 0.082 | 44.9 | -44.9 | 0.127, 0.037 | 75.8, 66.3 | 142.1 |
+| ss_85 * | 0.203 | 0.1 | -0.1 | 0.203, 0.203 | 54.2, 54.2 | 108.6 |
+| sf_85 * | 0.243 | 0.1 | -0.1 | 0.243, 0.242 | 53.0, 53.0 | 106.5 |
 
-The wells sit at plus and minus half the loop's input difference, which is 68 mV at fs_85
-(the weak point named in the sizing note, section Bias point and headroom). Almost all of
-each input's current is the source junction (`ibs` 11.5 pA of M1's 13.4 pA at fs_85). The
-drains at P1 and P2, 0.07 to 0.11 V above the wells, add the rest.
+The wells sit at plus and minus half the loop's input difference, which is 89.8 mV at fs_85
+(the weak point named in the sizing note, section Bias point and headroom). The study runs
+give the same tail and difference at vicm = 0 V (Study runs of the OTA over the short-form
+corners, section Sized design at the rails). Almost all of each input's current is the
+source junction (`ibs` 13.1 pA of M1's 15.2 pA at fs_85). The drains at P1 and P2 add the
+rest. They sit from 0.015 V (M2 at fs_85) to 0.11 V (M1 at fs_85) above the wells.
 
 ## The vertical PNP
 
@@ -86,35 +96,37 @@ factor of the corner (1.9 at fs, 0.8 at ff, 0.42 at sf).
 We simulated both kit devices once at each corner's forward bias and 85 C with
 `blocks/ota/study/pnp_estimate.spice`, base and collector at 0 V, and scaled them to one pair
 device, whose source is `as` = 7.25 um2 and `ps` = 52.9 um in the netlist (5 stripes of 0.29
-by 5 um). The deck is written for fs_85 and M1. For the other rows we changed the `.lib`
-section and `veb` in a scratch copy. The kit's `.lib` sections take the nominal resistor
-corner, while ff_85 and fs_85 take the low one, which would raise the PNP's `is` by 19 %
-(`sw_rdp` 166 against 197 Ohm/sq), and sf_85 the high one, 14 % lower. Both are small beside the
-spread of the ranges below. We ran the deck at commit 550fa6d, before it was committed.
+by 5 um). The deck is written for fs_85 and M1, with `veb` = 0.127 V from the table above.
+For the other rows we changed the `.lib` section, `veb` and `tail_current` (M0's current) in
+copies in the same folder. The kit's `.lib` sections take the nominal resistor corner, while
+ff_85 and fs_85 take the low one, which would raise the PNP's `is` by 19 % (`sw_rdp` 166
+against 197 Ohm/sq), and sf_85 the high one, 14 % lower. Both are small beside the spread of
+the ranges below. We ran the deck and its copies at commit 081a5cc:
 
-    mkdir -p /tmp/pnp && cp blocks/ota/study/pnp_estimate.spice /tmp/pnp && cd /tmp/pnp
+    mkdir -p build/bulk/pnp && cp blocks/ota/study/pnp_estimate.spice build/bulk/pnp && cd build/bulk/pnp
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
     ngspice -b pnp_estimate.spice
 
 | corner, device | forward bias (V) | kit Ic, small and large (fA) | beta, small and large | Ic of the pair device (pA) |
 |---|---|---|---|---|
-| fs_85, M1 | 0.121 | 85, 586 | 1.5, 1.1 | 0.37 to 1.6 |
-| fs_85, M2 | 0.052 | 8.0, 53 | 0.8, 0.5 | 0.03 to 0.16 |
+| fs_85, M1 | 0.127 | 103, 714 | 1.6, 1.1 | 0.45 to 2.0 |
+| fs_85, M2 | 0.037 | 4.3, 28 | 0.7, 0.5 | 0.018 to 0.083 |
 | ff_85, M1 | 0.108 | 56, 382 | 1.3, 0.9 | 0.24 to 1.1 |
-| ff_85, M2 | 0.100 | 43, 293 | 1.2, 0.8 | 0.18 to 0.83 |
-| sf_85 *, each | 0.246 | 4360, 33200 | 4.3, 3.3 | 21 to 85 |
+| ff_85, M2 | 0.092 | 33, 224 | 1.1, 0.8 | 0.14 to 0.64 |
+| sf_85 *, M1 | 0.243 | 3970, 30100 | 4.2, 3.2 | 19 to 77 |
+| sf_85 *, M2 | 0.242 | 3850, 29200 | 4.2, 3.1 | 18 to 75 |
 
 The low end scales the large device by area, the high end the small one by perimeter (a fit
 of area and perimeter to both devices lands at the high end). At these biases the beta is
 near 1, not the bf of the table, because the kit's recombination term (`ise`, `ne` = 1.64)
 carries most of the base current. As a hand check, the large device at fs_85 gives
-is = 7.15e-18 A times 2.30 (xti 5) times 742 (eg 1.125 eV, 30 to 85 C) = 1.22e-14 A, and
-exp(0.121 / 30.9 mV) = 50.3 with the reverse Early factor 1.03 gives 0.60 pA against the
-simulated 0.586 pA.
+is = 7.15e-18 A times 2.30 (xti 5) times 745 (eg 1.125 eV, 30 to 85 C) = 1.23e-14 A, and
+exp(0.127 / 30.9 mV) = 61.2 with the reverse Early factor 1.03 gives 0.73 pA against the
+simulated 0.714 pA.
 
-So at the design's own tail voltage the substrate takes about 0.4 to 1.9 pA from the tail at
-the short-form 85 C corners, both devices together, and up to 170 pA at sf_85. That is 3 to
-36 % of what the simulation shows at the inputs, and about 1e-5 of the tail current (2e-3
+So at the design's own tail voltage the substrate takes about 0.4 to 2.1 pA from the tail at
+the short-form 85 C corners, both devices together, and up to 152 pA at sf_85. That is 3 to
+35 % of what the simulation shows at the inputs, and about 1e-5 of the tail current (1.4e-3
 at sf_85). It comes from M0, not from the inputs, so the input current the bench reports
 stands.
 
@@ -124,8 +136,9 @@ the drain, the lateral PNP of the device, which is collected at P1 and P2 and is
 models either. So the perimeter rule overstates the substrate share and the area rule of the
 large device is nearer a lower bound. The kit's devices were fitted at far higher currents,
 and we extend the same exponential down to femtoamps. The pfet's own junction model gives
-4 to 16 times more junction current than the kit PNP's emitter current at the same bias, so
-the two models do not agree on the junction itself.
+4 to 18 times more junction current than the kit PNP's emitter current at the same bias at
+the short-form corners (2 to 9 times at sf_85), so the two models do not agree on the
+junction itself.
 
 ## Latch-up margin
 
@@ -138,7 +151,7 @@ numbers:
 |---|---|---|
 | current available at the emitter, M0 at vicm = 0 V | 142 nA at most (fs_85) | operating point above |
 | PNP forward bias to carry all of it | 0.52 V (fs_85), 0.51 V (ff_85) | `pnp_estimate.spice`, large device at the source's density |
-| NPN forward bias to carry all of it over the 15.7 um2 of NMOS source at VSS | 0.46 V (fs_85) | `pnp_estimate.spice`, kit NPN `sky130_fd_pr__npn_05v5_W1p00L1p00` (n+ in p-well) |
+| NPN forward bias to carry all of it over the 16.8 um2 of NMOS source at VSS | 0.46 V (fs_85) | `pnp_estimate.spice`, kit NPN `sky130_fd_pr__npn_05v5_W1p00L1p00` (n+ in p-well) |
 | distance from any diffusion to its tap | under 15 um | SkyWater periphery rules, latch-up rules LU.2 and LU.3, as checked by the kit's Magic DRC deck |
 | p-well and substrate sheet resistance | 4.4 kOhm/sq | the kit's Magic extraction rules (`resist (pwell,isosub)/well`) |
 | n-well sheet resistance | 950 Ohm/sq | the same rules |
@@ -151,10 +164,10 @@ resistance from under an input well to the nearest p-tap we take 10 kOhm, from b
 20 Ohm cm (rho/4a = 10 kOhm), and allow 1 to 100 kOhm.
 
 - **Trigger.** Even if the whole tail current went to the substrate, 142 nA times 10 kOhm is
-  1.4 mV against the 0.46 V the NPN needs, a factor of 325. The substrate would need
-  3.2 MOhm to a tap, about 700 squares of p-well, which LU.2 rules out. With the estimated
-  collector current (1.9 pA at the short-form corners, 170 pA at sf_85) the factor is 2.4e7
-  and 2.7e5.
+  1.4 mV against the 0.46 V the NPN needs, a factor of 320. On the 12:5 design it was 325,
+  as its smaller NMOS sources at VSS needed 2 mV more. The substrate would need 3.2 MOhm to
+  a tap, about 700 squares of p-well, which LU.2 rules out. With the estimated collector current (2.1 pA at
+  the short-form corners, 152 pA at sf_85) the factor is 2.2e7 and 3.0e5.
 - **Loop gain.** With both parasitic bases shunted, the loop gain is at most
   (I Rsub / UT)(I Rwell / UT). At I = 142 nA, UT = 30.9 mV and 10 kOhm for both, that is
   0.046 squared, 2.1e-3. It needs to reach 1. (The input well itself is less than one square
@@ -171,8 +184,9 @@ resistance from under an input well to the nearest p-tap we take 10 kOhm, from b
 
 So within the bench's range, vicm from 0 V to VDD, the pair cannot trigger a latch. The trigger
 margin is a factor of about 300 at the worst short-form corner, even if all of the tail
-current went to the substrate. An input driven below VSS would forward bias its well to the
-substrate and inject into it directly. We did not study that, as it lies outside the input
+current went to the substrate, and the drawn design leaves that conclusion as it was. An
+input driven below VSS would forward bias its well to the substrate and inject into it
+directly. We did not study that, as it lies outside the input
 range.
 
 ## The n-well diode of each input well
@@ -184,6 +198,7 @@ A/um2, jsw = 4.94e-18 A/um, xti 5.2, eg 1.17 eV). `sky130_fd_pr__diode_pw2nd_05v
 to p-well junction, so we did not use it. We assumed a well of 13.2 by 7.6 um, 100 um2 and
 42 um of perimeter: the device's 10.6 by 5 um of stripes and gates with 1.3 um all round for
 the well enclosure and an n-tap ring. `pnp_estimate.spice` gives 1.03 pA into each well at
-0.6 V reverse and 85 C (0.55 pA of it the area part, which js A with the same temperature law
-gives by hand). At vicm = VDD and 85 C that brings the current into each input to about
-0.83 + 1.03 = 1.9 pA, of which the bench shows the first part.
+0.6 V reverse and 85 C in the same run (0.55 pA of it the area part, which js A with the same
+temperature law gives by hand). The input pair did not change, so neither did this figure.
+At vicm = VDD and 85 C that brings the current into each input to about 0.83 + 1.03 =
+1.9 pA, of which the bench shows the first part.
