@@ -49,8 +49,8 @@ the last column says which step of the plan's order of work, or which part, it w
        for each stage, and ``.ci/run`` prints its own stages. The primitives stage runs
        ``signoff run signoff/primitives.toml``.
      - yes for the stages we have. ``make check`` prints ``stage signoff-ota`` for the OTA
-       schematic run, 6 s on two cores in ``doc/reports/ota-schematic.md``. The extracted
-       OTA runs wait for the layout.
+       schematic run, 19 s on two cores in the README's table of a whole ``.ci/run``. The
+       extracted OTA runs wait for the layout.
    * - R4
      - high
      - Judging the schematic run in project code would rebuild a check signoff already
@@ -411,8 +411,8 @@ copies unchanged.
      - The table is recounted, and the budget is priced again from the first timed OTA
        stage, whose time and run count are recorded.
      - The OTA schematic report and the CI log.
-     - yes for the schematic run. ``doc/reports/ota-schematic.md`` records 60 ngspice
-       runs in 6 s on two cores for the op and ac benches. The six other benches, the
+     - yes for the schematic run. The README records the 105 ngspice runs of all eight
+       benches in 19 s on two cores, and ``doc/reports/ota-schematic.md`` counts them. The
        fault entries and the extracted runs are not priced yet.
    * - paths
      - low
