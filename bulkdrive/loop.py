@@ -61,7 +61,7 @@ def broken(text, cell=CELL, breaks=BREAKS):
         found = [i for i in range(starts[0] + 1, end) if lines[i].split()[:1] and lines[i].split()[0].lower() == device]
         if len(found) != 1:
             raise LoopError(f"the subcircuit {cell} holds {len(found)} devices named {device}, not one")
-        words = lines[found[0]].split(" ")
+        words = lines[found[0]].split()
         if len(words) < 3 or words[2].lower() != gate:
             raise LoopError(f"{device} has its gate on '{words[2] if len(words) > 2 else ''}', not on {gate}")
         words[2] = break_name(gate)
@@ -287,11 +287,15 @@ def report(corners, sampled, made, netlist_path):
 
     every = list(corners) + [point for points in sampled.values() for point in points]
     misses = judge(every, sampled.get(PEAK_CORNER, ()))
+    if worst.corner != PEAK_CORNER:
+        misses.append(f"the loop gain peaks at {worst.corner}, not at {PEAK_CORNER}, where the samples of the "
+                      "margin run")
     lines += ["", "## Margin", "",
-              f"The loop gain must stay below {PEAK_LIMIT} at every corner and sample, the mean over the "
-              f"samples at {PEAK_CORNER} must lie at least {SIGMAS:g} standard deviations below 1, and "
-              f"the nodal solve must lie within {AGREEMENT:.0%} of AC at every point."]
-    lines += [""] + ([f"- missed: {miss}" for miss in misses] if misses else ["All three hold."])
+              f"The loop gain must stay below {PEAK_LIMIT} at every corner and sample, it must peak over "
+              f"the corners at {PEAK_CORNER}, the mean over the samples there must lie at least {SIGMAS:g} "
+              f"standard deviations below 1, and the nodal solve must lie within {AGREEMENT:.0%} of AC at "
+              "every point."]
+    lines += [""] + ([f"- missed: {miss}" for miss in misses] if misses else ["All four hold."])
     return "\n".join(lines) + "\n", misses
 
 

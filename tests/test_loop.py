@@ -289,3 +289,15 @@ def test_margin_check_fails_on_the_study_copy(netlists, monkeypatch, capsys):
 
     assert status == 1
     assert "not below 0.9" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("peak_corner, misses", [("sf_85", 0), ("tt_27", 1)])
+def test_report_holds_the_margin_at_the_peak_corner(peak_corner, misses):
+    corners = [point(0.80 if name == peak_corner else 0.70, corner=name, seed=None) for name in ("tt_27", "sf_85")]
+    sampled = {"sf_85": two_samples(6.0)}
+
+    text, found = loop.report(corners, sampled, "a date at a commit", "netlist.spice")
+
+    assert len(found) == misses
+    assert f"The peak over the corners is 0.800 at {peak_corner}." in text
+    assert ("All four hold." in text) == (misses == 0)
