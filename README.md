@@ -128,7 +128,7 @@ The two mirrors form a positive-feedback loop, and our first sizing, at 12:5, la
 check` holds the loop's gain below 0.9 in each of 40 mismatch samples at sf_85, its peak
 corner, and their mean at least five standard deviations below 1, with `python -m
 bulkdrive.loop margin`. On the drawn design the peak is 0.898 and the mean 6.1 standard
-deviations below 1 ([doc/study/latch.md](doc/study/latch.md), `make latch` at commit 818c520).
+deviations below 1 ([doc/study/latch.md](doc/study/latch.md), `make latch` at commit 2c77712).
 
 Two more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
 fewer). The three OTA configurations share their benches and netlist through

@@ -2,7 +2,7 @@
 
 # Loop gain of the cross-coupled mirrors
 
-Made by `make latch (python -m bulkdrive.loop report)` on 2026-12-25 10:13 UTC at commit 818c520, from `build/netlist/ota.spice`. Each run holds OUT at VDD/2 with the ac bench's DC loop, opens the loop for AC alone at the gate of M7a and then at the gate of M8a, and takes the return ratio at 1 mHz, where a figure above 1 latches the first stage. The loop gain is the larger of the two. The nodal column solves the same network from the gm, gmbs and gds that the run dumps. Samples are the kit's mismatch with seeds 1 and up, the draws of signoff's samples.
+Made by `make latch (python -m bulkdrive.loop report)` on 2026-12-25 10:23 UTC at commit 2c77712, from `build/netlist/ota.spice`. Each run holds OUT at VDD/2 with the ac bench's DC loop, opens the loop for AC alone at the gate of M7a and then at the gate of M8a, and takes the return ratio at 1 mHz, where a figure above 1 latches the first stage. The loop gain is the larger of the two. The nodal column solves the same network from the gm, gmbs and gds that the run dumps. Samples are the kit's mismatch with seeds 1 and up, the draws of signoff's samples.
 
 ## At the corners
 
@@ -136,6 +136,6 @@ The peak over the corners is 0.818 at sf_85.
 
 ## Margin
 
-The loop gain must stay below 0.9 at every corner and sample, the mean over the samples at sf_85 must lie at least 5 standard deviations below 1, and the nodal solve must lie within 10% of AC at every point.
+The loop gain must stay below 0.9 at every corner and sample, it must peak over the corners at sf_85, the mean over the samples there must lie at least 5 standard deviations below 1, and the nodal solve must lie within 10% of AC at every point.
 
-All three hold.
+All four hold.

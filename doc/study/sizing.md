@@ -5,9 +5,9 @@ We size the circuit of [topology.md](topology.md) for VDD = 0.6 V, 35 nA sunk fr
 `blocks/ota/study/sized.spice`, and the schematic `blocks/ota/ota.sch` holds the same devices.
 Device data come from the sweeps in [sweeps/](sweeps/) (`make sweeps` at commit 89cd31a).
 Every simulated figure below comes from the study run in [corners.md](corners.md) (`make
-study` at commit 818c520), which runs the sized netlist and two variants at the five
+study` at commit 081a5cc), which runs the sized netlist and two variants at the five
 short-form corners with the kit's continuous models, no mismatch, or from the loop-gain run
-in [latch.md](latch.md) (`make latch` at the same commit).
+in [latch.md](latch.md) (`make latch` at commit 2c77712).
 
 Our first sizing, with the lower rows of both mirrors at 12:5 and six Cc units, latched.
 The last sections say how we found it, why our study bench missed it, and how we chose the

@@ -165,7 +165,7 @@ sizes, with M1 and M2 at 40/1 (the pair cell's m size), M3 and M4 at 46.7/5 (M5 
 the mirror ratio), M14 at 20/1 as a first guess, Rc as a 0.35 by 95 um `res_xhigh_po` and Cc
 as one 47.4 um square `cap_mim_m3_1`. Its own bench holds OUT at the input common mode with
 a DC loop and runs AC from INP at tt, 27 C, VDD 0.6 V and 35 nA. The study run (`make study`
-at commit 818c520, [corners.md](corners.md)) gives, as it did at f3ec1df:
+at commit 081a5cc, [corners.md](corners.md)) gives, as it did at f3ec1df:
 
 | figure | value |
 |---|---|
