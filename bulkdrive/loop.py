@@ -18,8 +18,9 @@ BUILD = Path("build/loop")
 GENERATOR = "make latch (python -m bulkdrive.loop report)"
 CELL = "ota"
 
-# The loop of the cross-coupled mirrors is broken for AC alone at the gate of the output
-# device of one mirror, where the figure is largest (design review R35).
+# The loop of the cross-coupled mirrors is opened for AC alone at the gate of one mirror's
+# output device. Where it is opened changes the figure, and opening all the gates of g8 at
+# once gives a negative one, so the figure is the larger of these two breaks.
 BREAKS = (("xm7a", "g7"), ("xm8a", "g8"))
 
 # margin of the loop
