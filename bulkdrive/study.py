@@ -259,17 +259,22 @@ def number(value, scale=1.0, digits=1):
     return "none" if value is None else f"{value * scale:.{digits}f}"
 
 
+def out_held(values, corner, within=1e-3):
+    """Whether the DC loop holds OUT at VDD/2."""
+    return abs(values["vout"] - corner.vdd / 2) <= within
+
+
 def held(values, corner, within=1e-3):
     """Whether the DC loop holds OUT at VDD/2 with INP as the non-inverting input.
 
     The loop also settles at the unstable middle point of a latch, where INP inverts, so a
     phase at 1 mHz more than 90 degrees from 0 voids the run's other figures as a lost loop does.
     """
-    return abs(values["vout"] - corner.vdd / 2) <= within and abs(values["phase_deg"]) < 90
+    return out_held(values, corner, within) and abs(values["phase_deg"]) < 90
 
 
 def lost(values, corner):
-    if abs(values["vout"] - corner.vdd / 2) > 1e-3:
+    if not out_held(values, corner):
         return " (OUT not held)"
     return "" if held(values, corner) else " (INP inverts)"
 
@@ -378,7 +383,7 @@ def report(corners, results, own, made):
         for corner in corners:
             values = middle(corner, design)[0]
             if not held(values, corner):
-                reason = (f"OUT not held at VDD/2 (it rests at {values['vout']:.3f} V)" if lost(values, corner) == " (OUT not held)"
+                reason = (f"OUT not held at VDD/2 (it rests at {values['vout']:.3f} V)" if not out_held(values, corner)
                           else f"INP inverts (phase {values['phase_deg']:.1f} degrees at 1 mHz)")
                 lines.append(row([design.name, corner.name, reason, "", "", "", ""]))
                 continue
