@@ -1,0 +1,138 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bulkdrive import cmrr, study
+from bulkdrive.errors import StudyError
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "tests/fixtures/cmrr_run"
+SIZED = ROOT / "blocks/ota/study/sized.spice"
+
+
+def point(gain_db, e=0.0, tail=0.3, n=1.3, cm_ratio=0.0):
+    return cmrr.Point(e, 0.3, tail, gain_db, cm_ratio, n)
+
+
+def test_kit_constants_and_sigma():
+    constants = cmrr.mismatch_constants()
+    assert constants["pfet_01v8_lvt"] == pytest.approx(1.089e-2)
+    device = cmrr.Device("xm1", "pfet_01v8_lvt", 40, 1)
+    assert cmrr.sigma(device, constants) == pytest.approx(1.089e-2 / math.sqrt(40))
+
+
+def test_unknown_flavour_fails():
+    with pytest.raises(StudyError, match="xq: the kit gives no threshold mismatch for nokit_fet"):
+        cmrr.sigma(cmrr.Device("xq", "nokit_fet", 1, 1), {"pfet_01v8_lvt": 1e-2})
+
+
+def test_missing_or_empty_globals_fail(tmp_path):
+    with pytest.raises(StudyError, match="cannot read the kit's global models"):
+        cmrr.mismatch_constants(tmp_path)
+    path = tmp_path / cmrr.GLOBALS
+    path.parent.mkdir(parents=True)
+    path.write_text("* nothing here\n")
+    with pytest.raises(StudyError, match="gives no sw_mm_vth0 constant"):
+        cmrr.mismatch_constants(tmp_path)
+
+
+def test_devices_of_the_sized_design():
+    found = cmrr.devices(SIZED.read_text(), "ota_sized")
+    assert len(found) == 20
+    assert cmrr.Device("xm7a", "nfet_01v8_lvt", 22, 2) in found
+
+
+def test_garbled_width_is_refused():
+    text = SIZED.read_text().replace("xm7a p1 g7 vss vss sky130_fd_pr__nfet_01v8_lvt w=22", "xm7a p1 g7 vss vss sky130_fd_pr__nfet_01v8_lvt w=wide")
+    with pytest.raises(StudyError, match="xm7a: cannot read a plain W and L"):
+        cmrr.devices(text, "ota_sized")
+
+
+def test_parse_needs_every_figure():
+    output = "e = 1e-3\nvout = 0.3\ntail = 0.29\ngain_db = 70\n"
+    with pytest.raises(StudyError, match="prints no cm_ratio"):
+        cmrr.parse(output, "run")
+    assert cmrr.parse(output + "cm_ratio = 2e-4\n", "run")["cm_ratio"] == 2e-4
+
+
+def test_held_point_just_inside_and_past():
+    cmrr.held({"vout": 0.3 + 0.0099, "e": 0.289}, 0.6, "run")
+    with pytest.raises(StudyError, match="OUT rests at 0.3101 V"):
+        cmrr.held({"vout": 0.3 + 0.0101, "e": 0.0}, 0.6, "run")
+    with pytest.raises(StudyError, match="at its limit"):
+        cmrr.held({"vout": 0.3, "e": -0.291}, 0.6, "run")
+
+
+def test_slope_sign_and_size():
+    assert cmrr.slope(point(70.0), point(71.0)) == pytest.approx(math.log(10) / 20 / 0.04)
+    assert cmrr.slope(point(71.0), point(70.0)) == pytest.approx(-math.log(10) / 20 / 0.04)
+
+
+def test_hand_slope():
+    value = cmrr.hand_slope(point(70.0, tail=0.2935, n=1.284))
+    assert value == pytest.approx(-1 / (2 * 1.284 ** 2 * (cmrr.TWICE_FERMI + 0.0065)))
+    assert -0.4 < value < -0.3
+    with pytest.raises(StudyError, match="past the surface potential"):
+        cmrr.hand_slope(point(70.0, tail=1.3))
+
+
+def test_ranked_puts_the_largest_shift_first_in_either_order():
+    small = (cmrr.Device("xa", "pfet_01v8_lvt", 1, 1), 1e-3, 1e-4, 0.0)
+    large = (cmrr.Device("xb", "pfet_01v8_lvt", 1, 1), 1e-3, -3e-4, 0.0)
+    assert cmrr.ranked([small, large])[0] is large
+    assert cmrr.ranked([large, small])[0] is large
+
+
+def test_rows_of_the_fixture_run():
+    table = dict(cmrr.rows(RUN))
+    assert table["fs_85"]["cmrr"] == pytest.approx(24.833223)
+    assert table["fs_85"]["e"] == pytest.approx(4.2159283e-02)
+    assert table["tt_27"]["rail_low"] == pytest.approx(75.806615)
+    found = cmrr.samples(RUN)
+    assert [value for _, value, _, _ in found] == sorted(value for _, value, _, _ in found)
+    assert found[0][0] == "tt_27 sample 1"
+
+
+def test_missing_log_or_figure_fails(tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(RUN, copy)
+    (copy / "spec/cmrr/sf_m20/run.log").unlink()
+    with pytest.raises(StudyError, match="cannot read .*sf_m20/run.log"):
+        cmrr.rows(copy)
+    shutil.copy(RUN / "spec/cmrr/sf_m20/run.log", copy / "spec/cmrr/sf_m20/run.log")
+    log = copy / "spec/cmrr/ff_85/run.log"
+    log.write_text(log.read_text().replace("cm_phase_deg", "cm_angle"))
+    with pytest.raises(StudyError, match="prints no cm_phase_deg"):
+        cmrr.rows(copy)
+
+
+def test_garbled_values_fail(tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(RUN, copy)
+    values = copy / "spec/values.csv"
+    values.write_text(values.read_text().replace("74.782147", "many"))
+    with pytest.raises(StudyError, match="values.csv:2: cannot read"):
+        cmrr.rows(copy)
+
+
+def test_one_point_against_the_slope_and_the_hand_slope(tmp_path):
+    text = SIZED.read_text().replace("ota_sized", "ota")
+    corner = next(c for c in study.read_corners(cmrr.LIMITS) if c.name == "tt_27")
+    nominal = cmrr.run_point(text, corner, tmp_path / "nominal")
+    low = cmrr.run_point(text, corner, tmp_path / "low", cmrr.VICM - cmrr.STEP)
+    high = cmrr.run_point(text, corner, tmp_path / "high", cmrr.VICM + cmrr.STEP)
+    measured = cmrr.slope(low, high)
+    assert nominal.e * measured == pytest.approx(nominal.cm_ratio, rel=0.2)
+    assert cmrr.hand_slope(nominal) == pytest.approx(measured, rel=0.3)
+
+
+def test_one_device_runs_rank_the_pair_first(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(SIZED.read_text().replace("ota_sized", "ota"))
+    nominal, measured, hand, contributions = cmrr.one_device(netlist, "tt_27", 2, tmp_path)
+    assert {device.name for device, _, _, _ in contributions[:2]} == {"xm1", "xm2"}
+    assert len(contributions) == 20
+    report = cmrr.devices_report(nominal, measured, hand, contributions, netlist)
+    assert "| M2 | pfet_01v8_lvt | 40/1 | 1.72 |" in report
