@@ -238,6 +238,22 @@ def run_figures(run, bench, where):
     return values, path
 
 
+# signoff leaves a row out of values.csv at every corner when one of its runs gives no
+# value, so the other corners' figures are read from their run logs.
+LOGGED = {"gain": ("ac", "gain_db"), "ugf": ("ac", "ugf_hz"), "pm": ("ac", "pm_deg"),
+          "idd": ("op", "idd_a"), "gain_rails": ("ac", "gain_db"), "cmrr": ("cmrr", "cmrr_db")}
+
+
+def logged_value(run, row, where):
+    """A figure from its run's log, or no value where ngspice reported an error, which voids the run."""
+    bench, key = LOGGED[row]
+    folder = where.replace(" vicm=", "_vicm_").replace(" ", "_")
+    values, path = run_figures(run, bench, folder)
+    if sim.error_lines(path.read_text()):
+        return math.nan
+    return values.get(key, math.nan)
+
+
 def figure(values, key, path):
     if key not in values:
         raise StudyError(f"{path} prints no {key}")
@@ -254,6 +270,8 @@ def rows(run, corners=SHORT_FORM):
                            ("cmrr", corner)):
             name = "gain_rails" if row.startswith("rail") else row
             cells[row] = values.get((name, where), math.nan)
+            if math.isnan(cells[row]):
+                cells[row] = logged_value(run, name, where)
         logged, path = run_figures(run, "cmrr", corner)
         cells["cm_phase"] = figure(logged, "cm_phase_deg", path)
         cells["e"] = figure(logged, "e_v", path)

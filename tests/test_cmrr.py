@@ -136,3 +136,16 @@ def test_one_device_runs_rank_the_pair_first(tmp_path):
     assert len(contributions) == 20
     report = cmrr.devices_report(nominal, measured, hand, contributions, netlist)
     assert "| M2 | pfet_01v8_lvt | 40/1 | 1.72 |" in report
+
+
+def test_a_row_left_out_is_read_from_the_logs_unless_the_run_failed(tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(RUN, copy)
+    values = copy / "spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("cmrr,")))
+    table = dict(cmrr.rows(copy))
+    assert table["ss_m20"]["cmrr"] == pytest.approx(57.918704)
+    log = copy / "spec/cmrr/ss_m20/run.log"
+    log.write_text(log.read_text() + "Error: 1.3e+270, 2 out of range for ^\n")
+    assert math.isnan(dict(cmrr.rows(copy))["ss_m20"]["cmrr"])
