@@ -182,19 +182,25 @@ def one_device(netlist, corner_name=CORNER, jobs=2, build=BUILD, limits=LIMITS):
     return nominal, slope(low, high), hand_slope(nominal), ranked(contributions)
 
 
+def label(name):
+    return "M" + name[2:] if name.startswith("xm") else name
+
+
 def devices_report(nominal, measured, hand, contributions, netlist, corner=CORNER):
     total = math.sqrt(sum(change ** 2 for _, _, change, _ in contributions))
+    offset = math.sqrt(sum(moved ** 2 for _, _, _, moved in contributions))
     lines = [f"One-device mismatch at {corner} on {netlist}: each device's threshold (delvto) raised by "
              "the kit's one sigma alone.", "",
              "| device | flavour | W/L | sigma (mV) | shift of e (mV) | shift of the ratio | share |",
              "|---|---|---|---|---|---|---|"]
     for device, spread, change, moved in contributions:
         share = (change / total) ** 2 * 100 if total else 0.0
-        lines.append(f"| {device.name.removeprefix('x').upper()} | {device.flavour} | "
+        lines.append(f"| {label(device.name)} | {device.flavour} | "
                      f"{device.width:g}/{device.length:g} | {spread * 1e3:.2f} | {moved * 1e3:+.2f} | "
                      f"{change:+.3e} | {share:.1f} % |")
     lines += ["", f"root sum of squares of the ratio's shifts: {total:.3e} ({-20 * math.log10(total):.1f} dB)"
               if total else "root sum of squares of the ratio's shifts: 0",
+              f"root sum of squares of the shifts of e: {offset * 1e3:.2f} mV",
               f"nominal: e = {nominal.e * 1e3:+.3f} mV, common-mode over differential gain {nominal.cm_ratio:+.3e}, "
               f"tail {nominal.tail:.4f} V, n of the pair {nominal.n:.3f}",
               f"slope d ln(gain) / d vicm: {measured:+.3f} /V from vicm {VICM - STEP:g} and {VICM + STEP:g} V, "

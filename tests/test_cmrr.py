@@ -136,6 +136,8 @@ def test_one_device_runs_rank_the_pair_first(tmp_path):
     assert len(contributions) == 20
     report = cmrr.devices_report(nominal, measured, hand, contributions, netlist)
     assert "| M2 | pfet_01v8_lvt | 40/1 | 1.72 |" in report
+    assert "| M7a | nfet_01v8_lvt | 22/2 |" in report
+    assert "root sum of squares of the shifts of e:" in report
 
 
 def test_a_row_left_out_is_read_from_the_logs_unless_the_run_failed(tmp_path):
