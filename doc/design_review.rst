@@ -1,8 +1,8 @@
 Findings of the plan's review
 =============================
 
-This table holds the findings of the plan's review, R1 to R37, each with the test or run
-in this repository that covers it. A row names its test by file and test function, or by
+These tables hold the findings of the plan's review, R1 to R37, and of the review of the CMRR
+attempts, C1 to C9, each with the test or run in this repository that covers it. A row names its test by file and test function, or by
 the make target and the configuration it runs. Where the test or run does not exist yet,
 the last column says which step of the plan's order of work, or which part, it waits for.
 
@@ -433,8 +433,8 @@ study's first sizing, with the lower rows at 12:5, latches, and that the study b
 measured it at its unstable middle point, where INP inverts (``doc/reports/ota-schematic.md``).
 So the runs behind R28 to R31 were taken at that point, and their figures are withdrawn as
 evidence. R29's rule that a null of the common-mode gain is not a margin, and R31's well
-currents, taken on single devices, still hold. The work on the OTA's CMRR takes these rows
-up again on the working design, with the lower rows at 11:9.
+currents, taken on single devices, still hold. The CMRR study took these rows up again on
+the working design, with the lower rows at 11:9 (``doc/study/cmrr.md``).
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +454,9 @@ up again on the working design, with the lower rows at 11:9.
        the state where it does not.
      - The runs of the CMRR attempts at all five corners with every row, and the OTA run in
        CI.
-     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
-       work on the OTA's CMRR takes it up again on the 11:9 design.
+     - yes. No attempt of the CMRR study regulates the tail. Its runs give every row at the
+       five corners for each candidate (``python -m bulkdrive.cmrr rows``), and the OTA run
+       in CI judges the drawn design.
    * - R29
      - high
      - The 77.4 dB at fs_85 with the gates at 0.25 V is a null of the common-mode gain, and
@@ -463,16 +464,17 @@ up again on the working design, with the lower rows at 11:9.
      - The figure is dropped as evidence, and a load at a higher inversion level is a
        candidate.
      - The CMRR study, which reports the common-mode phase beside each CMRR.
-     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
-       work on the OTA's CMRR takes it up again on the 11:9 design.
+     - yes. The CMRR study prints the common-mode phase beside each CMRR, and counts no
+       null as a margin.
    * - R30
      - high
      - Holding Y at X through the second stage puts M14's gate at X, which draws 17.5 uA at
        ff_85 and 7.4 pA at sf_m20.
      - A stacked output driver is struck as a candidate.
      - The plan, and the CMRR study, which names it as rejected.
-     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
-       work on the OTA's CMRR takes it up again on the 11:9 design.
+     - yes, withdrawn. The study's attempt 1 runs the PMOS driver of 8 load composites on
+       the 11:9 design. It lifts CMRR at four corners and is not carried for the reasons of
+       C1 to C3 below.
    * - R31
      - medium
      - A forward well bias of the load composite lifts X at sf_m20 but leaves Y where it
@@ -480,8 +482,9 @@ up again on the working design, with the lower rows at 11:9.
      - The well bias has a window, forward only where the load's VGS is large, capped near
        0.4 V and zero at ff and fs.
      - The CMRR study, with the well current at each corner.
-     - not yet. Its runs were taken at the unstable point of the 12:5 latch, and the
-       work on the OTA's CMRR takes it up again on the 11:9 design.
+     - yes. Attempt 1c of the CMRR study prints the forward bias and the well current at the
+       five corners (``blocks/ota/study/cmrr/well.sp``). It breaks the window, 0.449 V at
+       sf_m20, and is not carried.
    * - R32
      - low
      - A lifted tail raises the source-well forward bias at fs_85 and ``vicm`` 0 V, and
@@ -490,17 +493,19 @@ up again on the working design, with the lower rows at 11:9.
      - Study netlists give the junction geometry that the kit's xschem symbols write, and
        the bulk-current estimate is written for the design's own tail voltage.
      - The input bulk-current bench, and the written estimate in the CMRR study.
-     - in part. The OTA schematic keeps the kit symbols' ad, as, pd and ps, so its netlist
-       and every signoff run of it carry the junction geometry, and ``benches/ota/ibulk.sp``
-       prints the input current in the OTA run. ``doc/study/bulk-current.md`` gives the
-       estimate for the drawn design's tail voltage. The study netlists still lack the
-       geometry, and the estimate for the design that the CMRR work chooses waits for it.
+     - yes. The OTA schematic keeps the kit symbols' ad, as, pd and ps, so its netlist and
+       every signoff run of it carry the junction geometry, and so do the CMRR study's
+       candidates, which are written from it. ``benches/ota/ibulk.sp`` prints the input
+       current in the OTA run. The CMRR study keeps the drawn design, and
+       ``doc/study/bulk-current.md`` gives the estimate for its own tail voltage. The older
+       study netlists (``blocks/ota/study/sized.spice``) still lack the geometry.
 
 The latch and the review of the latch and CMRR change
 -----------------------------------------------------
 
 R33 is the finding of the schematic run, which showed that the study's first sizing latches.
-R34 to R37 are the findings of the review of the plan's change that followed.
+R34 to R37 are the findings of the review of the plan's change that followed. R34 and R37
+belong to the CMRR work and stand in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -528,14 +533,6 @@ R34 to R37 are the findings of the review of the plan's change that followed.
        and ``test_margin_check_fails_on_the_study_copy`` a failed margin. ``make latch``
        reports the figure at every corner and sample, ``doc/study/latch.md``.
      - yes
-   * - R34
-     - high
-     - A PMOS driver with Y at X leaves too little across M4 or M10 at sf_m20 and fs_85, so
-       Y must stay within about 0.13 to 0.48 V while X spans 0.47 V.
-     - The tracking driver, the load's inversion level and a cold-corner forward well bias
-       form one attempt, checked first by operating point for 4 UT on M4 and M10.
-     - The CMRR study's first attempt and its operating-point table.
-     - not yet, the work on the OTA's CMRR
    * - R35
      - high
      - The loop gain depends on where the loop is broken (0.70 at M7a's gate, 0.54 at
@@ -558,11 +555,130 @@ R34 to R37 are the findings of the review of the plan's change that followed.
        code and are judged by the OTA's LVS and rows.
      - The mirror bench at three sizes.
      - not yet, the ratioed mirror
+
+The CMRR attempts and their review
+----------------------------------
+
+The CMRR study (``doc/study/cmrr.md``) made three attempts on the working design and kept
+none of them. R34 and R37 are the plan review's findings for this work. The first attempt
+changes the output stage and adds a bias loop, so one reviewer who had no part in it read the
+requirements and the candidate (attempt 1c, a PMOS driver of 8 load composites, loads at 9/8
+under 18/1 and a replica loop that biases their well) before anything was built, and ran its
+own decks: the short form, the full table and the crossings on the candidate, operating points
+at the 15 corners, the loop tool at sf_85 over 40 samples, and decks of its own for the well
+loop's return ratio, its open-loop transfer and its start-up from all nodes at 0 V. C1 to C9
+are its findings. Since the candidate is not carried, each is covered by the study's record
+of it and not by a test of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - exists
+   * - R34
+     - high
+     - A PMOS driver with Y at X leaves too little across M4 or M10 at sf_m20 and fs_85, so
+       Y must stay within about 0.13 to 0.48 V while X spans 0.47 V.
+     - The tracking driver, the load's inversion level and a cold-corner forward well bias
+       form one attempt, checked first by operating point for 4 UT on M4 and M10.
+     - The CMRR study's first attempt and its headroom table (``blocks/ota/study/cmrr/headroom.sp``).
+     - yes. The driver alone leaves 28 mV from P2 to Y at sf_m20 and 33 mV from Y to VDD at
+       fs_85. With the loads at 9/8 under 18/1 and the well bias (1c), Y keeps 92 mV from P2
+       at sf_m20 and 147 mV from VDD at fs_85, against 87 and 124 mV of 4 UT.
    * - R37
      - medium
      - Area alone cannot buy CMRR over mismatch. From 39 dB to 70 dB the mismatch share of
        the common-mode gain must fall 25 to 58 times, far past the area row.
      - No attempt on area alone. The mismatch attempt starts with one-device mismatch runs
        that find the dominant device.
-     - The CMRR study's mismatch attempt.
-     - not yet, the work on the OTA's CMRR
+     - The CMRR study's one-device runs (``python -m bulkdrive.cmrr devices``, with
+       ``tests/test_cmrr.py``) and its third attempt.
+     - yes. The pair carries 53 % of the variance of the common-mode ratio, M01 and M02 20 %.
+       70 dB over 40 samples needs the product of offset and slope 36 times smaller, about
+       1300 times the matched area by area alone. Neither a gate that tracks the tail nor
+       four times the area of M01 and M02 gets near it.
+   * - C1
+     - high
+     - At ff_m20 of the full table the candidate fails every bench that holds OUT: the DC
+       solution is nonphysical, with Y at 3.32 V and the well at 2.18 V, while the same
+       bench without the well loop holds OUT with 366 nA, and a start-up transient settles at
+       the right point.
+     - The well needs a DC path that keeps it between the rails, proved on the unchanged
+       benches. Not done, the candidate is not carried.
+     - The review's run of ``signoff/ota-full.toml`` on the candidate, recorded in the study.
+     - yes, as a reason in the study
+   * - C2
+     - high
+     - The loop margin of the cross-coupled mirrors is lost: at sf_85 over 40 samples the
+       mean is 0.943, 1.7 standard deviations below 1, and samples 8 and 30 give 1.026 and
+       1.046. The committed loop deck finds no operating point of the candidate.
+     - Bring the margin back before any further run. The study's 1d (lower rows at 11:10)
+       tried and left 0.3 dB of gain at fs_85 and a loop figure that our decks could not
+       settle.
+     - The review's loop run and the study's 1d, in ``doc/study/cmrr.md``.
+     - yes, as a reason in the study
+   * - C3
+     - high
+     - The well bias leaves its window: 0.449 V forward at sf_m20 (0.447 to 0.456 V over ten
+       samples), and forward bias also at 27 C and 85 C, 0.375 V at sf_27 and 0.237 V at
+       sf_85.
+     - The detector would have to sense temperature as well as the load's level, and the
+       forward bias be clamped at 0.4 V. Not done.
+     - The study's well table of 1c and the review's probe at the 15 corners.
+     - yes, as a reason in the study
+   * - C4
+     - medium
+     - The well loop hardly regulates at the sf corners: its DC loop gain is 0.45 at sf_m20,
+       0.50 at sf_27 and 0.95 at sf_85, so the well there is set by the ratio of two small
+       unmatched devices, M20 and M21. Where it exceeds 1 it crosses at 1.05 to 1.29 kHz,
+       inside the OTA's band, and the schematic has no n-well capacitance.
+     - A gain stage between the replica and the well, a crossover a decade below the UGF,
+       and the n-well capacitance and diode of the drawn wells. Not done.
+     - The review's return-ratio deck, recorded in the study.
+     - yes, as a reason in the study
+   * - C5
+     - medium
+     - M10 leaves saturation at the fast hot corners: YI over Y is 34.6 mV at fs_85 while
+       VDD over Y is 147 mV, and M4 has 88.1 to 96.3 mV from P2 to Y over ten samples at
+       sf_m20, against 87 mV. The gain at fs_85 keeps 1.4 dB.
+     - The 4 UT window is stated per device, for M4, M10 and M12 each.
+     - The headroom table of the study, which prints YI over Y.
+     - yes
+   * - C6
+     - medium
+     - The well current and the vertical PNP of the forward-biased well are not written: 25
+       pA at sf_m20, 0.25 nA at sf_27 and 0.80 nA at sf_85 in the model, which has no PNP.
+       The driver's drain is on the same well.
+     - Write both at each corner, or keep the driver off the biased well.
+     - The study's well table gives the well current at the five corners. The PNP estimate
+       is not made, as the candidate is not carried.
+     - in part
+   * - C7
+     - medium
+     - Layout can move the well: a gradient between the single replica composite and the
+       loads, and the offsets of M20 and M21 where the loop gain is below 1, go into the well
+       unreduced.
+     - The replica in the loads' common centroid, and the well tied at several points.
+     - None, as the candidate is not carried.
+     - no, reasoning only
+   * - C8
+     - low
+     - The loop deck and the count bounds were changed in the working tree to get the
+       candidate to converge (a linear DC loop, itl2 at 1000), which the committed tool does
+       not do.
+     - Neither change was committed. The committed deck and bounds stay, and the study says
+       which runs used the changed copy.
+     - ``doc/study/cmrr.md``, section Attempt 1.
+     - yes
+   * - C9
+     - low
+     - The phase margin falls to 58.1 degrees at ss_m20_rc_low and 62.7 degrees over 40
+       samples, still above 50.
+     - None beyond C1.
+     - The review's crossing and full-table runs.
+     - yes, as a reason in the study

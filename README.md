@@ -119,7 +119,10 @@ baae2e2).
 | gain at either rail | at least 40 dB | 54.3 dB at fs_85, vicm 0 V |
 | CMRR | at least 70 dB | 24.8 dB at fs_85, short at 8 of 15 corners and in 36 of 40 samples |
 
-The CMRR items stand in `signoff/pending` with their figures. `doc/reports/ota-schematic.md`
+The CMRR items stand in `signoff/pending` with their figures. The CMRR study
+(`doc/study/cmrr.md`) made three attempts at them and kept none, and it finds 70 dB over
+mismatch out of reach, since the common-mode gain is the input offset times the slope of the
+gain over the input common mode. `doc/reports/ota-schematic.md`
 gives the runs, the benches and their tests, and the hand checks that `make handcheck` writes
 into `doc/reports/ota-handcheck.md`. To run a changed netlist through the same benches, give
 it with `signoff sim signoff/ota.toml op ac -D netlist=PATH`.
@@ -143,7 +146,8 @@ fewer). The three OTA configurations share their benches and netlist through
 
 The circuit, rebuilt from the reference paper, is in `doc/study/topology.md`, and its sizes
 for sky130 at 0.6 V in `doc/study/sizing.md`. `doc/study/bulk-current.md` estimates the
-input pair's substrate current and the latch-up margin at 85 C. Two targets outside `make check` make the
+input pair's substrate current and the latch-up margin at 85 C, and `doc/study/cmrr.md`
+records the attempts at CMRR. The targets and commands below, outside `make check`, make the
 figures these pages use.
 
 | command | what it does |
@@ -151,6 +155,8 @@ figures these pages use.
 | `make sweeps` | gm/ID, gmb/ID and gds/ID of `pfet_01v8_lvt`, `nfet_01v8_lvt` and `nfet_01v8` at the five process corners and three temperatures, into `doc/study/sweeps/` (15 ngspice runs) |
 | `make study` | the sized netlist and its variants at the short-form corners, the paper's sizes at tt, 27 C, into `doc/study/corners.md` (43 ngspice runs) |
 | `make latch` | the loop gain of the cross-coupled mirrors at the 15 corners and over 40 samples at tt_27 and at sf_85, by an AC break and a nodal solve, into `doc/study/latch.md` (95 ngspice runs) |
+| `python -m bulkdrive.cmrr devices` | one-device mismatch runs at tt_27, each device's threshold raised by the kit's one sigma alone, and the slope of the gain over vicm, measured and by hand (23 ngspice runs) |
+| `python -m bulkdrive.cmrr rows RUN` | every row of a `signoff run signoff/ota.toml` by corner, with the common-mode phase, e and the ratio over e in each sample |
 
 The first two spread their runs over 4 workers, one ngspice thread each, and take `-j` through
 `SWEEPS_FLAGS` and `STUDY_FLAGS`. `make latch` runs over all of the machine's cores, and
@@ -169,9 +175,9 @@ with a fixed script and a closed stdin, so neither can wait for input.
 
 | path | contents |
 |---|---|
-| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the loop gain of the OTA's mirrors (`loop`), the OTA hand checks (`handcheck`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the loop gain of the OTA's mirrors (`loop`), the OTA hand checks (`handcheck`), the CMRR study (`cmrr`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
 | `blocks/ota/` | the OTA schematic and the script that types it out |
-| `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the loop-gain deck, the single-device noise deck and the PNP estimate deck |
+| `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the loop-gain deck, the single-device noise deck, the PNP estimate deck, the CMRR deck, and in `cmrr/` the CMRR study's candidates with the script that writes them and its headroom benches |
 | `benches/primitives/`, `benches/ota/` | ngspice decks of the primitive benches and of the OTA benches |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `doc/` | the project's review table, reports, and the OTA study in `doc/study/` |

@@ -202,7 +202,9 @@ each fold node. If the two halves' paths to Y differ by a fraction Δ, CMRR = Gm
 57.9, 43.5, 54.1 and 24.8 dB, so with the same factor Δ grows to between 6 % and 290 %: the
 load diode leaves saturation at the hot corners (M9 at 1.2 UT at ff_85), and M3 at the cold
 ones, so the load mirror no longer copies with a gain of 1. The CMRR row is the main open
-risk of this design.
+risk of this design. The CMRR study ([cmrr.md](cmrr.md)) reads the same figures more
+simply, as the loop's input difference e times the slope of the gain over vicm, -0.431 /V at
+tt_27.
 
 As a second look at the same figure, the DC loop's input difference e shifts between the
 rail runs by 1/CMRR of the 0.6 V step. From the rail table in corners.md this gives 80,
@@ -391,5 +393,8 @@ lower-row devices doubled:
 The samples' ratios spread with a sigma of 4.95e-3 about a mean near zero, which alone is
 46 dB. So the row is set by mismatch between the two halves and not by the systematic
 common-mode gain, and a ratio or bias change that only moves the nominal point cannot meet
-it. The 11:9 design tells the same story. The next attempts belong to the bias and balance
-work, which has to lower the sensitivity of the fold to a mismatch of its composites.
+it. The 11:9 design tells the same story. The CMRR study ([cmrr.md](cmrr.md)) then made
+three attempts of its own on the 11:9 design. None holds the row with every other requirement,
+and over mismatch it finds 70 dB out of reach: the offset times the slope of the gain over vicm
+has to fall 36 times, which neither area within the area row nor a gate that tracks the tail
+gives. The drawn design stays.

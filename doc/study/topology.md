@@ -157,6 +157,10 @@ Where the terms do not map, this is why.
 - **The signs of (5) as printed.** Rejected by the linearity argument above.
 - **The input gates at VSS** and **a PMOS output stage** are choices of the sizing, not of
   the topology, and [sizing.md](sizing.md) gives their runs.
+- **A PMOS output driver that tracks the load, loads driven through their wells, and the
+  pair's gates on a replica diode from the tail** keep the paper's structure and were the
+  attempts of the CMRR study. None is carried, for the reasons in [cmrr.md](cmrr.md), so the
+  output stage stays M14 on its load M13.
 
 ## The paper's sizes in sky130
 
