@@ -30,6 +30,18 @@ The tables of rows are printed by `python -m bulkdrive.cmrr rows` from each run'
 from the cmrr bench's log, e being the input difference that the DC loop applies to hold OUT
 at VDD/2. The `well` bench only runs on the candidates that have the well net.
 
+The loop figure of the cross-coupled mirrors comes from the committed tool, run at commit
+95326a4,
+
+    python -m bulkdrive.loop margin --netlist blocks/ota/study/cmrr/NAME.spice --corner sf_85 --samples 40 -j 8
+
+and on every candidate it stops at the first sample with no operating point: the loop deck's
+tanh-limited DC loop does not converge under the project's fixed gmin and source stepping once
+the output stage is a PMOS driver, which all eight candidates have. A check that cannot run
+fails, so no candidate shows the margin that the drawn design holds (mean 0.826 and peak 0.898
+over 40 samples at sf_85, in `make check`). Where a figure for a candidate is given below, it
+comes from a working copy of the deck and says so.
+
 ## The drawn design
 
 | corner | gain (dB) | UGF (kHz) | PM (deg) | idd (nA) | rail gain at 0 and 0.6 V (dB) | CMRR (dB) | common-mode phase (deg) | e (mV) |
@@ -214,6 +226,15 @@ Three things stop it.
   nonphysical DC solution with the well at 2.18 V, while a start-up transient from 0 V settles
   at the right point. The well has no DC path that keeps it between the rails.
 
+The well loop itself was measured by the review's own decks on the candidate (at commit
+88225ae, not committed). Broken at the replica's wells, its DC loop gain is 12.3 to 13.2 at
+tt_m20, ss_27 and ss_m20, where it crosses 1 at 1.05 to 1.29 kHz with 94 degrees of phase
+margin, inside the OTA's band, and only 0.31 to 0.95 at ff_m20, tt_27 and the sf corners, where
+the ratio of M20 to M21 sets the well rather than the replica. A transient from all nodes at
+0 V with a 1 us supply ramp, in unity gain for 40 ms, reaches the operating point at sf_m20,
+ss_m20, ff_m20, tt_27, fs_85 and sf_85, and the loop's open-loop DC transfer crosses once at
+tt_27, ss_m20, sf_m20, sf_85 and fs_85.
+
 ### 1d, lower rows at 11:10
 
 | corner | gain (dB) | UGF (kHz) | PM (deg) | idd (nA) | rail gain at 0 and 0.6 V (dB) | CMRR (dB) | common-mode phase (deg) | e (mV) |
@@ -340,7 +361,8 @@ No candidate holds CMRR with every other requirement met, so the schematic keeps
 design, whose acceptance run stands (Acceptance of ota-full on the schematic, at commit
 baae2e2). Attempt 1c shows that 70 dB at the corners is reachable in the structure once Y
 tracks X, but only with a well bias that the window does not allow and a loop of the
-cross-coupled mirrors without its margin. Over mismatch, 70 dB is out of reach: it needs the
+cross-coupled mirrors without its margin, which our own loop deck cannot even measure on it.
+Over mismatch, 70 dB is out of reach: it needs the
 product of offset and slope 36 times smaller, and neither area within the area row nor a gate
 that tracks the tail gives that. `signoff/pending` keeps both CMRR rows of each configuration
 with the drawn design's figures.
