@@ -151,3 +151,36 @@ def test_a_row_left_out_is_read_from_the_logs_unless_the_run_failed(tmp_path):
     log = copy / "spec/cmrr/ss_m20/run.log"
     log.write_text(log.read_text() + "Error: 1.3e+270, 2 out of range for ^\n")
     assert math.isnan(dict(cmrr.rows(copy))["ss_m20"]["cmrr"])
+
+
+def load_candidates():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("candidates", ROOT / "blocks/ota/study/cmrr/candidates.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_candidates_follow_the_drawn_netlist(tmp_path):
+    from bulkdrive import cli
+    drawn = tmp_path / "ota.spice"
+    assert cli.main(["netlist", "ota", "-o", str(drawn)]) == 0
+    candidates = load_candidates()
+    assert candidates.main(["--source", str(drawn), "-o", str(tmp_path)]) == 0
+    committed = sorted((ROOT / "blocks/ota/study/cmrr").glob("*.spice"))
+    assert len(committed) == 8
+    for path in committed:
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+
+
+def test_a_candidate_names_only_devices_of_the_netlist():
+    candidates = load_candidates()
+    with pytest.raises(ValueError, match="the netlist has no device M99"):
+        candidates.candidate(".subckt ota a b\nXM1 a b c d sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1\n.ends\n",
+                             {"M99": "XM99 a b c d sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1"})
+
+
+def test_candidates_without_the_drawn_netlist_fail(tmp_path, capsys):
+    assert load_candidates().main(["--source", str(tmp_path / "none.spice"), "-o", str(tmp_path)]) == 1
+    assert "run make netlists first" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.spice"))
