@@ -30,7 +30,6 @@ VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({sim.NUMBER})\s*$")
 TWICE_FERMI = 2 * 0.025852 * math.log(1.7e17 / 1.0e10)
 
 SHORT_FORM = ("tt_27", "ss_m20", "ff_85", "sf_m20", "fs_85")
-ROWS = ("gain", "ugf", "pm", "idd", "gain_rails", "cmrr")
 
 
 @dataclass(frozen=True)
@@ -72,9 +71,9 @@ def sigma(device, constants):
 
 def devices(text, cell=CELL):
     found = []
-    for mos in handcheck.mos_devices(handcheck.subckt_lines(text, cell)):
-        line = next(line for line in handcheck.subckt_lines(text, cell)
-                    if line.split()[0].lower() == mos.name)
+    lines = handcheck.subckt_lines(text, cell)
+    for mos in handcheck.mos_devices(lines):
+        line = next(line for line in lines if line.split()[0].lower() == mos.name)
         parameters = schematic.read_instance(line).parameters
         try:
             width, length = float(parameters["w"]), float(parameters["l"])
@@ -145,8 +144,9 @@ def slope(low, high, step=2 * STEP):
 def hand_slope(point, vicm=VICM):
     """The same slope from the body effect of the pair alone.
 
-    gmb/gm = n - 1 falls with the well-to-source voltage as 1 / (2 (2 phiF + VWS)), and the
-    tail follows the wells by (n - 1) / n, so VWS moves by 1 / n of vicm.
+    At a fixed current ln(gmb), with gmb = (n - 1) gm, falls by 1 / (2 n (2 phiF + VWS)) per volt
+    of well-to-source voltage, and the tail follows the wells by (n - 1) / n, so VWS moves by
+    1 / n of vicm.
     """
     well_source = vicm - point.tail
     if TWICE_FERMI + well_source <= 0:
@@ -168,9 +168,9 @@ def one_device(netlist, corner_name=CORNER, jobs=2, build=BUILD, limits=LIMITS):
     folder = Path(build) / "devices" / corner.name
 
     def point(job):
-        label, device, vicm = job
+        name, device, vicm = job
         amount = sigma(device, constants) if device else 0.0
-        return run_point(text, corner, folder / label, vicm, device, amount)
+        return run_point(text, corner, folder / name, vicm, device, amount)
 
     jobs_list = [("nominal", None, VICM), ("low", None, VICM - STEP), ("high", None, VICM + STEP)]
     jobs_list += [(device.name, device, VICM) for device in found]
