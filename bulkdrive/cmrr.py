@@ -23,7 +23,6 @@ PAIR = ("xm1", "xm2")
 HELD_WITHIN = 0.01
 E_LIMIT = 0.29
 REQUIRED = ("e", "vout", "tail", "gain_db", "cm_ratio")
-VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({sim.NUMBER})\s*$")
 
 # Surface potential of the input wells, 2 UT ln(ndep / ni) at 27 C with the ndep of every
 # plowvt_model bin of the kit, 1.7e17 cm-3, and ni = 1.0e10 cm-3.
@@ -89,15 +88,7 @@ def shift_lines(device, amount, cell_instance="xdut"):
 
 
 def parse(output, source):
-    values = {}
-    for line in output.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in REQUIRED if name not in values]
-    if missing:
-        raise StudyError(f"{source} prints no {', '.join(missing)}")
-    return values
+    return study.parse_values(output, source, REQUIRED, ())
 
 
 def held(values, vdd, source):
@@ -230,18 +221,17 @@ def read_values(run):
     return values
 
 
-def run_figures(run, bench, where):
+def run_log(run, bench, where):
     path = Path(run) / "spec" / bench / where / "run.log"
     try:
-        text = path.read_text()
+        return path.read_text(), path
     except OSError as error:
         raise StudyError(f"cannot read {path} ({error.strerror})")
-    values = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values, path
+
+
+def run_figures(run, bench, where, required):
+    text, path = run_log(run, bench, where)
+    return study.parse_values(text, path, required, ())
 
 
 # signoff leaves a row out of values.csv at every corner when one of its runs gives no
@@ -254,16 +244,11 @@ def logged_value(run, row, where):
     """A figure from its run's log, or no value where ngspice reported an error, which voids the run."""
     bench, key = LOGGED[row]
     folder = where.replace(" vicm=", "_vicm_").replace(" ", "_")
-    values, path = run_figures(run, bench, folder)
-    if sim.error_lines(path.read_text()):
+    text, path = run_log(run, bench, folder)
+    if sim.error_lines(text):
         return math.nan
-    return values.get(key, math.nan)
-
-
-def figure(values, key, path):
-    if key not in values:
-        raise StudyError(f"{path} prints no {key}")
-    return values[key]
+    value = study.parse_values(text, path, (), (key,))[key]
+    return math.nan if value is None else value
 
 
 def rows(run, corners=SHORT_FORM):
@@ -278,9 +263,9 @@ def rows(run, corners=SHORT_FORM):
             cells[row] = values.get((name, where), math.nan)
             if math.isnan(cells[row]):
                 cells[row] = logged_value(run, name, where)
-        logged, path = run_figures(run, "cmrr", corner)
-        cells["cm_phase"] = figure(logged, "cm_phase_deg", path)
-        cells["e"] = figure(logged, "e_v", path)
+        logged = run_figures(run, "cmrr", corner, ("cm_phase_deg", "e_v"))
+        cells["cm_phase"] = logged["cm_phase_deg"]
+        cells["e"] = logged["e_v"]
         table.append((corner, cells))
     return table
 
@@ -291,8 +276,8 @@ def samples(run):
     for (row, where), value in values.items():
         if row != "cmrr_mc":
             continue
-        logged, path = run_figures(run, "cmrr", where.replace(" ", "_"))
-        found.append((where, value, figure(logged, "e_v", path), figure(logged, "cm_ratio", path)))
+        logged = run_figures(run, "cmrr", where.replace(" ", "_"), ("e_v", "cm_ratio"))
+        found.append((where, value, logged["e_v"], logged["cm_ratio"]))
     if not found:
         raise StudyError(f"{run} holds no cmrr_mc value")
     return sorted(found, key=lambda item: (item[1], item[0]))

@@ -52,7 +52,7 @@ def test_garbled_width_is_refused():
 
 def test_parse_needs_every_figure():
     output = "e = 1e-3\nvout = 0.3\ntail = 0.29\ngain_db = 70\n"
-    with pytest.raises(StudyError, match="prints no cm_ratio"):
+    with pytest.raises(StudyError, match="printed no cm_ratio"):
         cmrr.parse(output, "run")
     assert cmrr.parse(output + "cm_ratio = 2e-4\n", "run")["cm_ratio"] == 2e-4
 
@@ -104,7 +104,7 @@ def test_missing_log_or_figure_fails(tmp_path):
     shutil.copy(RUN / "spec/cmrr/sf_m20/run.log", copy / "spec/cmrr/sf_m20/run.log")
     log = copy / "spec/cmrr/ff_85/run.log"
     log.write_text(log.read_text().replace("cm_phase_deg", "cm_angle"))
-    with pytest.raises(StudyError, match="prints no cm_phase_deg"):
+    with pytest.raises(StudyError, match="printed no cm_phase_deg"):
         cmrr.rows(copy)
 
 

@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -8,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[4]
 sys.path.insert(0, str(ROOT))
 
+from bulkdrive.errors import BulkdriveError  # noqa: E402
+from bulkdrive.handcheck import subckt_lines  # noqa: E402
 from bulkdrive.netlist import write_atomic  # noqa: E402
 
 SOURCE = ROOT / "build/netlist/ota.spice"
@@ -22,10 +23,6 @@ NFET = "nfet_01v8_lvt"
 def device(name, drain, gate, source, bulk, flavour, width, length, fingers):
     return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{flavour} "
             f"L={length:g} W={width:g} nf={fingers} {JUNCTIONS}")
-
-
-def joined(text):
-    return re.sub(r"\n\+", " ", text)
 
 
 def replaced(lines, name, line):
@@ -110,10 +107,7 @@ def well_driven(lower, upper, driver_on_well):
 
 
 def candidate(text, changed=None, added=(), header=""):
-    body = joined(text)
-    start = body.index(".subckt")
-    end = body.index(".ends")
-    lines = body[start:end].splitlines()
+    lines = subckt_lines(text)[:-1]
     for name, line in (changed or {}).items():
         lines = replaced(lines, name, line)
     lines += list(added)
@@ -184,7 +178,12 @@ def main(argv=None):
         print(f"candidates: cannot read {args.source} ({error.strerror}); run make netlists first",
               file=sys.stderr)
         return 1
-    for name, netlist in candidates(text).items():
+    try:
+        written = candidates(text)
+    except BulkdriveError as error:
+        print(f"candidates: {args.source}: {error}", file=sys.stderr)
+        return 1
+    for name, netlist in written.items():
         write_atomic(Path(args.output) / f"{name}.spice", netlist)
     return 0
 

@@ -1,7 +1,6 @@
 * attempt 1a, the PMOS driver of 8 load composites with its NMOS sink
 * written by blocks/ota/study/cmrr/candidates.py from the drawn netlist
 .subckt ota INP INN OUT IBIAS VDD VSS
-*.PININFO INP:I INN:I OUT:O IBIAS:I VDD:B VSS:B
 XMb IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=18 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'  pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM0 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=54 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'  pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM01 g7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
