@@ -95,24 +95,31 @@ def sort_met1(name, diff, met1, poly, tap):
     return stripes, pads, bars
 
 
-def place_device(top, device_cell, x, y, mirror=False, name=None):
-    """Place a device with its origin at (x, y), mirrored about the y axis if asked."""
+def place_device(top, device_cell, x, y, mirror=False, name=None, flip=False):
+    """Place a device with its origin at (x, y), mirrored about the y axis and flipped about
+    the x axis if asked. Its metal is sorted in the device's own frame, so a flipped device
+    has its gate pads below the diffusion."""
     name = name or device_cell.name
-    rotation = db.Trans.M90 if mirror else db.Trans.R0
+    rotation = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                (False, True): db.Trans.M0, (True, True): db.Trans.R180}[bool(mirror), bool(flip)]
     top.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(rotation, dbu(x), dbu(y))))
-    trans = db.DCplxTrans(db.DTrans(rotation, db.DVector(x, y)))
-    diffs = _boxes(device_cell, "diff", trans)
-    wells = _boxes(device_cell, "nwell", trans)
+    own = db.DCplxTrans()
+    diffs = _boxes(device_cell, "diff", own)
     if len(diffs) != 1:
         raise BulkdriveError(f"{name} has {len(diffs)} diffusion shapes, expected one")
-    diff = diffs[0]
-    stripes, pads, bars = sort_met1(name, diff, _boxes(device_cell, "met1", trans),
-                                    _boxes(device_cell, "poly", trans), _boxes(device_cell, "tap", trans))
+    stripes, pads, bars = sort_met1(name, diffs[0], _boxes(device_cell, "met1", own),
+                                    _boxes(device_cell, "poly", own), _boxes(device_cell, "tap", own))
+    trans = db.DCplxTrans(db.DTrans(rotation, db.DVector(x, y)))
+    moved = [box.transformed(trans) for box in diffs]
+    wells = [box.transformed(trans) for box in _boxes(device_cell, "nwell", own)]
+    stripes, pads, bars = ([box.transformed(trans) for box in group] for group in (stripes, pads, bars))
+    stripes.sort(key=lambda box: box.left)
+    pads.sort(key=lambda box: box.left)
     bbox = device_cell.dbbox().transformed(trans)
     well = wells[0] if wells else None
     for box in wells[1:]:
         well = well + box
-    return Placed(well, diff, stripes, pads, bars, bbox)
+    return Placed(well, moved[0], stripes, pads, bars, bbox)
 
 
 def snap_box(box):
@@ -128,3 +135,49 @@ def extent(cell, name):
     for box in boxes[1:]:
         total = total + box
     return total
+
+
+def spread(first, second, count_first, count_second):
+    """count_first and count_second labels in one sequence, each as evenly spread as it can be."""
+    total = count_first + count_second
+    sequence = []
+    placed = 0
+    for index in range(total):
+        # Bresenham: the first label goes where its running share passes a whole unit.
+        if (index + 1) * count_first // total > placed:
+            sequence.append(first)
+            placed += 1
+        else:
+            sequence.append(second)
+    return sequence
+
+
+def common_centroid(count_a, count_b):
+    """One row of count_a units "A" and count_b units "B" whose centroids both lie on the
+    row's centre, from left to right; None marks a dummy slot at the centre.
+
+    Even counts mirror about the centre, and an odd count puts one unit at the centre. Two
+    odd counts leave the centre slot to a dummy, and three units of each side sit at 1, 2 and
+    3 slots from it, A at +1, +2 and -3 and B at -1, -2 and +3, so both sums come to zero.
+    """
+    for label, count in (("A", count_a), ("B", count_b)):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise BulkdriveError(f"side {label} needs a whole number of units of at least 1, not {count!r}")
+    if count_a % 2 and count_b % 2:
+        if min(count_a, count_b) < 3:
+            raise BulkdriveError(
+                f"no common-centroid row holds {count_a}:{count_b} units: two odd counts need at "
+                f"least 3 units on each side; draw {2 * count_a}:{2 * count_b} instead")
+        outer = spread("A", "B", (count_a - 3) // 2, (count_b - 3) // 2)
+        right = ["A", "A", "B"] + outer
+        left = ["B", "B", "A"] + outer
+        return left[::-1] + [None] + right
+    half = spread("A", "B", count_a // 2, count_b // 2)
+    middle = ["A"] if count_a % 2 else ["B"] if count_b % 2 else []
+    return half[::-1] + middle + half
+
+
+def centroid(row, label):
+    """Mean slot of a label in a row, counted from the row's centre."""
+    slots = [index - (len(row) - 1) / 2 for index, entry in enumerate(row) if entry == label]
+    return sum(slots) / len(slots)

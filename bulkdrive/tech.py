@@ -26,6 +26,7 @@ LAYERS = {
     "met2.label": (69, 5),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "lvtn": (125, 44),
 }
 
 # Rule values in um, keyed by the rule names of the sky130 design rule manual.

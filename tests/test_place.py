@@ -122,3 +122,28 @@ def test_generator_device_with_bottom_gate_contacts_is_refused(tmp_path):
 
     assert device.cell_name in str(error.value)
     assert "gate pad below the diffusion" in str(error.value)
+
+
+def test_flipped_device_has_its_gate_pads_below_the_diffusion(tmp_path):
+    path = write_device(tmp_path, [SOURCE, DRAIN, GATE_PAD_ABOVE, TAP_BAR])
+    layout, top = draw.new_layout("top")
+    cell = load_device(layout, path)
+
+    placed = place_device(top, cell, 0, 0, flip=True, name="pfet test device")
+
+    assert (placed.diff.bottom, placed.diff.top) == (-1, 0)
+    assert [(box.bottom, box.top) for box in placed.gate_pads] == [(-1.5, -1.2)]
+    assert [box.left for box in placed.stripes] == [0.1, 1.6]
+    assert [box.bottom for box in placed.tap_bars] == [0.4]
+
+
+def test_flipped_and_mirrored_device_is_turned_half_round(tmp_path):
+    path = write_device(tmp_path, [SOURCE, DRAIN, GATE_PAD_ABOVE, TAP_BAR])
+    layout, top = draw.new_layout("top")
+    cell = load_device(layout, path)
+
+    placed = place_device(top, cell, 0, 0, mirror=True, flip=True, name="pfet test device")
+
+    assert (placed.diff.left, placed.diff.bottom, placed.diff.right, placed.diff.top) == (-2, -1, 0, 0)
+    assert [box.left for box in placed.stripes] == pytest.approx([-1.9, -0.4])
+    assert [(box.bottom, box.top) for box in placed.gate_pads] == [(-1.5, -1.2)]

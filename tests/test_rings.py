@@ -260,7 +260,7 @@ def test_command_refuses_an_unknown_cell(tmp_path, capsys):
 
 # the library's cells
 
-@pytest.mark.parametrize("name", ["bulk_pair_s", "sub_ring_s", "well_ring_s"])
+@pytest.mark.parametrize("name", ["bulk_pair_s", "sub_ring_s", "well_ring_s", "ratio_mirror_s", "ratio_mirror_pmos_m"])
 def test_library_cell_passes(tmp_path, name):
     path = tmp_path / f"{name}.gds"
     write_layout(name, path, tmp_path / "devices")

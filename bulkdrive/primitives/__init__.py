@@ -1,5 +1,26 @@
 from .bulk_pair import BulkPair
+from .ratio_mirror import Counts, RatioMirror, Sides, Unit, counts_from_netlist
 from .rings import sub_ring, well_ring
+
+# The OTA's cross-coupled mirrors are NMOS in units of 2/2 (lower) and 11/1 (upper) and its
+# load is PMOS in units of 9/2 and 9/1. Each mirror's counts come from the OTA's netlist.
+NMOS_UNITS = (Unit(2, 2), Unit(11, 1))
+PMOS_UNITS = (Unit(9, 2), Unit(9, 1))
+OTA_MIRRORS = {
+    "mirror7": ("nfet_01v8_lvt", NMOS_UNITS, Sides("M7a", "M7b", "M3", "M5")),
+    "mirror8": ("nfet_01v8_lvt", NMOS_UNITS, Sides("M8a", "M8b", "M4", "M6")),
+    "load": ("pfet_01v8_lvt", PMOS_UNITS, Sides("M11", "M12", "M9", "M10")),
+}
+
+
+def ota_mirrors(text, cell="ota"):
+    """The OTA's three mirrors as cells, with the counts of its netlist."""
+    mirrors = {}
+    for name, (flavour, (lower, upper), sides) in OTA_MIRRORS.items():
+        counts = counts_from_netlist(text, cell, sides, lower, upper, flavour)
+        mirrors[name] = RatioMirror(f"{cell}_{name}", flavour, lower, upper, counts)
+    return mirrors
+
 
 # The m size of the pair is the first estimate of the OTA's input pair: 50 nA in each half,
 # W/L = 40. The s and l sizes hold the same W/L at the same current on a quarter and four
@@ -9,6 +30,10 @@ CELLS = {cell.name: cell for cell in (
     BulkPair("bulk_pair_s", w=20, l=0.5, nf=4, current=50e-9),
     BulkPair("bulk_pair_m", w=40, l=1, nf=8, current=50e-9),
     BulkPair("bulk_pair_l", w=80, l=2, nf=16, current=50e-9),
+    RatioMirror("ratio_mirror_s", "nfet_01v8_lvt", Unit(1, 1), Unit(5.5, 0.5), Counts(11, 9, 11, 9)),
+    RatioMirror("ratio_mirror_m", "nfet_01v8_lvt", *NMOS_UNITS, Counts(11, 9, 11, 9)),
+    RatioMirror("ratio_mirror_l", "nfet_01v8_lvt", Unit(4, 4), Unit(22, 2), Counts(11, 9, 11, 9)),
+    RatioMirror("ratio_mirror_pmos_m", "pfet_01v8_lvt", *PMOS_UNITS, Counts(2, 2, 4, 4)),
     sub_ring("sub_ring_s", w=4, l=0.5, nf=1),
     sub_ring("sub_ring_m", w=8, l=1, nf=2),
     sub_ring("sub_ring_l", w=16, l=2, nf=4),

@@ -1,0 +1,449 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import draw, schematic, tech
+from ..errors import BulkdriveError
+from ..magic import Device
+from ..netlist import Instance, Subckt
+from ..place import common_centroid, extent, load_device, place_device
+
+# No tap ring of the device's own, so the cell's guard ring is the only body contact.
+DEVICE_OPTIONS = (("guard", 0), ("topc", 1), ("botc", 0))
+
+LEVELS = ("lower", "upper")
+SIDES = ("a", "b")
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One finger of one device, the step in which a side of a row grows."""
+
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Counts:
+    lower_a: int
+    lower_b: int
+    upper_a: int
+    upper_b: int
+
+    def __post_init__(self):
+        for level in LEVELS:
+            for side in SIDES:
+                value = getattr(self, f"{level}_{side}")
+                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                    raise BulkdriveError(f"{level} {side.upper()} needs a whole number of units of at "
+                                         f"least 1, not {value!r}")
+
+    def row(self, level):
+        return getattr(self, f"{level}_a"), getattr(self, f"{level}_b")
+
+
+@dataclass(frozen=True)
+class RatioMirror:
+    """Two composite sides A and B: the lower devices in one common-centroid row at
+    lower_a:lower_b units, the upper devices in another at upper_a:upper_b, joined at the
+    inner nodes XA and XB, with dummies at both ends of each row and rows of dummies above
+    and below. A PMOS mirror sits in one n-well tied to B."""
+
+    name: str
+    flavour: str
+    lower: Unit
+    upper: Unit
+    counts: Counts
+
+    ports = ("DA", "XA", "DB", "XB", "G", "S", "B")
+
+    def __post_init__(self):
+        object.__setattr__(self, "flavour", tech.full_name(self.flavour))
+        for level in LEVELS:
+            self.arrangement(level)
+            try:
+                self.unit_device(level)
+            except BulkdriveError as error:
+                raise BulkdriveError(f"{self.name}, {level} unit: {error}")
+
+    @property
+    def pmos(self):
+        return "pfet" in self.flavour
+
+    @property
+    def guard_rings(self):
+        return (("n" if self.pmos else "p", "B"),)
+
+    @property
+    def well_ports(self):
+        return ("B",) if self.pmos else ()
+
+    def unit(self, level):
+        return getattr(self, level)
+
+    def unit_device(self, level):
+        unit = self.unit(level)
+        return Device(self.flavour, unit.w, unit.l, 1, DEVICE_OPTIONS)
+
+    def devices(self):
+        return [self.unit_device(level) for level in LEVELS]
+
+    def arrangement(self, level):
+        """The row's slots from left to right: "A", "B" or None for a dummy, end dummies included."""
+        try:
+            middle = common_centroid(*self.counts.row(level))
+        except BulkdriveError as error:
+            raise BulkdriveError(f"{self.name}, {level} row: {error}")
+        return [None] + middle + [None]
+
+    def dummies(self, level):
+        """Dummies of a row's unit: those in the row and the whole row of dummies beside it."""
+        row = self.arrangement(level)
+        return row.count(None) + len(row)
+
+    def subckt(self):
+        instances = []
+        nets = {
+            ("lower", "a"): ("XA", "G", "S", "B"),
+            ("lower", "b"): ("XB", "G", "S", "B"),
+            ("upper", "a"): ("DA", "G", "XA", "B"),
+            ("upper", "b"): ("DB", "G", "XB", "B"),
+        }
+        for level in LEVELS:
+            unit = self.unit(level)
+            for side in SIDES:
+                count = getattr(self.counts, f"{level}_{side}")
+                instances.append(Instance(f"{level}_{side}", nets[level, side], self.flavour,
+                                          {"w": tech.snap(count * unit.w), "l": unit.l, "nf": count}))
+        for level in LEVELS:
+            unit = self.unit(level)
+            count = self.dummies(level)
+            instances.append(Instance(f"{level}_dummies", ("B", "B", "B", "B"), self.flavour,
+                                      {"w": tech.snap(count * unit.w), "l": unit.l, "nf": count}))
+        return Subckt(self.name, self.ports, instances)
+
+    def layout(self, device_gds):
+        return _layout(self, device_gds)
+
+
+@dataclass(frozen=True)
+class Sides:
+    """The devices of a block's netlist that make one mirror: lower and upper, side A and B."""
+
+    lower_a: str
+    lower_b: str
+    upper_a: str
+    upper_b: str
+
+
+def units_of(instance, unit, flavour, subckt):
+    """Whole units in a device of a netlist; any other width, length or flavour is refused."""
+    name = instance.name
+    model = instance.model.lower()
+    if model != tech.full_name(flavour).lower():
+        raise BulkdriveError(f"{name} in {subckt} is a {instance.model}, not a {tech.full_name(flavour)}")
+    values = {}
+    for key in ("w", "l"):
+        text = instance.parameters.get(key)
+        if text is None:
+            raise BulkdriveError(f"{name} in {subckt} gives no {key.upper()}")
+        try:
+            values[key] = float(text.strip("'\"{}"))
+        except ValueError:
+            raise BulkdriveError(f"{name} in {subckt}: {key.upper()}={text} is not a number")
+    for key in ("m", "mult"):
+        text = instance.parameters.get(key)
+        if text is not None and not schematic.is_one(text):
+            raise BulkdriveError(f"{name} in {subckt}: {key}={text}; repeat the instance instead")
+    if not math.isclose(values["l"], unit.l, abs_tol=1e-6):
+        raise BulkdriveError(f"{name} in {subckt}: L={values['l']:g} um, but its unit is {unit.w:g}/{unit.l:g}")
+    units = values["w"] / unit.w
+    if abs(units - round(units)) > 1e-6 or round(units) < 1:
+        raise BulkdriveError(f"{name} in {subckt}: W={values['w']:g} um is {units:g} units of "
+                             f"{unit.w:g}/{unit.l:g}, not a whole number")
+    return int(round(units))
+
+
+def counts_from_netlist(text, cell, sides, lower, upper, flavour):
+    """The four unit counts of one mirror, from the widths of its devices in a netlist."""
+    _, subckts = schematic.read_netlist(text)
+    if cell.lower() not in subckts:
+        raise BulkdriveError(f"the netlist holds no subcircuit {cell}")
+    instances = {}
+    for instance in subckts[cell.lower()].instances:
+        name = instance.name.lower()
+        instances.setdefault(name[1:] if name.startswith("x") else name, []).append(instance)
+    counts = {}
+    for level, unit in (("lower", lower), ("upper", upper)):
+        for side in SIDES:
+            device = getattr(sides, f"{level}_{side}")
+            found = instances.get(device.lower(), [])
+            if len(found) != 1:
+                raise BulkdriveError(f"{cell} holds {len(found)} devices named {device}, not one")
+            counts[f"{level}_{side}"] = units_of(found[0], unit, flavour, cell)
+    return Counts(**counts)
+
+
+R = tech.RULES
+
+# Inside the guard ring, the same 0.5 um as the ring cells keep around their device.
+CLEARANCE = 0.5
+
+# Met2 tracks of a channel lie a via pad and a met2 space apart, and the nearest via pad
+# keeps this much from the diffusion on either side of the channel.
+TRACK_PITCH = tech.snap(draw.VIA1_PAD + R["m2.2"])
+CHANNEL_EDGE = 0.2
+
+# A tap strip keeps this much from the bounding box of a row, so that its implant clears the
+# row's, and a via pad of a channel keeps this much from the strip.
+TAP_GAP = 0.3
+STRIP_GAP = 0.1
+
+# A riser column is one via pad wide, this far from the widest row.
+RISER_GAP = 0.3
+
+# Met1 laid past the end of a stripe where a bridge or an extension joins it.
+OVERLAP = 0.1
+
+HALF_PAD = draw.VIA1_PAD / 2
+
+# Nets of a unit's stripes, left to right, in the lower and upper rows.
+STRIPE_NETS = {
+    ("lower", "A"): ("S", "XA"), ("lower", "B"): ("S", "XB"),
+    ("upper", "A"): ("XA", "DA"), ("upper", "B"): ("XB", "DB"),
+}
+TRACKS = {"lower": ("XA", "XB", "S", "B"), "upper": ("XA", "XB", "DA", "DB", "B")}
+
+
+def _flipped(low, high, flip):
+    return (-high, -low) if flip else (low, high)
+
+
+class _Frame:
+    """A unit device's extents in its own frame, flipped about the x axis if asked."""
+
+    def __init__(self, cell, flip):
+        box = cell.dbbox()
+        diffusion = extent(cell, "diff")
+        self.box = _flipped(box.bottom, box.top, flip)
+        self.diffusion = _flipped(diffusion.bottom, diffusion.top, flip)
+        self.pitch = tech.snap(diffusion.width() + R["difftap.3"])
+
+
+class _Row:
+    """One row of unit devices at a common pitch, centred on x = 0."""
+
+    def __init__(self, top, cell, slots, y, flip, name):
+        self.slots = slots
+        self.flip = flip
+        self.name = name
+        pitch = _Frame(cell, flip).pitch
+        count = len(slots)
+        self.placed = [place_device(top, cell, tech.snap((i - (count - 1) / 2) * pitch), y, flip=flip, name=name)
+                       for i in range(count)]
+
+    @property
+    def box(self):
+        box = self.placed[0].bbox
+        for placed in self.placed[1:]:
+            box = box + placed.bbox
+        return box
+
+    def units(self):
+        return list(zip(self.slots, self.placed))
+
+
+def _bridge(cell, placed, flip, reach=None):
+    """Met1 over a dummy's gate pads and the ends of both its stripes, out to reach if given."""
+    left = min(stripe.left for stripe in placed.stripes)
+    right = max(stripe.right for stripe in placed.stripes)
+    if flip:
+        bottom = reach if reach is not None else min(pad.bottom for pad in placed.gate_pads)
+        top = placed.diff.bottom + OVERLAP
+    else:
+        bottom = placed.diff.top - OVERLAP
+        top = reach if reach is not None else max(pad.top for pad in placed.gate_pads)
+    draw.rect(cell, "met1", left, tech.snap(bottom), right, tech.snap(top))
+
+
+def _channel(cell, row, level, upward):
+    """Met2 tracks beside a row, one a net, each stripe carried by met1 to its net's track.
+    Returns each net's track height and the x of its vias."""
+    edge = row.placed[0].diff.top if upward else row.placed[0].diff.bottom
+    sign = 1 if upward else -1
+    heights = {net: tech.snap(edge + sign * (CHANNEL_EDGE + HALF_PAD + index * TRACK_PITCH))
+               for index, net in enumerate(TRACKS[level])}
+    xs = {net: [] for net in heights}
+    for slot, placed in row.units():
+        nets = STRIPE_NETS[level, slot] if slot else ("B", "B")
+        if len(placed.stripes) != 2:
+            raise BulkdriveError(f"{row.name} has {len(placed.stripes)} met1 stripes, expected two")
+        for stripe, net in zip(placed.stripes, nets):
+            y = heights[net]
+            x = tech.snap(stripe.center().x)
+            if upward:
+                draw.rect(cell, "met1", stripe.left, tech.snap(stripe.top - OVERLAP), stripe.right, tech.snap(y + HALF_PAD))
+            else:
+                draw.rect(cell, "met1", stripe.left, tech.snap(y - HALF_PAD), stripe.right, tech.snap(stripe.bottom + OVERLAP))
+            draw.via1(cell, x, y)
+            xs[net].append(x)
+    return heights, xs
+
+
+def _track(cell, y, x1, x2):
+    draw.rect(cell, "met2", tech.snap(x1 - HALF_PAD), tech.snap(y - HALF_PAD),
+              tech.snap(x2 + HALF_PAD), tech.snap(y + HALF_PAD))
+
+
+def _cover(cell, name, window):
+    """One rectangle of a layer over all of its shapes in the devices inside the window."""
+    layout = cell.layout()
+    shapes = cell.begin_shapes_rec_touching(draw.layer(layout, name), window.to_itype(layout.dbu))
+    shapes.min_depth = 1
+    region = db.Region(shapes) & db.Region(window.to_itype(layout.dbu))
+    if region.is_empty():
+        return
+    box = region.bbox().to_dtype(layout.dbu)
+    draw.rect(cell, name, tech.snap(box.left), tech.snap(box.bottom), tech.snap(box.right), tech.snap(box.top))
+
+
+def _strip(cell, kind, x1, x2, y):
+    """A tap strip from one side of the guard ring to the other, contacted to li."""
+    width = draw.RING_WIDTH
+    left, right = tech.snap(x1 - width), tech.snap(x2 + width)
+    top = tech.snap(y + width)
+    grow = R["psd.5b"] if kind == "p" else R["nsd.5b"]
+    draw.rect(cell, "psdm" if kind == "p" else "nsdm", tech.snap(left - grow), tech.snap(y - grow),
+              tech.snap(right + grow), tech.snap(top + grow))
+    draw.rect(cell, "tap", left, y, right, top)
+    draw.rect(cell, "li", left, y, right, top)
+    inset = R["licon.7"]
+    draw.cut_row(cell, "licon", tech.snap(x1 + inset), tech.snap(y + inset), tech.snap(x2 - inset),
+                 tech.snap(top - inset), R["licon.1"], R["licon.2"])
+
+
+def _layout(mirror, device_gds):
+    layout, top = draw.new_layout(mirror.name)
+    cells = {}
+    for level in LEVELS:
+        device = mirror.unit_device(level)
+        if device not in cells:
+            cells[device] = load_device(layout, device_gds[device])
+    cell_of = {level: cells[mirror.unit_device(level)] for level in LEVELS}
+
+    # rows from the bottom up, with a tap strip in every gap between them
+    strips = []
+    rows = {}
+
+    def place(key, level, flip, bottom=None, diffusion_bottom=None):
+        frame = _Frame(cell_of[level], flip)
+        y = bottom - frame.box[0]
+        if diffusion_bottom is not None:
+            y = max(y, diffusion_bottom - frame.diffusion[0])
+        slots = mirror.arrangement(level)
+        if key not in LEVELS:
+            slots = [None] * len(slots)
+        rows[key] = _Row(top, cell_of[level], slots, tech.snap(y), flip, mirror.unit_device(level).description)
+        return rows[key]
+
+    def strip(bottom):
+        strips.append(tech.snap(bottom))
+        return tech.snap(bottom + draw.RING_WIDTH)
+
+    below = place("bottom", "lower", True, bottom=0.0)
+    strip_top = strip(below.box.top + TAP_GAP)
+    tracks = len(TRACKS["lower"])
+    channel_top = strip_top + STRIP_GAP + draw.VIA1_PAD + (tracks - 1) * TRACK_PITCH + CHANNEL_EDGE
+    lower = place("lower", "lower", False, bottom=strip_top + TAP_GAP, diffusion_bottom=channel_top)
+    strip_top = strip(lower.box.top + TAP_GAP)
+    upper = place("upper", "upper", True, bottom=strip_top + TAP_GAP)
+    tracks = len(TRACKS["upper"])
+    channel_top = upper.placed[0].diff.top + CHANNEL_EDGE + draw.VIA1_PAD + (tracks - 1) * TRACK_PITCH
+    strip_top = strip(max(channel_top + STRIP_GAP, upper.box.top + TAP_GAP))
+    place("top", "upper", False, bottom=strip_top + TAP_GAP)
+
+    # dummies in the device rows
+    for key in LEVELS:
+        for slot, placed in rows[key].units():
+            if slot is None:
+                _bridge(top, placed, rows[key].flip)
+
+    # channels
+    lower_heights, lower_xs = _channel(top, rows["lower"], "lower", upward=False)
+    upper_heights, upper_xs = _channel(top, rows["upper"], "upper", upward=True)
+
+    # guard ring
+    box = rows["bottom"].box
+    for key in ("lower", "upper", "top"):
+        box = box + rows[key].box
+    riser_x = tech.snap(box.right + RISER_GAP + HALF_PAD)
+    x1 = tech.snap(-riser_x - HALF_PAD - CLEARANCE)
+    x2 = -x1
+    y1 = tech.snap(box.bottom - CLEARANCE)
+    y2 = tech.snap(box.top + CLEARANCE)
+    kind = mirror.guard_rings[0][0]
+    outer = draw.tap_ring(top, kind, x1, y1, x2, y2)
+    ring_side_x = tech.snap(x2 + draw.RING_WIDTH / 2)
+    draw.label(top, "met1", "B", 0, tech.snap(y1 - draw.RING_WIDTH / 2))
+
+    # dummy rows tied to the ring
+    for placed in rows["bottom"].placed:
+        _bridge(top, placed, True, reach=tech.snap(y1 - OVERLAP))
+    for placed in rows["top"].placed:
+        _bridge(top, placed, False, reach=tech.snap(y2 + OVERLAP))
+
+    # tracks, risers and ring taps
+    for heights, xs in ((lower_heights, lower_xs), (upper_heights, upper_xs)):
+        for net, y in heights.items():
+            left, right = min(xs[net]), max(xs[net])
+            if net == "XA":
+                left = -riser_x
+            elif net == "XB":
+                right = riser_x
+            elif net == "B":
+                left, right = -ring_side_x, ring_side_x
+                draw.via1(top, left, y)
+                draw.via1(top, right, y)
+            _track(top, y, left, right)
+    for net, x in (("XA", -riser_x), ("XB", riser_x)):
+        low, high = lower_heights[net], upper_heights[net]
+        draw.via1(top, x, low)
+        draw.via1(top, x, high)
+        draw.rect(top, "met1", tech.snap(x - HALF_PAD), tech.snap(low - HALF_PAD), tech.snap(x + HALF_PAD),
+                  tech.snap(high + HALF_PAD))
+    for net in ("S", "XA", "XB"):
+        draw.label(top, "met2", net, 0 if net == "S" else tech.snap(lower_xs[net][0]), lower_heights[net])
+    for net in ("DA", "DB"):
+        draw.label(top, "met2", net, tech.snap(upper_xs[net][0]), upper_heights[net])
+
+    # gate plate over vias on the active pads
+    vias = []
+    for key in LEVELS:
+        for slot, placed in rows[key].units():
+            if slot is None:
+                continue
+            for pad in placed.gate_pads:
+                y = pad.top - HALF_PAD if rows[key].flip else pad.bottom + HALF_PAD
+                x = tech.snap(pad.center().x)
+                draw.via1(top, x, tech.snap(y))
+                vias.append((x, tech.snap(y)))
+    xs = [x for x, _ in vias]
+    ys = [y for _, y in vias]
+    draw.rect(top, "met2", tech.snap(min(xs) - HALF_PAD), tech.snap(min(ys) - HALF_PAD),
+              tech.snap(max(xs) + HALF_PAD), tech.snap(max(ys) + HALF_PAD))
+    draw.label(top, "met2", "G", 0, tech.snap((min(ys) + max(ys)) / 2))
+
+    # tap strips across the ring, so that no diffusion lies far from a tap
+    for y in strips:
+        _strip(top, kind, x1, x2, y)
+
+    # implants over each row, without gaps between units
+    for row in rows.values():
+        for name in ("nsdm", "psdm", "lvtn"):
+            _cover(top, name, row.box)
+    if mirror.pmos:
+        grow = R["difftap.10"]
+        x1o, y1o, x2o, y2o = outer
+        draw.rect(top, "nwell", tech.snap(x1o - grow), tech.snap(y1o - grow), tech.snap(x2o + grow), tech.snap(y2o + grow))
+    return layout
