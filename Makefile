@@ -5,8 +5,9 @@ INSTALLED = $(VENV)/installed
 BULKDRIVE = $(PYTHON) -m bulkdrive.cli
 
 PAIRS = bulk_pair_s bulk_pair_m bulk_pair_l
+MIRRORS = ratio_mirror_s ratio_mirror_m ratio_mirror_l ratio_mirror_pmos_m
 RINGS = sub_ring_s sub_ring_m sub_ring_l well_ring_s well_ring_m well_ring_l
-CELLS = $(PAIRS) $(RINGS)
+CELLS = $(PAIRS) $(MIRRORS) $(RINGS)
 BLOCKS = ota
 
 CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
@@ -14,13 +15,13 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all check test netlists layout check-layout loop-margin signoff signoff-primitives signoff-ota pending clean
+.PHONY: all check test netlists layout check-layout loop-margin signoff signoff-primitives signoff-mirror-pmos signoff-ota pending clean
 
 all: netlists layout check-layout signoff pending
 
 # Each stage prints its own time, so a slow stage shows in the CI log.
 check: $(INSTALLED)
-	@for stage in test netlists layout check-layout loop-margin signoff-primitives signoff-ota; do \
+	@for stage in test netlists layout check-layout loop-margin signoff-primitives signoff-mirror-pmos signoff-ota; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -44,6 +45,12 @@ $(PAIRS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bu
 $(PAIRS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/bulk_pair.py
 	$(BULKDRIVE) layout $* -o $@
 
+$(MIRRORS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/ratio_mirror.py
+	$(BULKDRIVE) netlist $* -o $@
+
+$(MIRRORS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/ratio_mirror.py
+	$(BULKDRIVE) layout $* -o $@
+
 $(RINGS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/rings.py
 	$(BULKDRIVE) netlist $* -o $@
 
@@ -61,10 +68,14 @@ check-layout: $(LAYOUTS)
 loop-margin: build/netlist/ota.spice
 	$(PYTHON) -m bulkdrive.loop margin --corner sf_85 --samples 40 -j 2
 
-signoff: signoff-primitives signoff-ota
+signoff: signoff-primitives signoff-mirror-pmos signoff-ota
 
 signoff-primitives: netlists layout
 	signoff run signoff/primitives.toml
+
+# The locked primitive list holds the NMOS mirrors alone, so the PMOS one has its own run.
+signoff-mirror-pmos: build/netlist/ratio_mirror_pmos_m.spice build/gds/ratio_mirror_pmos_m.gds
+	signoff run signoff/mirror-pmos.toml
 
 # The OTA has no layout yet, so signoff judges its schematic netlist.
 signoff-ota: build/netlist/ota.spice

@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, layouts, `signoff run` on every configuration, then the pending list |
-| `make check` | the tests: unit tests, netlists, layouts, the ring check, the loop margin of the OTA's cross-coupled mirrors, sign-off of the primitives and of the OTA, then the pending list, with the time of each stage |
+| `make check` | the tests: unit tests, netlists, layouts, the ring check, the loop margin of the OTA's cross-coupled mirrors, sign-off of the primitives, of the PMOS mirror and of the OTA, then the pending list, with the time of each stage |
 
 Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `python3`) and
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
@@ -59,6 +59,10 @@ is on the pending list `signoff/pending`, which `make check` prints at the end.
 | `bulk_pair_s` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 20/0.5 in 4 fingers |
 | `bulk_pair_m` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 40/1 in 8 fingers |
 | `bulk_pair_l` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 80/2 in 16 fingers |
+| `ratio_mirror_s` | DA XA DB XB G S B | `nfet_01v8_lvt`, 11:9 units of 1/1 under 11:9 units of 5.5/0.5 |
+| `ratio_mirror_m` | DA XA DB XB G S B | `nfet_01v8_lvt`, 11:9 units of 2/2 under 11:9 units of 11/1 |
+| `ratio_mirror_l` | DA XA DB XB G S B | `nfet_01v8_lvt`, 11:9 units of 4/4 under 11:9 units of 22/2 |
+| `ratio_mirror_pmos_m` | DA XA DB XB G S B | `pfet_01v8_lvt`, 2:2 units of 9/2 under 4:4 units of 9/1 |
 | `sub_ring_s` | D G S VSS | one `nfet_01v8`, W/L 4/0.5 in 1 finger |
 | `sub_ring_m` | D G S VSS | one `nfet_01v8`, W/L 8/1 in 2 fingers |
 | `sub_ring_l` | D G S VSS | one `nfet_01v8`, W/L 16/2 in 4 fingers |
@@ -70,6 +74,22 @@ Each device of the pair sits in its own n-well, which is its bulk port (B1, B2),
 substrate ring on VSS surrounds both wells. The m size is our first estimate of the OTA's
 input pair, and s and l keep its W/L and its 50 nA per device on a quarter and four times
 its area.
+
+The ratioed mirror has two composite sides, A and B. Each side is a lower device (drain XA
+or XB, source S) under an upper device (drain DA or DB, source XA or XB), all on one gate G
+and bulk B, and the inner nodes XA and XB are ports because the OTA folds current into them.
+Each device is a number of unit fingers, each drawn as a device of its own. The lower
+devices share one row, the upper devices another, and each row puts both sides on one centre
+with a dummy at either end (and one at the centre when both counts are odd). A row of dummies
+lies below the lower row and above the upper row, every dummy is tied to B, and a tap ring on
+B with three strips across it holds every diffusion within the latch-up distance of a tap.
+The cells keep the upper counts in the ratio of the lower ones, so the copy is the unit ratio
+nA/nB. The m size carries the OTA's units and lower counts, and s and l keep its ratio and
+current density on a quarter and four times its area. `ratio_mirror_pmos_m` is the OTA's
+load, in one n-well tied to B, and `signoff/mirror-pmos.toml` signs it off apart, because
+the locked primitive list holds the NMOS sizes only. The OTA's own mirrors come from the
+same code, `bulkdrive.primitives.ota_mirrors`, which reads their four counts from the OTA's
+netlist and refuses a width that is not a whole number of units, naming the device.
 
 The ring cells hold one device inside a closed tap ring, 0.5 um clear of it on every side,
 and the ring is the device's only body contact. In `sub_ring_*` a p+ ring on VSS ties the
