@@ -73,9 +73,15 @@ the last column says which step of the plan's order of work, or which part, it w
      - The mirror takes unit counts nA:nB (12:5 for the OTA, 12:10 with M7b doubled). The
        assembly derives the counts from the netlist widths and refuses a width that is not
        a whole number of units.
-     - The mirror bench in ``signoff run signoff/primitives.toml``, and the
-       ``m7b_double`` fault run.
-     - not yet, the mirror bench (step 7) and the ``m7b_double`` fault (step 11)
+     - ``tests/test_ratio_mirror.py``: ``test_both_sides_share_the_row_centre`` draws every
+       count from 1:1 to 16:16 on one centre or refuses it with the counts to draw instead,
+       ``test_m7b_double_copy_maps_to_counts_without_a_refusal`` takes the OTA's 11:9 to
+       11:18, and ``test_width_of_one_and_a_half_units_is_refused_with_the_device_name``.
+       Later, the ``m7b_double`` fault run.
+     - yes for the counts, now 11:9 after the sizing and 11:18 with M7b doubled, and for the
+       mirror bench in ``signoff run signoff/primitives.toml``. The fault waits for the
+       OTA layout (step 11). A scratch run at commit 17ac7c5 drew the doubled mirror 7 clean
+       in DRC, LVS and extraction (``doc/reports/ratio-mirror.md``).
    * - R6
      - high
      - With one input well shorted to VDD the AC output is dead, and ngspice then fails its
@@ -261,8 +267,12 @@ exist yet, so we ran nothing for them. For case 3 we ran one study deck at tt an
      - The cascode composite brings its inner node out as a port. The ratioed mirror is
        built of composite units whose inner nodes are ports, so each device of M3 to M12
        belongs to exactly one cell.
-     - not built yet. The case is on the pending list in the reasons of
-       ``unbuilt:cascode`` and ``unbuilt:ratio_mirror``.
+     - built for the mirror. ``ratio_mirror_*`` has ports DA XA DB XB G S B, and
+       ``bulkdrive.primitives.ota_mirrors`` puts M3, M5, M7a and M7b in mirror 7, M4, M6, M8a
+       and M8b in mirror 8 and M9 to M12 in the load, one cell each
+       (``tests/test_ratio_mirror.py::test_ota_mirrors_from_the_drawn_schematic``). The
+       cascode cell is not built yet, and the case stays in the reason of
+       ``unbuilt:cascode``.
    * - The rectifier passes charge back from the store, and one touch of 0.6 V passes
      - the harvesting node and its bench
      - Cross-coupled MOS switches conduct both ways, so once the store is near 0.6 V they
@@ -359,7 +369,7 @@ copies unchanged.
      - Each row has a minimum of minus its maximum in the locked limits. This tightens the
        rows and eases none.
      - ``signoff run signoff/primitives.toml`` through each primitive's bench.
-     - yes for ``pair_match``. The mirror and R-C benches do not exist yet.
+     - yes for ``pair_match`` and ``mirror_ratio``. The R-C bench does not exist yet.
    * - R23
      - high
      - The short form held ``cmrr_mc`` alone over mismatch, so CI never saw gain or phase
@@ -378,9 +388,12 @@ copies unchanged.
        assembly or double its partner too, which fails LVS and leaves CMRR unjudged.
      - Each level of the stack has its own counts, nA:nB in the lower row and mA:mB in the
        upper, and the assembly derives all four from the netlist.
-     - A unit test that maps the patched netlist to counts without a refusal, and the
-       ``m7b_double`` fault run.
-     - not yet, the ratio mirror and the OTA layout
+     - ``tests/test_ratio_mirror.py``: ``test_m7b_double_copy_maps_to_counts_without_a_refusal``
+       netlists the schematic patched by ``tests/cases/ota_m7b_double.patch`` with xschem
+       and maps mirror 7 to 11:18 under 3:3 with mirror 8 unchanged.
+       ``test_upper_row_changes_alone`` moves M5 alone, and the refusals name the device.
+       Later, the ``m7b_double`` fault run.
+     - yes for the unit tests. The fault run waits for the OTA layout (step 11).
    * - R25
      - high
      - The DC loop moved INN alone, so a sample with more than 20 mV of offset put the
@@ -553,8 +566,13 @@ belong to the CMRR work and stand in the next section.
        its lower row, so the locked ratio row with its 2 % bound would fail.
      - Mirror cells keep mA:mB equal to nA:nB. The OTA's own instances come from the same
        code and are judged by the OTA's LVS and rows.
-     - The mirror bench at three sizes.
-     - not yet, the ratioed mirror
+     - The mirror bench at three sizes in ``signoff run signoff/primitives.toml``, and
+       ``signoff run signoff/mirror-pmos.toml`` for the PMOS cell, both in ``make check``.
+       ``tests/test_ratio_mirror.py::test_upper_row_keeps_the_lower_row_ratio`` holds the
+       counts, and ``python -m bulkdrive.mirror`` puts the OTA's mirror 7 (3:3 over 11:9)
+       on the bench, where it copies 5.45 % short by simulation and 5.49 % by hand.
+     - yes. ``mirror_ratio`` is met at the three corners at every size, within 1.3e-6 %,
+       at commit 17ac7c5 (``doc/reports/ratio-mirror.md``).
 
 The CMRR attempts and their review
 ----------------------------------

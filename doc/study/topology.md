@@ -52,8 +52,9 @@ sized netlist. Table 1 gives no size for M1 to M4 or M14.
 The six composites of the text are (M7a, M3), (M7b, M5), (M8a, M4), (M8b, M6), (M11, M9) and
 (M12, M10). The first four are the two ratioed mirrors of the plan, the upper row of each
 (M3:M5 and M4:M6) with counts of its own, and their inner nodes P1 and P2 are where the
-input pair folds in. The last two are the cascode cells. So each of M3 to M12 belongs to one
-cell, as the plan's primitives need.
+input pair folds in. The last two are the PMOS load, a ratioed mirror of its own at 1:1
+(`ratio_mirror_pmos_m`, see [the mirror's report](../reports/ratio-mirror.md)). So each of M3
+to M12 belongs to one cell, as the plan's primitives need.
 
 The input gates are not named in the text. At the paper's sizes we tie them to VSS. In the
 sized design they sit on P1, which keeps the tail node away from both rails over the corners
