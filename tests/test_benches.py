@@ -1,14 +1,14 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
+from copies import project_copy
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 CONFIG = "tests/cases/ota_benches.toml"
 DUT = "tests/cases/ota_ideal.spice"
 FOLLOWER = "tests/cases/ota_follower.spice"
@@ -86,21 +86,7 @@ def input_noise(series=1.0, gm1=GM1, c1=C1, common=0.0):
 
 def project(tmp_path, patch=None, stand_in=DUT, **settings):
     """A copy of the benches and stand-ins, with the stand-in's dut_NAME=VALUE settings."""
-    folder = tmp_path / "project"
-    for name in FILES:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, folder / name)
-    dut = folder / stand_in
-    text = dut.read_text()
-    for name, value in settings.items():
-        setting = re.compile(rf"(?<= )dut_{name}=\S+")
-        assert len(setting.findall(text)) == 1, name
-        text = setting.sub(f"dut_{name}={value!r}", text)
-    dut.write_text(text)
-    if patch:
-        subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(CASES / patch)],
-                       cwd=folder, check=True, capture_output=True)
-    return folder
+    return project_copy(tmp_path, FILES, stand_in, "dut", settings, patch)
 
 
 def simulate(folder, benches, vicm=None, stand_in=DUT):

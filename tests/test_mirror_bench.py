@@ -1,12 +1,12 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from copies import project_copy
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 CONFIG = "tests/cases/mirror_bench.toml"
 STAND_IN = "tests/cases/mirror_ideal.spice"
 BENCHES = ("mirror", "mirror_pmos")
@@ -29,22 +29,8 @@ DRAIN = 1 / 10e6
 
 
 def project(tmp_path, patch=None, **errors):
-    """A copy of the benches and the stand-in, with the stand-in's mirror_SIZE=ERROR settings."""
-    folder = tmp_path / "project"
-    for name in FILES:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, folder / name)
-    stand_in = folder / STAND_IN
-    text = stand_in.read_text()
-    for size, error in errors.items():
-        setting = re.compile(rf"(?<= )mirror_error_{size}=\S+")
-        assert len(setting.findall(text)) == 1, size
-        text = setting.sub(f"mirror_error_{size}={error!r}", text)
-    stand_in.write_text(text)
-    if patch:
-        subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(CASES / patch)],
-                       cwd=folder, check=True, capture_output=True)
-    return folder
+    """A copy of the benches and the stand-in, with the stand-in's mirror_error_SIZE=ERROR settings."""
+    return project_copy(tmp_path, FILES, STAND_IN, "mirror_error", errors, patch)
 
 
 def simulate(folder):
