@@ -7,12 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from bulkdrive import mirror, sim
+from bulkdrive import mirror, schematic, sim
 from bulkdrive.errors import BulkdriveError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = (ROOT / "benches" / "primitives" / "mirror.sp").read_text()
-NETLIST = ROOT / "build" / "netlist" / "ota.spice"
 
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vgs", "vds", "vth")
 FULL = "m.xm.xlower_{side}.msky130_fd_pr__nfet_01v8_lvt"
@@ -126,8 +125,13 @@ def test_bench_needs_one_instance_of_the_m_size():
         mirror.instance_line(BENCH.replace("ratio_mirror_l", "ratio_mirror_m"))
 
 
-def test_deck_puts_the_other_cell_in_the_m_size_and_shifts_lower_a_before_op():
-    cells, mirror7 = mirror.library(NETLIST.read_text())
+@pytest.fixture(scope="module")
+def ota_netlist():
+    return schematic.netlist_text(schematic.find_block("ota"))
+
+
+def test_deck_puts_the_other_cell_in_the_m_size_and_shifts_lower_a_before_op(ota_netlist):
+    cells, mirror7 = mirror.library(ota_netlist)
 
     deck, instance = mirror.point_deck(BENCH, cells, mirror7, 0.002)
 
@@ -141,9 +145,9 @@ def test_deck_puts_the_other_cell_in_the_m_size_and_shifts_lower_a_before_op():
 
 
 @pytest.fixture(scope="module")
-def points(tmp_path_factory):
+def points(tmp_path_factory, ota_netlist):
     build = tmp_path_factory.mktemp("mirror")
-    found = {point.name: point for point in mirror.points(BENCH, NETLIST.read_text(), build)}
+    found = {point.name: point for point in mirror.points(BENCH, ota_netlist, build)}
     check = mirror.drain_check(found["ota_mirror7"], build / "drain")
     return found, check
 
@@ -204,10 +208,12 @@ def test_lower_unit_reports_no_drain_dependence_of_its_threshold(points):
     assert check.drain_term == pytest.approx(check.current, rel=mirror.TOLERANCE)
 
 
-def test_missing_ngspice_fails(tmp_path):
+def test_missing_ngspice_fails(tmp_path, ota_netlist):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(ota_netlist)
     environment = {**os.environ, "PATH": str(tmp_path)}
-    result = subprocess.run([sys.executable, "-m", "bulkdrive.mirror", "--build", str(tmp_path / "build")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "bulkdrive.mirror", "--build", str(tmp_path / "build"),
+                             "--netlist", str(netlist)], cwd=ROOT, env=environment, capture_output=True, text=True)
 
     assert result.returncode == 1
     assert "ngspice not found" in result.stderr
