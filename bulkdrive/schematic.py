@@ -119,9 +119,14 @@ def read_netlist(text):
 
 # checks
 
+def parameter_number(value):
+    """A parameter's value as a number, quotes and braces dropped; ValueError if it is none."""
+    return float(value.strip("'\"{}"))
+
+
 def is_one(value):
     try:
-        return float(value.strip("'\"{}")) == 1
+        return parameter_number(value) == 1
     except ValueError:
         return False
 

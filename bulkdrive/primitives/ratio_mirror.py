@@ -149,7 +149,7 @@ def units_of(instance, unit, flavour, subckt):
         if text is None:
             raise BulkdriveError(f"{name} in {subckt} gives no {key.upper()}")
         try:
-            values[key] = float(text.strip("'\"{}"))
+            values[key] = schematic.parameter_number(text)
         except ValueError:
             raise BulkdriveError(f"{name} in {subckt}: {key.upper()}={text} is not a number")
     for key in ("m", "mult"):
@@ -336,7 +336,7 @@ def _layout(mirror, device_gds):
     strips = []
     rows = {}
 
-    def place(key, level, flip, bottom=None, diffusion_bottom=None):
+    def place(key, level, flip, bottom, diffusion_bottom=None):
         frame = _Frame(cell_of[level], flip)
         y = bottom - frame.box[0]
         if diffusion_bottom is not None:
