@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import handcheck, sim, study
+from . import handcheck, schematic, sim, study
 from .errors import BulkdriveError, LoopError
 from .netlist import write_atomic
 from .provenance import stamp
@@ -41,8 +41,8 @@ def break_name(gate):
 
 
 def broken(text, cell=CELL, breaks=BREAKS):
-    """The netlist with each broken device's gate on a net of its own, and for each break a
-    source that ties that net to the gate's net through DC alone.
+    """The netlist with each broken device's gate, the gates of all its units, on a net of its
+    own, and for each break a source that ties that net to the gate's net through DC alone.
 
     For each gate the subcircuit gains, in front of its .ends line, a buffered copy of the
     gate's net filtered down to DC, a switch that adds the rest back (closed, gain 1, or open,
@@ -58,15 +58,23 @@ def broken(text, cell=CELL, breaks=BREAKS):
     if end is None:
         raise LoopError(f"the subcircuit {cell} has no .ends line")
 
+    names = [lines[i].split()[0].lower() for i in range(starts[0] + 1, end) if lines[i].split()[:1]
+             and not lines[i].startswith(("+", "*"))]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LoopError(f"the subcircuit {cell} holds more than one instance named {', '.join(repeated)}")
+
     for device, gate in breaks:
-        found = [i for i in range(starts[0] + 1, end) if lines[i].split()[:1] and lines[i].split()[0].lower() == device]
-        if len(found) != 1:
-            raise LoopError(f"the subcircuit {cell} holds {len(found)} devices named {device}, not one")
-        words = lines[found[0]].split()
-        if len(words) < 3 or words[2].lower() != gate:
-            raise LoopError(f"{device} has its gate on '{words[2] if len(words) > 2 else ''}', not on {gate}")
-        words[2] = break_name(gate)
-        lines[found[0]] = " ".join(words)
+        found = [i for i in range(starts[0] + 1, end) if lines[i].split()[:1]
+                 and schematic.device_name(lines[i].split()[0]).lower() == device]
+        if not found:
+            raise LoopError(f"the subcircuit {cell} holds no device named {device}")
+        for i in found:
+            words = lines[i].split()
+            if len(words) < 3 or words[2].lower() != gate:
+                raise LoopError(f"{words[0]} has its gate on '{words[2] if len(words) > 2 else ''}', not on {gate}")
+            words[2] = break_name(gate)
+            lines[i] = " ".join(words)
 
     elements = ["* loop breaks, added by bulkdrive.loop"]
     for _, gate in breaks:
@@ -112,14 +120,14 @@ def nodal_returns(netlist, op, breaks=BREAKS):
     """Each break's return ratio at DC from the operating point's gm, gmbs and gds alone."""
     devices = handcheck.mos_devices(handcheck.subckt_lines(netlist, CELL))
     for device, gate in breaks:
-        named = [d for d in devices if d.name == device]
-        if len(named) != 1 or named[0].gate != gate:
+        named = [d for d in devices if schematic.device_name(d.name) == device]
+        if not named or any(d.gate != gate for d in named):
             raise LoopError(f"no device {device} with its gate on {gate} in the netlist")
 
     returns = {}
     for device, gate in breaks:
-        opened = [handcheck.Mos(d.name, d.drain, break_name(gate), d.source, d.bulk, d.model) if d.name == device else d
-                  for d in devices]
+        opened = [handcheck.Mos(d.name, d.drain, break_name(gate), d.source, d.bulk, d.model)
+                  if schematic.device_name(d.name) == device else d for d in devices]
         fixed = {net: 0.0 for net in GROUNDED}
         fixed[break_name(gate)] = 1.0
         voltages, _ = handcheck.solve(opened, op, fixed)

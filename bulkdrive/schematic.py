@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -17,13 +18,26 @@ KIT_PREFIX = "sky130_fd_pr__"
 KIT_MULTIPLIERS = ("m", "mult", "mf")
 OWN_MULTIPLIERS = ("m", "mult")
 
-# xschem keeps only the last of several --tcl options, so both settings go in one.  Without
-# top_is_subckt it comments out the .subckt line.
-TCL = "set top_is_subckt 1; set undo_type memory"
+# xschem keeps only the last of several --tcl options, so all settings go in one.  Without
+# top_is_subckt it comments out the .subckt line. A device drawn as M7a[10:0] is written as
+# the units XM7a_10_ to XM7a_0_, because ngspice cannot address a device whose name holds a
+# bracket.
+TCL = "set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}"
 
-UNNAMED_NET = re.compile(r"^net\d+$", re.IGNORECASE)
+# A pin that no label reaches becomes net1, or net1_5_ on the unit 5 of a device of units.
+UNNAMED_NET = re.compile(r"^net\d+(_\d+_)?$", re.IGNORECASE)
 MISSING_SYMBOL = re.compile(r"^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING", re.MULTILINE)
 TOKEN = re.compile(r"""(?:[^\s'"{]+|'[^']*'|"[^"]*"|\{[^}]*\})+""")
+UNIT_NAME = re.compile(r"^(.+)_(\d+)_$")
+
+
+@dataclass(frozen=True)
+class UnitSize:
+    """The one finger, drawn as a device of its own, of which a device is made."""
+
+    model: str
+    w: float
+    l: float
 
 
 @dataclass(frozen=True)
@@ -31,10 +45,26 @@ class Block:
     name: str
     schematic: Path
     ports: tuple
+    units: dict = field(default_factory=dict)
 
+
+PFET = f"{KIT_PREFIX}pfet_01v8_lvt"
+NFET = f"{KIT_PREFIX}nfet_01v8_lvt"
+
+# Every MOS device of the OTA as the units its layout draws: the bias array, the input pair's
+# fingers, the mirrors' lower and upper rows, the load and the output device.
+OTA_UNITS = {
+    **dict.fromkeys(("Mb", "M0", "M01", "M02", "M13"), UnitSize(PFET, 9, 2)),
+    **dict.fromkeys(("M1", "M2"), UnitSize(PFET, 5, 1)),
+    **dict.fromkeys(("M3", "M4", "M5", "M6"), UnitSize(NFET, 11, 1)),
+    **dict.fromkeys(("M7a", "M7b", "M8a", "M8b"), UnitSize(NFET, 2, 2)),
+    **dict.fromkeys(("M9", "M10"), UnitSize(PFET, 9, 1)),
+    **dict.fromkeys(("M11", "M12"), UnitSize(PFET, 9, 2)),
+    "M14": UnitSize(NFET, 7, 1),
+}
 
 BLOCKS = {block.name: block for block in (
-    Block("ota", Path("blocks/ota/ota.sch"), ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")),
+    Block("ota", Path("blocks/ota/ota.sch"), ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS"), OTA_UNITS),
 )}
 
 
@@ -165,6 +195,114 @@ def multiplier_problems(instances):
     return problems
 
 
+def device_name(name):
+    """The device that a unit instance belongs to: XM7a for XM7a_3_, the name as it is otherwise."""
+    match = UNIT_NAME.match(name)
+    return match.group(1) if match else name
+
+
+def is_mos(instance):
+    model = instance.model.lower()
+    return model.startswith(KIT_PREFIX) and "fet" in model
+
+
+def unit_counts(subckt, units):
+    """The number of units of each device of units, from a subcircuit written as units.
+
+    Every MOS instance must be one unit of its device at nf = 1, and every device of units
+    must have one at least; all problems are named at once.
+    """
+    known = {name.lower(): name for name in units}
+    counts = dict.fromkeys(units, 0)
+    problems = []
+    for instance in subckt.instances:
+        if not is_mos(instance):
+            continue
+        name = device_name(instance.name)
+        device = known.get(name[1:].lower() if name[:1] in "xX" else name.lower())
+        if device is None:
+            problems.append(f"{instance.name} is no unit of a device of {subckt.name} "
+                            f"({', '.join(units)})")
+            continue
+        unit = units[device]
+        found = []
+        if instance.model.lower() != unit.model.lower():
+            found.append(f"is a {instance.model}, not a {unit.model}")
+        for key, value in (("nf", 1), ("w", unit.w), ("l", unit.l)):
+            text = instance.parameters.get(key)
+            try:
+                number = None if text is None else parameter_number(text)
+            except ValueError:
+                number = None
+            if number is None or not math.isclose(number, value, rel_tol=0, abs_tol=1e-6):
+                shown = "no value" if text is None else text
+                found.append(f"has {key}={shown}, not {value:g}")
+        if found:
+            problems.append(f"{instance.name}, a unit of {device} ({unit.w:g}/{unit.l:g} at nf=1), "
+                            + " and ".join(found))
+        counts[device] += 1
+    missing = [device for device, count in counts.items() if count == 0]
+    if missing:
+        problems.append(f"{subckt.name} holds no unit of {', '.join(missing)}")
+    if problems:
+        raise SchematicError(f"{subckt.name} is not written as its drawn units: " + " | ".join(problems))
+    return counts
+
+
+def records(text):
+    """The physical lines of a netlist, each line joined with the continuation lines after it."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("+") and found:
+            found[-1].append(line)
+        else:
+            found.append([line])
+    return found
+
+
+def resized(text, counts, cell="ota"):
+    """The netlist with each named device of cell at a new number of units.
+
+    Units past the count are dropped from the end of the device's lines, and new ones are
+    copies of its last unit, numbered on from the highest index.
+    """
+    lines = records(text)
+    start = [i for i, record in enumerate(lines) if record[0].split()[:2] and record[0].split()[0].lower() == ".subckt"
+             and record[0].split()[1].lower() == cell.lower()]
+    if len(start) != 1:
+        raise SchematicError(f"the netlist holds {len(start)} subcircuits named {cell}, not one")
+    end = next((i for i in range(start[0] + 1, len(lines)) if lines[i][0].split()[:1]
+                and lines[i][0].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise SchematicError(f"the subcircuit {cell} has no .ends line")
+
+    for device, count in counts.items():
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SchematicError(f"{device} needs a whole number of units of at least 1, not {count!r}")
+        found = [i for i in range(start[0] + 1, end) if lines[i][0].split()[:1]
+                 and device_name(lines[i][0].split()[0]).lower() == device.lower()]
+        if not found:
+            raise SchematicError(f"the subcircuit {cell} holds no unit of {device}")
+        indices = []
+        for i in found:
+            match = UNIT_NAME.match(lines[i][0].split()[0])
+            if match is None and len(found) > 1:
+                raise SchematicError(f"{lines[i][0].split()[0]} is one of several lines of {device} "
+                                     "without a unit index")
+            indices.append(int(match.group(2)) if match else 0)
+        last = lines[found[-1]]
+        name = last[0].split()[0]
+        base = device_name(name)
+        added = []
+        for index in range(max(indices) + 1, max(indices) + 1 + count - len(found)):
+            added.append([f"{base}_{index}_" + last[0][len(name):], *last[1:]])
+        dropped = set(found[count:])
+        lines = lines[:found[-1] + 1] + added + lines[found[-1] + 1:]
+        lines = [record for i, record in enumerate(lines) if i not in dropped]
+        end += len(added) - len(dropped)
+    return "\n".join(line for record in lines for line in record) + "\n"
+
+
 def check_symbols(text):
     missing = MISSING_SYMBOL.findall(text)
     if missing:
@@ -187,7 +325,6 @@ def check_netlist(text, block):
         raise SchematicError(f".subckt {block.name} has ports {' '.join(subckt.ports)}, expected "
                              f"{' '.join(block.ports)}: " + "; ".join(problems))
 
-    # xschem names a pin that no label or wire reaches net1, net2 and so on.
     loose = [f"{instance.name} pin {position}" for instance in subckt.instances
              for position, net in enumerate(instance.nets, 1) if UNNAMED_NET.match(net)]
     if loose:
@@ -197,6 +334,8 @@ def check_netlist(text, block):
     problems = multiplier_problems(instances)
     if problems:
         raise SchematicError(" | ".join(problems))
+    if block.units:
+        unit_counts(subckt, block.units)
     return subckt
 
 

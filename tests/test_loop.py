@@ -137,7 +137,7 @@ def test_broken_netlist_moves_each_gate_and_adds_the_breaks():
 @pytest.mark.parametrize("edit, message", [
     (("xm7a g8 g7 ", "xm7a g8 g8 "), "not on g7"),
     (("xm7a g8 g7 ", "xm9 g8 g7 "), "xm7a"),
-    (("xm8a g7 g8 vss vss", "xm8a g7 g8 vss vss\nxm8a g7 g8 vss vss"), "2 devices named xm8a"),
+    (("xm8a g7 g8 vss vss", "xm8a g7 g8 vss vss\nxm8a g7 g8 vss vss"), "more than one instance named xm8a"),
     ((".ends", "* no end"), "no .ends"),
     (("subckt ota ", "subckt other "), "0 subcircuits named ota"),
 ])

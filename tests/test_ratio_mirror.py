@@ -121,7 +121,7 @@ def test_device_that_is_not_whole_units_of_the_row_is_refused(line, message):
 def test_missing_device_is_refused():
     text = netlist(*DRAWN[:3])
 
-    with pytest.raises(BulkdriveError, match="ota holds 0 devices named M7b"):
+    with pytest.raises(BulkdriveError, match="ota holds no device named M7b"):
         counts_from_netlist(text, "ota", SIDES, LOWER, UPPER, "nfet_01v8_lvt")
 
 

@@ -7,7 +7,8 @@ import pytest
 
 from bulkdrive import cli
 from bulkdrive.errors import SchematicError
-from bulkdrive.schematic import BLOCKS, check_netlist, read_netlist, write_netlist
+from bulkdrive.schematic import (BLOCKS, OTA_UNITS, check_netlist, device_name, read_netlist, resized,
+                                 unit_counts, write_netlist)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -41,11 +42,18 @@ def is_pin(line, net):
 
 
 def devices(subckt):
+    """Each device with its nets, model, and W, L and nf with its units taken together."""
     found = {}
     for instance in subckt.instances:
         nets = tuple(net.lower() for net in instance.nets)
-        sizes = tuple(float(instance.parameters.get(key, 1)) for key in ("w", "l", "nf"))
-        found[instance.name.lower()] = (nets, instance.model.lower(), sizes)
+        w, l, nf = (float(instance.parameters.get(key, 1)) for key in ("w", "l", "nf"))
+        name = device_name(instance.name).lower()
+        if name in found:
+            assert found[name][:2] == (nets, instance.model.lower()), instance.name
+            assert found[name][2][1] == l, instance.name
+            total, _, fingers = found[name][2]
+            w, nf = total + w, fingers + nf
+        found[name] = (nets, instance.model.lower(), (w, l, nf))
     return found
 
 
@@ -59,6 +67,115 @@ def test_netlist_devices_equal_the_sized_ota(netlist):
 
     assert [port.lower() for port in OTA.ports] == list(sized["ota_sized"].ports)
     assert devices(made["ota"]) == devices(sized["ota_sized"])
+
+
+def test_every_transistor_is_one_unit_of_its_device(netlist):
+    _, subckts = read_netlist(netlist)
+    transistors = [instance for instance in subckts["ota"].instances if "fet" in instance.model]
+
+    assert len(transistors) == 100
+    for instance in transistors:
+        unit = OTA_UNITS[device_name(instance.name)[1:]]
+        assert instance.parameters["nf"] == "1", instance.name
+        assert float(instance.parameters["w"]) == unit.w, instance.name
+        assert float(instance.parameters["l"]) == unit.l, instance.name
+
+
+def test_unit_counts_of_the_drawn_design(netlist):
+    _, subckts = read_netlist(netlist)
+
+    counts = unit_counts(subckts["ota"], OTA_UNITS)
+
+    assert counts["M7a"] == 11 and counts["M7b"] == 9 and counts["M1"] == 8 and counts["M01"] == 1
+    assert sum(counts.values()) == 100
+
+
+UNITS = """.subckt ota INP INN OUT IBIAS VDD VSS
+XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 m=1
+XM7a_0_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1
++ m=1
+XM7b p2 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 m=1
+XCc1 c OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+.ends
+"""
+SOME_UNITS = {name: OTA_UNITS[name] for name in ("M7a", "M7b")}
+
+
+def units_of(text):
+    _, subckts = read_netlist(text)
+    return unit_counts(subckts["ota"], SOME_UNITS)
+
+
+def test_unit_counts_count_each_device_and_skip_passives():
+    assert units_of(UNITS) == {"M7a": 2, "M7b": 1}
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("XM7b p2 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1", "XM7b p2 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=2",
+     "XM7b, a unit of M7b \\(2/2 at nf=1\\), has nf=2, not 1 and has w=4, not 2"),
+    ("XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2", "XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.005",
+     "XM7a_1_, a unit of M7a .* has w=2.005, not 2"),
+    ("XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2", "XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1",
+     "XM7a_1_, a unit of M7a .* has l=1, not 2"),
+    ("XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt", "XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8",
+     "XM7a_1_, a unit of M7a .* is a sky130_fd_pr__nfet_01v8, not a sky130_fd_pr__nfet_01v8_lvt"),
+    ("L=2 W=2 nf=1 m=1\nXM7a_0_", "L=2 W=2 m=1\nXM7a_0_", "XM7a_1_, a unit of M7a .* has nf=no value, not 1"),
+    ("W=2 nf=1\n+ m=1", "W=two nf=1\n+ m=1", "XM7a_0_, a unit of M7a .* has w=two, not 2"),
+    ("XM7b p2", "XM15 p2", "XM15 is no unit of a device of ota \\(M7a, M7b\\) \\| ota holds no unit of M7b$"),
+])
+def test_a_device_that_is_not_its_units_is_refused(old, new, problem):
+    assert UNITS.count(old) == 1
+
+    with pytest.raises(SchematicError, match="ota is not written as its drawn units: .*" + problem):
+        units_of(UNITS.replace(old, new))
+
+
+def test_a_schematic_with_fingers_in_place_of_units_fails(tmp_path):
+    copy = schematic_copy(tmp_path, lambda text: text.replace("{name=M14[1:0]\nW=7\nL=1\nnf=1", "{name=M14\nW=14\nL=1\nnf=2"))
+    output = tmp_path / "ota.spice"
+
+    with pytest.raises(SchematicError, match="XM14, a unit of M14 .* has nf=2, not 1 and has w=14, not 7"):
+        write_netlist("ota", output, schematic=copy)
+
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("name, device", [("XM7a_10_", "XM7a"), ("XM7a_0_", "XM7a"), ("XM01", "XM01"),
+                                          ("XM7a_1", "XM7a_1"), ("XM7a__", "XM7a__"), ("xm8b_3_", "xm8b")])
+def test_device_name_of_a_unit(name, device):
+    assert device_name(name) == device
+
+
+def test_resized_adds_units_numbered_on_and_keeps_continuations():
+    text = resized(UNITS, {"XM7a": 4, "XM7b": 2})
+
+    lines = text.splitlines()
+    names = [line.split()[0] for line in lines if line.startswith("X")]
+    assert names == ["XM7a_1_", "XM7a_0_", "XM7a_2_", "XM7a_3_", "XM7b", "XM7b_1_", "XCc1"]
+    assert lines[lines.index(next(line for line in lines if line.startswith("XM7a_3_"))) + 1] == "+ m=1"
+    assert units_of(text) == {"M7a": 4, "M7b": 2}
+
+
+def test_resized_drops_units_from_the_end():
+    text = resized(UNITS, {"XM7a": 1})
+
+    assert "XM7a_0_" not in text and "XM7a_1_ p1" in text and "+ m=1" not in text
+    assert units_of(text) == {"M7a": 1, "M7b": 1}
+
+
+@pytest.mark.parametrize("counts, problem", [
+    ({"XM9": 2}, "holds no unit of XM9"),
+    ({"XM7a": 0}, "XM7a needs a whole number of units of at least 1, not 0"),
+    ({"XM7a": 2.0}, "not 2.0"),
+])
+def test_resized_refuses_what_it_cannot_draw(counts, problem):
+    with pytest.raises(SchematicError, match=problem):
+        resized(UNITS, counts)
+
+
+def test_resized_without_the_cell_fails():
+    with pytest.raises(SchematicError, match="0 subcircuits named ota"):
+        resized(UNITS.replace(".subckt ota", ".subckt other"), {"XM7a": 2})
 
 
 def test_kit_devices_have_m_one(netlist):

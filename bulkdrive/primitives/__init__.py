@@ -1,11 +1,17 @@
+from ..schematic import OTA_UNITS
 from .bulk_pair import BulkPair
 from .ratio_mirror import Counts, RatioMirror, Sides, Unit, counts_from_netlist
 from .rings import sub_ring, well_ring
 
+
+def ota_unit(device):
+    return Unit(OTA_UNITS[device].w, OTA_UNITS[device].l)
+
+
 # The OTA's cross-coupled mirrors are NMOS in units of 2/2 (lower) and 11/1 (upper) and its
 # load is PMOS in units of 9/2 and 9/1. Each mirror's counts come from the OTA's netlist.
-NMOS_UNITS = (Unit(2, 2), Unit(11, 1))
-PMOS_UNITS = (Unit(9, 2), Unit(9, 1))
+NMOS_UNITS = (ota_unit("M7a"), ota_unit("M3"))
+PMOS_UNITS = (ota_unit("M11"), ota_unit("M9"))
 OTA_MIRRORS = {
     "mirror7": ("nfet_01v8_lvt", NMOS_UNITS, Sides("M7a", "M7b", "M3", "M5")),
     "mirror8": ("nfet_01v8_lvt", NMOS_UNITS, Sides("M8a", "M8b", "M4", "M6")),

@@ -166,22 +166,23 @@ def units_of(instance, unit, flavour, subckt):
 
 
 def counts_from_netlist(text, cell, sides, lower, upper, flavour):
-    """The four unit counts of one mirror, from the widths of its devices in a netlist."""
+    """The four unit counts of one mirror, from the widths of its devices in a netlist, each
+    device written whole or as its units."""
     _, subckts = schematic.read_netlist(text)
     if cell.lower() not in subckts:
         raise BulkdriveError(f"the netlist holds no subcircuit {cell}")
     instances = {}
     for instance in subckts[cell.lower()].instances:
-        name = instance.name.lower()
+        name = schematic.device_name(instance.name).lower()
         instances.setdefault(name[1:] if name.startswith("x") else name, []).append(instance)
     counts = {}
     for level, unit in (("lower", lower), ("upper", upper)):
         for side in SIDES:
             device = getattr(sides, f"{level}_{side}")
             found = instances.get(device.lower(), [])
-            if len(found) != 1:
-                raise BulkdriveError(f"{cell} holds {len(found)} devices named {device}, not one")
-            counts[f"{level}_{side}"] = units_of(found[0], unit, flavour, cell)
+            if not found:
+                raise BulkdriveError(f"{cell} holds no device named {device}")
+            counts[f"{level}_{side}"] = sum(units_of(instance, unit, flavour, cell) for instance in found)
     return Counts(**counts)
 
 
