@@ -144,8 +144,8 @@ def test_ota_mirrors_from_the_drawn_schematic(ota_netlists):
     mirrors = ota_mirrors(drawn)
 
     assert {name: mirror.counts for name, mirror in mirrors.items()} == {
-        "mirror7": Counts(11, 9, 3, 3),
-        "mirror8": Counts(11, 9, 3, 3),
+        "mirror7": Counts(14, 11, 3, 3),
+        "mirror8": Counts(14, 11, 3, 3),
         "load": Counts(2, 2, 4, 4),
     }
 
@@ -155,10 +155,10 @@ def test_m7b_double_copy_maps_to_counts_without_a_refusal(ota_netlists):
 
     mirrors = ota_mirrors(doubled)
 
-    assert mirrors["mirror7"].counts == Counts(11, 18, 3, 3)
-    assert mirrors["mirror8"].counts == Counts(11, 9, 3, 3)
+    assert mirrors["mirror7"].counts == Counts(14, 22, 3, 3)
+    assert mirrors["mirror8"].counts == Counts(14, 11, 3, 3)
     assert mirrors["mirror7"].arrangement("lower").count(None) == 2
-    assert "Xlower_b XB G S B sky130_fd_pr__nfet_01v8_lvt w=36 l=2 nf=18" in mirrors["mirror7"].subckt().text()
+    assert "Xlower_b XB G S B sky130_fd_pr__nfet_01v8_lvt w=44 l=2 nf=22" in mirrors["mirror7"].subckt().text()
 
 
 def test_middle_size_carries_the_ota_units_and_lower_counts(ota_netlists):

@@ -61,19 +61,28 @@ def test_netlist_holds_the_subckt_line(netlist):
     assert ".subckt ota INP INN OUT IBIAS VDD VSS" in netlist.splitlines()
 
 
-def test_netlist_devices_equal_the_sized_ota(netlist):
+# The study's sized netlist keeps the lower rows at 11:9, and doc/study/lower-rows.md chose
+# them again at 14:11 units of 2/2.
+LOWER_ROWS = {"xm7a": 14, "xm8a": 14, "xm7b": 11, "xm8b": 11}
+
+
+def test_netlist_devices_equal_the_sized_ota_but_for_the_lower_rows(netlist):
     _, made = read_netlist(netlist)
     _, sized = read_netlist(SIZED.read_text())
+    expected = devices(sized["ota_sized"])
+    for name, count in LOWER_ROWS.items():
+        nets, model, (_, l, _) = expected[name]
+        expected[name] = (nets, model, (2.0 * count, l, count))
 
     assert [port.lower() for port in OTA.ports] == list(sized["ota_sized"].ports)
-    assert devices(made["ota"]) == devices(sized["ota_sized"])
+    assert devices(made["ota"]) == expected
 
 
 def test_every_transistor_is_one_unit_of_its_device(netlist):
     _, subckts = read_netlist(netlist)
     transistors = [instance for instance in subckts["ota"].instances if "fet" in instance.model]
 
-    assert len(transistors) == 100
+    assert len(transistors) == 110
     for instance in transistors:
         unit = OTA_UNITS[device_name(instance.name)[1:]]
         assert instance.parameters["nf"] == "1", instance.name
@@ -86,8 +95,8 @@ def test_unit_counts_of_the_drawn_design(netlist):
 
     counts = unit_counts(subckts["ota"], OTA_UNITS)
 
-    assert counts["M7a"] == 11 and counts["M7b"] == 9 and counts["M1"] == 8 and counts["M01"] == 1
-    assert sum(counts.values()) == 100
+    assert counts["M7a"] == 14 and counts["M7b"] == 11 and counts["M1"] == 8 and counts["M01"] == 1
+    assert sum(counts.values()) == 110
 
 
 UNITS = """.subckt ota INP INN OUT IBIAS VDD VSS

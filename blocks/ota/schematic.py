@@ -102,13 +102,13 @@ DEVICES = (
 
     mos("M3", NFET, ("x", "g7", "p1", "VSS"), 3, 0, -560),
     mos("M5", NFET, ("g7", "g7", "p2", "VSS"), 3, 250, -560),
-    mos("M7a", NFET, ("p1", "g7", "VSS", "VSS"), 11, 0, -400),
-    mos("M7b", NFET, ("p2", "g7", "VSS", "VSS"), 9, 250, -400),
+    mos("M7a", NFET, ("p1", "g7", "VSS", "VSS"), 14, 0, -400),
+    mos("M7b", NFET, ("p2", "g7", "VSS", "VSS"), 11, 250, -400),
 
     mos("M4", NFET, ("y", "g8", "p2", "VSS"), 3, 500, -560),
     mos("M6", NFET, ("g8", "g8", "p1", "VSS"), 3, 750, -560),
-    mos("M8a", NFET, ("p2", "g8", "VSS", "VSS"), 11, 500, -400),
-    mos("M8b", NFET, ("p1", "g8", "VSS", "VSS"), 9, 750, -400),
+    mos("M8a", NFET, ("p2", "g8", "VSS", "VSS"), 14, 500, -400),
+    mos("M8b", NFET, ("p1", "g8", "VSS", "VSS"), 11, 750, -400),
 
     mos("M11", PFET, ("xi", "x", "VDD", "VDD"), 2, 250, -180),
     mos("M9", PFET, ("x", "x", "xi", "VDD"), 4, 250, -20),
@@ -127,8 +127,8 @@ TITLES = (
     Title("ports", PORT_X - 80, PORT_Y - 80),
     Title("bias and tail, 2:6:1:1 units of 9/2", -20, -1080),
     Title("input pair on the wells, 8 units of 5/1 each", 230, -860),
-    Title("mirror 7, M7a:M7b 11:9 units of 2/2, M3:M5 3:3 units of 11/1", -20, -640),
-    Title("mirror 8, M8a:M8b 11:9 units of 2/2, M4:M6 3:3 units of 11/1", 480, -640),
+    Title("mirror 7, M7a:M7b 14:11 units of 2/2, M3:M5 3:3 units of 11/1", -20, -640),
+    Title("mirror 8, M8a:M8b 14:11 units of 2/2, M4:M6 3:3 units of 11/1", 480, -640),
     Title("load composites, M11 and M9 as the diode, 2 units of 9/2 under 4 of 9/1", 230, -260),
     Title("output stage, M13 8 units of 9/2, M14 2 units of 7/1", 1080, -1080),
     Title("compensation, Rc in series with two 30 x 30 MIM units", 1080, -640),
