@@ -85,9 +85,10 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@grep -v '^#' signoff/pending
 
-# Device sweeps, the OTA study runs and the loop gain of its mirrors, into doc/study, and the
-# hand checks of the OTA schematic, into doc/reports; not part of check.
-.PHONY: sweeps study latch handcheck
+# Device sweeps, the OTA study runs, the loop gain of its mirrors and the candidates for their
+# lower rows, into doc/study, and the hand checks of the OTA schematic, into doc/reports; not
+# part of check.
+.PHONY: sweeps study latch handcheck lower-rows
 sweeps: $(INSTALLED)
 	$(PYTHON) -m bulkdrive.sweeps $(SWEEPS_FLAGS)
 
@@ -99,6 +100,9 @@ latch: $(INSTALLED) build/netlist/ota.spice
 
 handcheck: $(INSTALLED) build/netlist/ota.spice
 	$(PYTHON) -m bulkdrive.handcheck
+
+lower-rows: $(INSTALLED) build/netlist/ota.spice
+	$(PYTHON) -m bulkdrive.lower_rows -j $(JOBS)
 
 # The full acceptance and the crossings run outside CI, over all of the machine's cores.
 # make acceptance returns at once. Its log is build/acceptance/ota-full.log, and the report
