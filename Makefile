@@ -64,9 +64,9 @@ check-layout: $(LAYOUTS)
 	$(PYTHON) -m bulkdrive.checks.rings $(CELLS)
 
 # The locked rows sample mismatch at tt_27 alone, so the margin of the cross-coupled
-# mirrors' loop is held here over 40 samples at its peak corner, sf_85.
+# mirrors' loop is held here at the 15 corners and over 200 samples at its peak corner, sf_85.
 loop-margin: build/netlist/ota.spice
-	$(PYTHON) -m bulkdrive.loop margin --corner sf_85 --samples 40 -j 2
+	$(PYTHON) -m bulkdrive.loop margin --samples 200 -j 2
 
 signoff: signoff-primitives signoff-mirror-pmos signoff-ota
 

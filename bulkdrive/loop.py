@@ -26,9 +26,10 @@ BREAKS = (("xm7a", "g7"), ("xm8a", "g8"))
 # margin of the loop
 PEAK_LIMIT = 0.9
 SIGMAS = 5.0
+UPPER_SIGMAS = 3.0
 PEAK_CORNER = "sf_85"
 SAMPLED_CORNERS = ("tt_27", PEAK_CORNER)
-SAMPLES = 40
+SAMPLES = 200
 AGREEMENT = 0.10
 
 HELD_WITHIN = 0.01
@@ -189,27 +190,59 @@ def spread(values):
     return statistics.fmean(values), sigma
 
 
-def judge(points, sampled=()):
+def judge(corners, sampled, others=()):
     """The misses of the loop's margin, as sentences; none when it holds.
 
-    Every figure stays below PEAK_LIMIT. Over the samples of the peak corner, the mean lies
-    at least SIGMAS standard deviations below 1. At every point the nodal figure lies within
-    AGREEMENT of the AC figure.
+    Every figure, at the corners, the samples and any other points, stays below PEAK_LIMIT,
+    and the peak over the corners lies at PEAK_CORNER. The samples there number at least
+    SAMPLES, their mean plus UPPER_SIGMAS standard deviations stays below PEAK_LIMIT, and
+    their mean lies at least SIGMAS standard deviations below 1. At every point the nodal
+    figure lies within AGREEMENT of the AC figure.
     """
+    corners, sampled = list(corners), list(sampled)
     misses = []
-    for point in points:
+    for point in corners + sampled + list(others):
         if not point.figure < PEAK_LIMIT:
             misses.append(f"{point.where}: loop gain {point.figure:.4f}, not below {PEAK_LIMIT}")
         if not point.agreement <= AGREEMENT:
             misses.append(f"{point.where}: the nodal figure {point.nodal_figure:.4f} lies "
                           f"{point.agreement:.1%} from the AC figure {point.figure:.4f}, more than {AGREEMENT:.0%}")
-    if sampled:
-        mean, sigma = spread(point.figure for point in sampled)
+
+    if not corners:
+        misses.append(f"no corner was run, so the peak over the corners is not known to lie at {PEAK_CORNER}")
+    elif peak(corners).corner != PEAK_CORNER:
+        worst = peak(corners)
+        misses.append(f"the loop gain peaks over the corners at {worst.corner} ({worst.figure:.4f}), not at "
+                      f"{PEAK_CORNER}, where the samples run")
+
+    placed = [point for point in sampled if point.corner == PEAK_CORNER and point.seed is not None]
+    misplaced = [point.where for point in sampled if point.corner != PEAK_CORNER or point.seed is None]
+    if misplaced:
+        misses.append(f"{', '.join(misplaced)}: not a sample at {PEAK_CORNER}, where the samples of the margin run")
+    seeds = {point.seed for point in placed}
+    if len(seeds) < SAMPLES:
+        misses.append(f"{PEAK_CORNER}: the margin is judged on {len(seeds)} distinct samples, fewer than {SAMPLES}")
+
+    if len(placed) >= 2:
+        mean, sigma = spread(point.figure for point in placed)
+        upper = mean + UPPER_SIGMAS * sigma
         distance = (1 - mean) / sigma
+        if not upper < PEAK_LIMIT:
+            misses.append(f"{PEAK_CORNER}: the mean {mean:.4f} plus {UPPER_SIGMAS:g} standard deviations ({sigma:.4f}) "
+                          f"over {len(placed)} samples is {upper:.4f}, not below {PEAK_LIMIT}")
         if not distance >= SIGMAS:
-            misses.append(f"{sampled[0].corner}: the mean {mean:.4f} over {len(sampled)} samples lies "
-                          f"{distance:.2f} standard deviations ({sigma:.4f}) below 1, not {SIGMAS:g}")
+            misses.append(f"{PEAK_CORNER}: the mean {mean:.4f} over {len(placed)} samples lies "
+                          f"{distance:.3f} standard deviations ({sigma:.4f}) below 1, fewer than {SIGMAS:g}")
     return misses
+
+
+def summary(sampled):
+    """One line of the samples' statistics and their peak with its sample."""
+    mean, sigma = spread(point.figure for point in sampled)
+    top = peak(sampled)
+    return (f"{top.corner}: {len(sampled)} samples, mean {mean:.4f}, standard deviation {sigma:.4f}, "
+            f"mean plus {UPPER_SIGMAS:g} standard deviations {mean + UPPER_SIGMAS * sigma:.4f}, "
+            f"{(1 - mean) / sigma:.2f} standard deviations below 1, peak {top.figure:.4f} at sample {top.seed}")
 
 
 # runs
@@ -248,6 +281,25 @@ def run_points(netlist, cases, build, jobs):
         return list(pool.map(one, cases))
 
 
+def margin(netlist, corners, seeds, build, jobs):
+    """Run every corner without mismatch and the seeds at PEAK_CORNER, print each figure and
+    the summary, and return the misses of the margin."""
+    cases = [(corner, None) for corner in corners]
+    cases += [(find_corner(corners, PEAK_CORNER), seed) for seed in seeds]
+    points = run_points(netlist, cases, build, jobs)
+    nominal, sampled = points[:len(corners)], points[len(corners):]
+
+    for point in points:
+        print(f"{point.where}: loop gain {point.figure:.4f} (M7a gate {point.ac['m7a']:.4f}, "
+              f"M8a gate {point.ac['m8a']:.4f}, nodal {point.nodal_figure:.4f})")
+    if nominal:
+        worst = peak(nominal)
+        print(f"corners: peak {worst.figure:.4f} at {worst.corner}")
+    if len(sampled) >= 2:
+        print(summary(sampled))
+    return judge(nominal, sampled)
+
+
 def find_corner(corners, name):
     for corner in corners:
         if corner.name == name:
@@ -280,6 +332,7 @@ def report(corners, sampled, made, netlist_path):
 
     for name, points in sampled.items():
         mean, sigma = spread(point.figure for point in points)
+        upper = mean + UPPER_SIGMAS * sigma
         top = peak(points)
         lines += ["", f"## Over {len(points)} samples at {name}", "",
                   "| figure | value |", "|---|---|",
@@ -287,6 +340,7 @@ def report(corners, sampled, made, netlist_path):
                   f"| greatest loop gain | {number(top.figure)}, sample {top.seed} |",
                   f"| mean | {number(mean)} |",
                   f"| standard deviation | {number(sigma, 4)} |",
+                  f"| mean plus {UPPER_SIGMAS:g} standard deviations | {number(upper)} |",
                   f"| mean below 1 in standard deviations | {(1 - mean) / sigma:.1f} |",
                   f"| greatest distance of the nodal solve from AC | {max(p.agreement for p in points):.2%} |",
                   "", "| sample | M7a gate | M8a gate | loop gain | nodal solve |", "|---|---|---|---|---|"]
@@ -294,17 +348,15 @@ def report(corners, sampled, made, netlist_path):
             lines.append(f"| {point.seed} | {number(point.ac['m7a'])} | {number(point.ac['m8a'])} | "
                          f"{number(point.figure)} | {number(point.nodal_figure)} |")
 
-    every = list(corners) + [point for points in sampled.values() for point in points]
-    misses = judge(every, sampled.get(PEAK_CORNER, ()))
-    if worst.corner != PEAK_CORNER:
-        misses.append(f"the loop gain peaks at {worst.corner}, not at {PEAK_CORNER}, where the samples of the "
-                      "margin run")
+    others = [point for name, points in sampled.items() if name != PEAK_CORNER for point in points]
+    misses = judge(corners, sampled.get(PEAK_CORNER, ()), others)
     lines += ["", "## Margin", "",
-              f"The loop gain must stay below {PEAK_LIMIT} at every corner and sample, it must peak over "
-              f"the corners at {PEAK_CORNER}, the mean over the samples there must lie at least {SIGMAS:g} "
-              f"standard deviations below 1, and the nodal solve must lie within {AGREEMENT:.0%} of AC at "
-              "every point."]
-    lines += [""] + ([f"- missed: {miss}" for miss in misses] if misses else ["All four hold."])
+              f"The loop gain must stay below {PEAK_LIMIT} at every corner and sample and must peak over "
+              f"the corners at {PEAK_CORNER}. Over at least {SAMPLES} samples there, the mean plus "
+              f"{UPPER_SIGMAS:g} standard deviations must stay below {PEAK_LIMIT} and the mean must lie at "
+              f"least {SIGMAS:g} standard deviations below 1. The nodal solve must lie within {AGREEMENT:.0%} "
+              "of AC at every point."]
+    lines += [""] + ([f"- missed: {miss}" for miss in misses] if misses else ["The margin holds."])
     return "\n".join(lines) + "\n", misses
 
 
@@ -312,13 +364,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bulkdrive.loop",
                                      description="loop gain of the OTA's cross-coupled mirrors")
     commands = parser.add_subparsers(dest="command", required=True)
-    margin = commands.add_parser("margin", help="the samples at one corner against the margin")
-    margin.add_argument("--corner", default=PEAK_CORNER)
-    margin.add_argument("--samples", type=int, default=SAMPLES)
+    check = commands.add_parser("margin", help=f"every corner, and {SAMPLES} samples at {PEAK_CORNER}, "
+                                "against the margin")
+    check.add_argument("--samples", type=int, default=SAMPLES)
     full = commands.add_parser("report", help="every corner, and the samples at tt_27 and sf_85")
     full.add_argument("--samples", type=int, default=SAMPLES)
     full.add_argument("-o", "--output", default=str(REPORT))
-    for command in (margin, full):
+    for command in (check, full):
         command.add_argument("--netlist", default=str(NETLIST))
         command.add_argument("--build", default=str(BUILD))
         command.add_argument("-j", "--jobs", type=int, default=2)
@@ -327,21 +379,14 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     if args.samples < 2:
         parser.error("--samples must be at least 2")
+    if args.command == "margin" and args.samples < SAMPLES:
+        parser.error(f"--samples must be at least {SAMPLES}; the margin is never judged on fewer")
 
     try:
         netlist = Path(args.netlist).read_text()
         corners = study.read_corners(LIMITS)
         if args.command == "margin":
-            corner = find_corner(corners, args.corner)
-            points = run_points(netlist, [(corner, seed) for seed in range(1, args.samples + 1)],
-                                Path(args.build) / "margin", args.jobs)
-            for point in points:
-                print(f"{point.where}: loop gain {point.figure:.4f} (M7a gate {point.ac['m7a']:.4f}, "
-                      f"M8a gate {point.ac['m8a']:.4f}, nodal {point.nodal_figure:.4f})")
-            mean, sigma = spread(point.figure for point in points)
-            print(f"{corner.name}: mean {mean:.4f}, standard deviation {sigma:.4f}, "
-                  f"{(1 - mean) / sigma:.1f} standard deviations below 1, peak {peak(points).figure:.4f}")
-            misses = judge(points, points)
+            misses = margin(netlist, corners, range(1, args.samples + 1), Path(args.build) / "margin", args.jobs)
         else:
             cases = [(corner, None) for corner in corners]
             for name in SAMPLED_CORNERS:
