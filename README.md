@@ -149,10 +149,12 @@ into `doc/reports/ota-handcheck.md`. To run a changed netlist through the same b
 it with `signoff sim signoff/ota.toml op ac -D netlist=PATH`.
 
 The two mirrors form a positive-feedback loop, and our first sizing, at 12:5, latched. `make
-check` holds the loop's gain below 0.9 in each of 40 mismatch samples at sf_85, its peak
-corner, and their mean at least five standard deviations below 1, with `python -m
-bulkdrive.loop margin`. On the drawn design the peak is 0.898 and the mean 6.1 standard
-deviations below 1 ([doc/study/latch.md](doc/study/latch.md), `make latch` at commit 2c77712).
+check` holds the loop's gain below 0.9 at the 15 corners and in each of 200 mismatch samples
+at sf_85, its peak corner, with `python -m bulkdrive.loop margin`. Over those samples the mean
+plus three standard deviations must stay below 0.9 too, and the mean must lie at least five
+standard deviations below 1. Over the 40 samples of the last report the peak was 0.898 and the
+mean 6.1 standard deviations below 1 ([doc/study/latch.md](doc/study/latch.md), `make latch`
+at commit 2c77712).
 
 Two more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
 fewer). The three OTA configurations share their benches and netlist through
@@ -175,7 +177,7 @@ figures these pages use.
 |---|---|
 | `make sweeps` | gm/ID, gmb/ID and gds/ID of `pfet_01v8_lvt`, `nfet_01v8_lvt` and `nfet_01v8` at the five process corners and three temperatures, into `doc/study/sweeps/` (15 ngspice runs) |
 | `make study` | the sized netlist and its variants at the short-form corners, the paper's sizes at tt, 27 C, into `doc/study/corners.md` (43 ngspice runs) |
-| `make latch` | the loop gain of the cross-coupled mirrors at the 15 corners and over 40 samples at tt_27 and at sf_85, by an AC break and a nodal solve, into `doc/study/latch.md` (95 ngspice runs) |
+| `make latch` | the loop gain of the cross-coupled mirrors at the 15 corners and over 200 samples at tt_27 and at sf_85, by an AC break and a nodal solve, into `doc/study/latch.md` (415 ngspice runs) |
 | `python -m bulkdrive.cmrr devices` | one-device mismatch runs at tt_27, each device's threshold raised by the kit's one sigma alone, and the slope of the gain over vicm, measured and by hand (23 ngspice runs) |
 | `python -m bulkdrive.cmrr rows RUN` | every row of a `signoff run signoff/ota.toml` by corner, with the common-mode phase, e and the ratio over e in each sample |
 

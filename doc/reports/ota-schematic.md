@@ -130,10 +130,10 @@ limit for each edge.
 ## The run in CI
 
 `make check` runs `signoff run signoff/ota.toml` as its own stage, `signoff-ota`, after the
-`loop-margin` stage that holds the loop gain of the cross-coupled mirrors over 40 samples at
-sf_85 ([../study/latch.md](../study/latch.md)). The figures below come from `signoff run
-signoff/ota.toml -j 3` on a clean tree at commit bdd2294 on 2026-12-25, with signoff 1.6c. The
-stage times of a whole CI run are in the README.
+`loop-margin` stage that holds the loop gain of the cross-coupled mirrors at the 15 corners
+and over 200 samples at sf_85 ([../study/latch.md](../study/latch.md)). The figures below come
+from `signoff run signoff/ota.toml -j 3` on a clean tree at commit bdd2294 on 2026-12-25, with
+signoff 1.6c. The stage times of a whole CI run are in the README.
 
 The run makes 105 ngspice runs: the ac bench at 5 corners at VDD/2 and at both rails (15),
 the op, cmrr, psrr, noise, slew and ibulk benches at 5 corners (30), and in each of the 10
