@@ -30,10 +30,9 @@ LOWER_FOLD = ("xm7a", "xm7b", "xm8a", "xm8b")
 
 CHARGE = 1.602176634e-19
 
-# M1 25 % wider than M2 in fingers of the same width, the imbalance of
-# tests/cases/ota_m1_wider.patch. A wider finger would also change M1's threshold.
-WIDER = (("XM1 ", "W=40 ", "W=50 "), ("XM1 ", "nf=8 ", "nf=10 "))
-WIDER_FACTOR = 50 / 40
+# M1 at 10 units of 5/1 in place of 8, 25 % wider than M2 in units of the same width, the
+# imbalance of tests/cases/ota_m1_wider.patch. A wider unit would also change M1's threshold.
+WIDER = ("XM1", 10)
 
 AC_PROBES = """let hand_gain_db = gain[0]
 let second_stage = v(out) / v(xdut.y)
@@ -80,13 +79,47 @@ def mos_devices(lines):
     return devices
 
 
-def solve(devices, op, fixed, injected=()):
-    """Node voltages from each device's gm, gmbs and gds, with the nets of fixed held.
+def device_units(devices, name):
+    """The elements of a device: its units, which share its four nets, or the device alone."""
+    found = [device for device in devices if device.name == name or schematic.device_name(device.name) == name]
+    if not found:
+        raise HandCheckError(f"the netlist holds no device {name}")
+    nets = {(device.drain, device.gate, device.source, device.bulk) for device in found}
+    if len(nets) != 1:
+        raise HandCheckError(f"the units of {name} do not share their nets: "
+                             + ", ".join(f"{device.name} on {device.drain} {device.gate} {device.source} "
+                                         f"{device.bulk}" for device in found))
+    return found
 
-    fixed maps a net to its voltage. injected holds (device name, current) pairs, each a
-    current in parallel with the device's channel in the sense of its drain current, into
-    the drain. Returns the voltages by net, and the current that the devices draw from each
-    fixed net.
+
+@dataclass(frozen=True)
+class Parallel:
+    """The operating point of parallel units taken as one device."""
+    gm: float
+    gmbs: float
+    gds: float
+    id: float
+
+
+def grouped(op, names, instance=INSTANCE):
+    """gm, gmbs, gds and id summed over the units named, of the operating point of instance."""
+    if not names:
+        raise HandCheckError("no unit to take together")
+    points = [op[f"{instance}.{name}"] for name in names]
+    return Parallel(*(sum(getattr(point, key) for point in points) for key in ("gm", "gmbs", "gds", "id")))
+
+
+def device_point(devices, op, name):
+    return grouped(op, [device.name for device in device_units(devices, name)])
+
+
+def solve(devices, op, fixed, injected=()):
+    """Node voltages from each element's gm, gmbs and gds, with the nets of fixed held.
+
+    fixed maps a net to its voltage. injected holds (name, current) pairs, each a current in
+    parallel with the channel of the element or device named, in the sense of its drain
+    current, into the drain. Returns the voltages by net, and the current that the elements
+    draw from each fixed net.
     """
     nets = sorted({net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)} - set(fixed))
     index = {net: i for i, net in enumerate(nets)}
@@ -106,11 +139,9 @@ def solve(devices, op, fixed, injected=()):
                         matrix[index[node], index[net]] += sign * weight
                     else:
                         vector[index[node]] -= sign * weight * fixed[net]
-    by_name = {device.name: device for device in devices}
     for name, current in injected:
-        if name not in by_name:
-            raise HandCheckError(f"no device {name} to inject a current at")
-        device = by_name[name]
+        device = device_units(devices, name)[0]
+        # The units share the drain and source, so the whole current goes in at the first.
         for node, sign in ((device.drain, 1.0), (device.source, -1.0)):
             if node in index:
                 vector[index[node]] -= sign * current
@@ -143,21 +174,20 @@ def small_signal(devices, op, driven=DRIVEN, grounded=GROUNDED, held=()):
     return voltages, {net: sunk[net] for net in (*held, driven)}
 
 
-def fold_conductance(op):
+def fold_conductance(devices, op):
     """G = gm8b + gds8b + gds7a + 2 gm3 - gm7a of the half-circuit in doc/study/topology.md."""
     def point(name):
-        return op[f"{INSTANCE}.{name}"]
+        return device_point(devices, op, name)
     return point("xm8b").gm + point("xm8b").gds + point("xm7a").gds + 2 * point("xm3").gm - point("xm7a").gm
 
 
-def edited(text, edits):
-    lines = text.splitlines()
-    for start, old, new in edits:
-        found = [i for i, line in enumerate(lines) if line.startswith(start)]
-        if len(found) != 1 or lines[found[0]].count(old) != 1:
-            raise HandCheckError(f"cannot edit '{old.strip()}' of {start.strip()} in the netlist")
-        lines[found[0]] = lines[found[0]].replace(old, new)
-    return "\n".join(lines) + "\n"
+def wider(text, device=WIDER[0], count=WIDER[1]):
+    """The netlist with one device at more units of its own size, and the factor that widens it by."""
+    found = device_units(mos_devices(subckt_lines(text)), device.lower())
+    plain = [unit.name for unit in found if schematic.device_name(unit.name) == unit.name]
+    if plain:
+        raise HandCheckError(f"{plain[0]} is not written as units, so no unit can be added to it")
+    return schematic.resized(text, {device: count}), count / len(found)
 
 
 def instance_line(lines, name):
@@ -279,7 +309,13 @@ class Check:
         return math.sqrt(sum(term ** 2 for term in self.noise_terms.values()))
 
     def noise_of(self, names):
-        return math.sqrt(sum(self.noise_terms[name] ** 2 for name in names))
+        """The noise of every unit of the devices named."""
+        terms = {name: [value for unit, value in self.noise_terms.items() if schematic.device_name(unit) == name
+                        or unit == name] for name in names}
+        missing = [name for name, values in terms.items() if not values]
+        if missing:
+            raise HandCheckError(f"no noise term of {', '.join(missing)}")
+        return math.sqrt(sum(value ** 2 for values in terms.values() for value in values))
 
     @property
     def hand_rise(self):
@@ -371,7 +407,7 @@ def signs(netlist_text, name, benches, point=None, build=BUILD):
     common, _ = solve(devices, op, {"vdd": 0.0, "vss": 0.0, "inp": 1.0, "inn": 1.0})
     supply, _ = solve(devices, op, {"vdd": 1.0, "vss": 0.0, "inp": 0.0, "inn": 0.0})
     injected, _ = solve(devices, op, {net: 0.0 for net in (*GROUNDED, DRIVEN)}, (("xm1", 1.0),))
-    m1 = op[f"{INSTANCE}.xm1"]
+    m1 = device_point(devices, op, "xm1")
     return Signs(benches=bench_figures(netlist_text, name, benches, SIGN_FIGURES, build),
                  hand_gain=gain,
                  hand_common=common["out"],
@@ -394,10 +430,11 @@ def check(netlist_text, name, benches):
     _, loaded = small_signal(devices, op, driven="y", grounded=GROUNDED + (DRIVEN,))
 
     currents = device_noise(point.lines, devices, op, BUILD / name / "devices")
-    shot = {name: math.sqrt(2 * CHARGE * abs(op[f"{INSTANCE}.{name}"].id)) for name in PAIR}
+    shot = {unit.name: math.sqrt(2 * CHARGE * abs(op[f"{INSTANCE}.{unit.name}"].id))
+            for name in PAIR for unit in device_units(devices, name)}
     thermal = referred_noise(devices, op, shot)
 
-    gm14 = op[f"{INSTANCE}.xm14"].gm
+    gm14 = device_point(devices, op, "xm14").gm
     return Check(
         idd=idd,
         branches=sum(op[f"{INSTANCE}.{device.name}"].id for device in devices if device.source == "vdd"),
@@ -405,8 +442,8 @@ def check(netlist_text, name, benches):
         phase=printed["phase_low_deg"],
         hand_gain=voltages["out"],
         second=printed["hand_second_gain"],
-        hand_second=-gm14 / (op[f"{INSTANCE}.xm13"].gds + op[f"{INSTANCE}.xm14"].gds),
-        fold=fold_conductance(op),
+        hand_second=-gm14 / (device_point(devices, op, "xm13").gds + device_point(devices, op, "xm14").gds),
+        fold=fold_conductance(devices, op),
         transconductance=sunk["y"],
         output_conductance=loaded["y"],
         capacitance=point.units * printed["hand_capacitance"],
@@ -416,8 +453,8 @@ def check(netlist_text, name, benches):
         benches=bench_figures(netlist_text, name, benches, OTHER_FIGURES),
         signs=signs(netlist_text, name, benches, point),
         noise_terms=referred_noise(devices, op, currents),
-        pair_thermal=math.sqrt(thermal["xm1"] ** 2 + thermal["xm2"] ** 2),
-        rise_current=abs(op[f"{INSTANCE}.xm13"].id),
+        pair_thermal=math.sqrt(sum(value ** 2 for value in thermal.values())),
+        rise_current=abs(device_point(devices, op, "xm13").id),
         units=point.units)
 
 
@@ -426,7 +463,7 @@ def signed_gain(check):
     return sign * check.gain
 
 
-def report(drawn, wider, made, netlist):
+def report(drawn, unbalanced, factor, made, netlist):
     def row(*cells):
         return "| " + " | ".join(cells) + " |"
 
@@ -513,20 +550,20 @@ def report(drawn, wider, made, netlist):
     for label, hand, simulated, scale, digits in further:
         lines.append(row(label, *pair(drawn, hand, simulated, scale, digits)))
 
-    shift = wider.benches["vos_v"] - drawn.signs.benches["vos_v"]
+    shift = unbalanced.benches["vos_v"] - drawn.signs.benches["vos_v"]
     lines += ["", "## Signs on an unbalanced copy", "",
-              f"`tests/cases/ota_m1_wider.patch` draws M1 {WIDER_FACTOR - 1:.0%} wider than M2 in fingers "
+              f"`tests/cases/ota_m1_wider.patch` draws M1 {factor - 1:.0%} wider than M2 in units "
               "of the same width. M1's well is INN, so at equal wells M1 takes more of the tail and the "
               "follower must raise INN, which is OUT, to balance it: the offset moves up. By hand, M1's extra "
               "current at the drawn design's voltages, through the nodal solve, gives the shift. The ratios "
               "of the copy come from the nodal solve at its own operating point.", "",
               row("figure", "by hand", "simulated"), "|---|---|---|",
               row("offset shift of the copy against the drawn design (mV)",
-                  number(drawn.signs.offset_shift(WIDER_FACTOR), 1e3, 2), number(shift, 1e3, 2)),
+                  number(drawn.signs.offset_shift(factor), 1e3, 2), number(shift, 1e3, 2)),
               row("common-mode over differential gain of the copy (1e-3)",
-                  number(wider.hand_cm_ratio, 1e3, 3), number(wider.benches["cm_ratio"], 1e3, 3)),
+                  number(unbalanced.hand_cm_ratio, 1e3, 3), number(unbalanced.benches["cm_ratio"], 1e3, 3)),
               row("VDD over differential gain of the copy (1e-3)",
-                  number(wider.hand_ps_ratio, 1e3, 3), number(wider.benches["ps_ratio"], 1e3, 3))]
+                  number(unbalanced.hand_ps_ratio, 1e3, 3), number(unbalanced.benches["ps_ratio"], 1e3, 3))]
     return "\n".join(lines) + "\n"
 
 
@@ -539,9 +576,10 @@ def main(argv=None):
     try:
         netlist = Path(args.netlist).read_text()
         benches = {name: path.read_text() for name, path in BENCHES.items()}
+        copy, factor = wider(netlist)
         drawn = check(netlist, "drawn", benches)
-        wider = signs(edited(netlist, WIDER), "wider", benches)
-        write_atomic(args.output, report(drawn, wider, stamp([args.output]), args.netlist))
+        unbalanced = signs(copy, "wider", benches)
+        write_atomic(args.output, report(drawn, unbalanced, factor, stamp([args.output]), args.netlist))
     except (BulkdriveError, OSError) as error:
         print(f"bulkdrive.handcheck: error: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -11,11 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def dump(**devices):
-    """An op dump of devices given as name=(gm, gmbs, gds)."""
+    """An op dump of devices given as name=(gm, gmbs, gds), or (gm, gmbs, gds, id)."""
     points = {}
-    for name, (gm, gmbs, gds) in devices.items():
+    for name, values in devices.items():
+        gm, gmbs, gds, current = (*values, 1e-8)[:4]
         full = f"m.xdut.{name}.m{PFET}"
-        points[f"xdut.{name}"] = sim.OpPoint(f"xdut.{name}", full, gm, gmbs, gds, 1e-8, 0.3, 0.3, 0.3)
+        points[f"xdut.{name}"] = sim.OpPoint(f"xdut.{name}", full, gm, gmbs, gds, current, 0.3, 0.3, 0.3)
     return sim.OpDump(points)
 
 
@@ -133,9 +135,78 @@ def test_netlist_without_the_cell_fails():
         handcheck.subckt_lines("* netlist\n.subckt amp a b\n.ends\n")
 
 
-def test_edit_that_finds_no_place_fails():
-    with pytest.raises(HandCheckError, match="nf=5"):
-        handcheck.edited("XM7b p2 g7 VSS VSS nfet W=10 nf=4 m=1\n", (("XM7b ", "nf=5 ", "nf=10 "),))
+# The stage of STAGE with xm1 written as two units on the same nets.
+UNITS = devices(f"xm1_1_ out inp vss vss {NFET} w=1 l=1 nf=1", f"xm1_0_ out inp vss vss {NFET} w=1 l=1 nf=1",
+                f"xm2 out bias vdd vdd {PFET} w=1 l=1")
+
+
+@pytest.mark.parametrize("first, second", [((2e-6, 1e-7, 3e-8, 4e-8), (5e-7, 4e-7, 1e-9, 2e-9)),
+                                           ((5e-7, 4e-7, 1e-9, 2e-9), (2e-6, 1e-7, 3e-8, 4e-8))])
+def test_operating_point_of_a_device_is_the_sum_over_its_units(first, second):
+    op = dump(xm1_1_=first, xm1_0_=second, xm2=(1e-6, 2e-7, 5e-8))
+
+    point = handcheck.device_point(UNITS, op, "xm1")
+
+    assert dataclasses.astuple(point) == pytest.approx([a + b for a, b in zip(first, second)], rel=1e-12)
+    assert handcheck.device_point(UNITS, op, "xm2") == handcheck.Parallel(1e-6, 2e-7, 5e-8, 1e-8)
+
+
+def test_units_that_do_not_share_their_nets_are_refused():
+    split = devices(f"xm1_1_ out inp vss vss {NFET} w=1 l=1 nf=1", f"xm1_0_ other inp vss vss {NFET} w=1 l=1 nf=1")
+    op = dump(xm1_1_=(2e-6, 1e-7, 3e-8), xm1_0_=(2e-6, 1e-7, 3e-8))
+
+    with pytest.raises(HandCheckError, match="units of xm1 do not share their nets"):
+        handcheck.device_point(split, op, "xm1")
+
+
+def test_device_with_no_unit_is_refused():
+    with pytest.raises(HandCheckError, match="no device xm3"):
+        handcheck.device_point(UNITS, dump(xm2=(1e-6, 2e-7, 5e-8)), "xm3")
+
+
+def test_current_injected_at_a_device_of_units_meets_all_their_conductances():
+    op = dump(xm1_1_=(1e-6, 5e-8, 1e-8), xm1_0_=(1e-6, 5e-8, 2e-8), xm2=(1e-6, 2e-7, 5e-8))
+    fixed = {"inp": 0.0, "bias": 0.0, "vdd": 0.0, "vss": 0.0}
+
+    whole, _ = handcheck.solve(UNITS, op, fixed, (("xm1", 1e-9),))
+    unit, _ = handcheck.solve(UNITS, op, fixed, (("xm1_0_", 1e-9),))
+
+    assert whole["out"] == pytest.approx(-1e-9 / 8e-8, rel=1e-9)
+    assert unit["out"] == pytest.approx(whole["out"], rel=1e-12)
+
+
+def test_noise_of_a_device_takes_every_unit():
+    check = compensation(2.5e5)
+    check.noise_terms = {"xm1_1_": 3e-6, "xm1_0_": 4e-6, "xm2": 12e-6, "xm3": 1.0}
+
+    assert check.noise_of(("xm1",)) == pytest.approx(5e-6, rel=1e-12)
+    assert check.noise_of(("xm1", "xm2")) == pytest.approx(13e-6, rel=1e-12)
+    with pytest.raises(HandCheckError, match="no noise term of xm4"):
+        check.noise_of(("xm1", "xm4"))
+
+
+UNIT_NETLIST = f""".subckt ota INP INN OUT IBIAS VDD VSS
+XM1_1_ p1 INP tail INN {PFET} L=1 W=5 nf=1
+XM1_0_ p1 INP tail INN {PFET} L=1 W=5 nf=1
+XM2_1_ p2 INP tail INP {PFET} L=1 W=5 nf=1
+XM2_0_ p2 INP tail INP {PFET} L=1 W=5 nf=1
+.ends
+"""
+
+
+def test_wider_copy_adds_units_to_m1_alone():
+    copy, factor = handcheck.wider(UNIT_NETLIST, "XM1", 3)
+
+    assert factor == 1.5
+    names = [line.split()[0] for line in copy.splitlines() if line.startswith("XM")]
+    assert names == ["XM1_1_", "XM1_0_", "XM1_2_", "XM2_1_", "XM2_0_"]
+
+
+def test_wider_copy_of_a_device_written_whole_fails():
+    whole = f".subckt ota INP INN OUT IBIAS VDD VSS\nXM1 p1 INP tail INN {PFET} L=1 W=40 nf=8\n.ends\n"
+
+    with pytest.raises(HandCheckError, match="xm1 is not written as units"):
+        handcheck.wider(whole)
 
 
 def test_unequal_capacitor_units_fail():
@@ -190,21 +261,39 @@ def test_missing_printed_value_fails():
 
 # The imbalance of tests/cases/ota_m1_wider.patch, on the schematic and through the benches.
 @pytest.fixture(scope="module")
-def unbalanced(tmp_path_factory, patched_schematic):
-    folder = tmp_path_factory.mktemp("signs")
-    copy = patched_schematic(folder, "ota_m1_wider.patch")
+def netlists(tmp_path_factory, patched_schematic):
+    copy = patched_schematic(tmp_path_factory.mktemp("wider"), "ota_m1_wider.patch")
     block = schematic.find_block("ota")
+    return schematic.netlist_text(block), schematic.netlist_text(block, copy)
+
+
+@pytest.fixture(scope="module")
+def unbalanced(tmp_path_factory, netlists):
+    folder = tmp_path_factory.mktemp("signs")
     benches = {name: (ROOT / path).read_text() for name, path in handcheck.BENCHES.items()}
-    drawn = handcheck.signs(schematic.netlist_text(block), "drawn", benches, build=folder / "runs")
-    wider = handcheck.signs(schematic.netlist_text(block, copy), "wider", benches, build=folder / "runs")
+    drawn = handcheck.signs(netlists[0], "drawn", benches, build=folder / "runs")
+    wider = handcheck.signs(netlists[1], "wider", benches, build=folder / "runs")
     return drawn, wider
 
 
-def test_wider_m1_raises_the_offset_as_its_extra_current_says(unbalanced):
+def instances(text):
+    return sorted(line for line in handcheck.subckt_lines(text) if line.lower().startswith("x"))
+
+
+def test_wider_copy_of_the_hand_check_is_the_patch(netlists):
+    drawn, patched = netlists
+
+    copy, factor = handcheck.wider(drawn)
+
+    assert instances(copy) == instances(patched)
+    assert factor == 10 / 8
+
+
+def test_wider_m1_raises_the_offset_as_its_extra_current_says(netlists, unbalanced):
     drawn, wider = unbalanced
 
     shift = wider.benches["vos_v"] - drawn.benches["vos_v"]
-    hand = drawn.offset_shift(handcheck.WIDER_FACTOR)
+    hand = drawn.offset_shift(handcheck.wider(netlists[0])[1])
 
     assert hand > 0
     assert hand / 1.5 < shift < hand * 1.5
