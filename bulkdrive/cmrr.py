@@ -33,10 +33,12 @@ SHORT_FORM = ("tt_27", "ss_m20", "ff_85", "sf_m20", "fs_85")
 
 @dataclass(frozen=True)
 class Device:
+    """A MOS device, its width the sum of its units' widths, with the instance names of its units."""
     name: str
     flavour: str
     width: float
     length: float
+    units: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -69,7 +71,8 @@ def sigma(device, constants):
 
 
 def devices(text, cell=CELL):
-    found = []
+    """Each MOS device of cell once, its units taken together, in the order of the netlist."""
+    units = {}
     lines = handcheck.subckt_lines(text, cell)
     for mos in handcheck.mos_devices(lines):
         line = next(line for line in lines if line.split()[0].lower() == mos.name)
@@ -78,13 +81,33 @@ def devices(text, cell=CELL):
             width, length = float(parameters["w"]), float(parameters["l"])
         except (KeyError, ValueError):
             raise StudyError(f"{mos.name}: cannot read a plain W and L from {line!r}")
-        found.append(Device(mos.name, mos.model.removeprefix(sim.MOS_PREFIX), width, length))
+        flavour = mos.model.removeprefix(sim.MOS_PREFIX)
+        units.setdefault(schematic.device_name(mos.name), []).append(Device(mos.name, flavour, width, length))
+
+    found = []
+    for name, parts in units.items():
+        shapes = sorted({(part.flavour, part.length) for part in parts})
+        if len(shapes) != 1:
+            raise StudyError(f"{name}: its units differ in flavour or length ("
+                             + ", ".join(f"{part.name} a {part.flavour} of L={part.length:g}" for part in parts)
+                             + "), so they make no one device")
+        flavour, length = shapes[0]
+        found.append(Device(name, flavour, sum(part.width for part in parts), length,
+                            tuple(part.name for part in parts)))
     return found
 
 
+def unit_names(device):
+    return device.units or (device.name,)
+
+
 def shift_lines(device, amount, cell_instance="xdut"):
-    vector = f"@m.{cell_instance}.{device.name}.m{sim.MOS_PREFIX}{device.flavour}[delvto]"
-    return "\n".join([f"let shifted = {vector} + {amount!r}", f"alter {vector} = $&shifted"])
+    """Control lines that raise the threshold of every unit of a device by amount."""
+    lines = []
+    for unit in unit_names(device):
+        vector = f"@m.{cell_instance}.{unit}.m{sim.MOS_PREFIX}{device.flavour}[delvto]"
+        lines += [f"let shifted = {vector} + {amount!r}", f"alter {vector} = $&shifted"]
+    return "\n".join(lines)
 
 
 def parse(output, source):
@@ -99,8 +122,18 @@ def held(values, vdd, source):
         raise StudyError(f"{source}: the loop's input difference {values['e']:.3f} V is at its limit")
 
 
-def slope_factor(op):
-    factors = [1 + op[f"xdut.{name}"].gmbs / op[f"xdut.{name}"].gm for name in PAIR]
+def pair_devices(text, cell=CELL):
+    found = {device.name: device for device in devices(text, cell)}
+    missing = [name for name in PAIR if name not in found]
+    if missing:
+        raise StudyError(f"the subcircuit {cell} holds no {' or '.join(missing)} of the input pair")
+    return [found[name] for name in PAIR]
+
+
+def slope_factor(op, pair):
+    """n = 1 + gmb / gm of each device of the pair, its units taken together, averaged over the two."""
+    points = [handcheck.grouped(op, unit_names(device)) for device in pair]
+    factors = [1 + point.gmbs / point.gm for point in points]
     return sum(factors) / len(factors)
 
 
@@ -113,9 +146,10 @@ def run_point(text, corner, folder, vicm=VICM, device=None, amount=0.0, template
         "MODELS": study.models(corner), "TEMP": f"{corner.temp:g}", "DESIGN": text.strip(),
         "VDD": f"{corner.vdd:g}", "VICM": f"{vicm:g}",
         "SHIFT": shift_lines(device, amount) if device else "* no shift", "DUMP": "* op dump"})
-    pair = [(f"xdut.{name}", full) for name, full in
-            ((name, f"m.xdut.{name}.m{sim.MOS_PREFIX}pfet_01v8_lvt") for name in PAIR)]
-    deck = deck.replace("* op dump", "\n".join(sim.dump_lines(pair)), 1)
+    pair = pair_devices(text)
+    dumped = [(f"xdut.{unit}", f"m.xdut.{unit}.m{sim.MOS_PREFIX}{member.flavour}")
+              for member in pair for unit in unit_names(member)]
+    deck = deck.replace("* op dump", "\n".join(sim.dump_lines(dumped)), 1)
     folder = Path(folder)
     dump = folder / sim.OP_DUMP
     if dump.exists():
@@ -124,7 +158,7 @@ def run_point(text, corner, folder, vicm=VICM, device=None, amount=0.0, template
     values = parse(output, folder / sim.LOG)
     held(values, corner.vdd, folder / sim.DECK)
     return Point(values["e"], values["vout"], values["tail"], values["gain_db"], values["cm_ratio"],
-                 slope_factor(sim.read_op(dump)))
+                 slope_factor(sim.read_op(dump), pair))
 
 
 def slope(low, high, step=2 * STEP):

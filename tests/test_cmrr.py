@@ -4,12 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from bulkdrive import cmrr, study
+from bulkdrive import cmrr, schematic, study
 from bulkdrive.errors import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "tests/fixtures/cmrr_run"
 SIZED = ROOT / "blocks/ota/study/sized.spice"
+CANDIDATES = ROOT / "blocks/ota/study/cmrr"
+DRAWN = CANDIDATES / "drawn.spice"
 
 
 def point(gain_db, e=0.0, tail=0.3, n=1.3, cm_ratio=0.0):
@@ -41,7 +43,53 @@ def test_missing_or_empty_globals_fail(tmp_path):
 def test_devices_of_the_sized_design():
     found = cmrr.devices(SIZED.read_text(), "ota_sized")
     assert len(found) == 20
-    assert cmrr.Device("xm7a", "nfet_01v8_lvt", 22, 2) in found
+    assert cmrr.Device("xm7a", "nfet_01v8_lvt", 22, 2, ("xm7a",)) in found
+
+
+UNITS = """.subckt ota INP INN OUT IBIAS VDD VSS
+XM7a_1_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1
+XM7a_0_ p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+XM7b p2 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=18 nf=9
+.ends
+"""
+
+
+def test_units_make_one_device_of_their_summed_width():
+    found = cmrr.devices(UNITS)
+
+    assert found == [cmrr.Device("xm7a", "nfet_01v8_lvt", 5, 2, ("xm7a_1_", "xm7a_0_")),
+                     cmrr.Device("xm7b", "nfet_01v8_lvt", 18, 2, ("xm7b",))]
+
+
+def test_units_of_one_device_that_differ_in_length_are_refused():
+    text = UNITS.replace("L=2 W=3", "L=1 W=3")
+
+    with pytest.raises(StudyError, match="xm7a: its units differ in flavour or length"):
+        cmrr.devices(text)
+
+
+def test_shift_goes_to_every_unit():
+    device = cmrr.devices(UNITS)[0]
+
+    lines = cmrr.shift_lines(device, 1e-3).splitlines()
+
+    assert len(lines) == 4
+    assert lines[2] == "let shifted = @m.xdut.xm7a_0_.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.001"
+
+
+@pytest.fixture(scope="module")
+def unit_netlist():
+    return schematic.netlist_text(schematic.find_block("ota"))
+
+
+def test_devices_of_the_netlist_of_units_are_those_written_whole(unit_netlist):
+    units = cmrr.devices(unit_netlist)
+    whole = cmrr.devices(DRAWN.read_text())
+
+    assert len(units) == 20
+    assert [(d.name, d.flavour, d.width, d.length) for d in units] == \
+        [(d.name, d.flavour, d.width, d.length) for d in whole]
+    assert len(next(d for d in units if d.name == "xm1").units) == 8
 
 
 def test_garbled_width_is_refused():
@@ -140,6 +188,26 @@ def test_one_device_runs_rank_the_pair_first(tmp_path):
     assert "root sum of squares of the shifts of e:" in report
 
 
+def test_one_device_runs_on_units_shift_every_unit_as_the_device_written_whole(tmp_path, unit_netlist):
+    runs = {}
+    for name, text in (("units", unit_netlist), ("whole", DRAWN.read_text())):
+        netlist = tmp_path / f"{name}.spice"
+        netlist.write_text(text)
+        nominal, _, _, contributions = cmrr.one_device(netlist, "tt_27", 2, tmp_path / name)
+        runs[name] = nominal, {device.name: (spread, moved) for device, spread, _, moved in contributions}
+
+    nominal, units = runs["units"]
+    whole = runs["whole"][1]
+    assert len(units) == 20
+    assert units.keys() == whole.keys()
+    for name in ("xm1", "xm2", "xm7a", "xm01"):
+        assert units[name][1] == pytest.approx(whole[name][1], rel=0.05), name
+    # Raising M1's threshold alone moves e as its well must move to undo it, by 1 / (n - 1).
+    spread, moved = units["xm1"]
+    hand = spread / (nominal.n - 1)
+    assert hand / 1.5 < abs(moved) < hand * 1.5
+
+
 def test_a_row_left_out_is_read_from_the_logs_unless_the_run_failed(tmp_path):
     copy = tmp_path / "run"
     shutil.copytree(RUN, copy)
@@ -162,15 +230,14 @@ def load_candidates():
 
 
 def test_candidates_follow_the_drawn_netlist(tmp_path):
-    from bulkdrive import cli
-    drawn = tmp_path / "ota.spice"
-    assert cli.main(["netlist", "ota", "-o", str(drawn)]) == 0
-    candidates = load_candidates()
-    assert candidates.main(["--source", str(drawn), "-o", str(tmp_path)]) == 0
-    committed = sorted((ROOT / "blocks/ota/study/cmrr").glob("*.spice"))
+    assert DRAWN.read_text().startswith("* The schematic netlist of commit db6402d")
+    assert load_candidates().main(["-o", str(tmp_path)]) == 0
+    written = sorted(path.name for path in tmp_path.glob("*.spice"))
+    committed = sorted(path.name for path in CANDIDATES.glob("*.spice") if path != DRAWN)
     assert len(committed) == 8
-    for path in committed:
-        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+    assert written == committed
+    for name in committed:
+        assert (tmp_path / name).read_text() == (CANDIDATES / name).read_text(), name
 
 
 def test_a_candidate_names_only_devices_of_the_netlist():
@@ -182,5 +249,5 @@ def test_a_candidate_names_only_devices_of_the_netlist():
 
 def test_candidates_without_the_drawn_netlist_fail(tmp_path, capsys):
     assert load_candidates().main(["--source", str(tmp_path / "none.spice"), "-o", str(tmp_path)]) == 1
-    assert "run make netlists first" in capsys.readouterr().err
+    assert "cannot read the source netlist" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.spice"))

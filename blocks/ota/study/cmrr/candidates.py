@@ -11,8 +11,10 @@ from bulkdrive.errors import BulkdriveError  # noqa: E402
 from bulkdrive.handcheck import subckt_lines  # noqa: E402
 from bulkdrive.netlist import write_atomic  # noqa: E402
 
-SOURCE = ROOT / "build/netlist/ota.spice"
+# The candidates record a study made on the 11:9 design written one line a device, so they are
+# written from that design's netlist, kept beside them, and not from the schematic of today.
 FOLDER = Path(__file__).resolve().parent
+SOURCE = FOLDER / "drawn.spice"
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
              "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
              "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1")
@@ -175,8 +177,7 @@ def main(argv=None):
     try:
         text = Path(args.source).read_text()
     except OSError as error:
-        print(f"candidates: cannot read {args.source} ({error.strerror}); run make netlists first",
-              file=sys.stderr)
+        print(f"candidates: cannot read the source netlist {args.source} ({error.strerror})", file=sys.stderr)
         return 1
     try:
         written = candidates(text)

@@ -14,9 +14,10 @@ stays, and both CMRR rows stay open in `signoff/pending`.
 
 Every figure below comes from runs at commit 2bfa39f with signoff 1.6c on 2026-12-25, in a
 clean work tree, from the project's root. The candidate netlists are in
-`blocks/ota/study/cmrr/`, written from the drawn netlist by
-`python blocks/ota/study/cmrr/candidates.py`, and each one goes through the project's own
-benches, the same short form that CI runs.
+`blocks/ota/study/cmrr/`, written by `python blocks/ota/study/cmrr/candidates.py` from the
+drawn netlist, one line a device, which is kept beside them as `drawn.spice` (the schematic
+netlist of commit db6402d, whose schematic is the one of 2bfa39f). Each candidate goes through
+the project's own benches, the same short form that CI runs.
 
     signoff run signoff/ota.toml -j 8 --out build/cmrr/drawn
     signoff run signoff/ota.toml -D netlist=blocks/ota/study/cmrr/NAME.spice -j 8 --out build/cmrr/NAME
