@@ -11,8 +11,8 @@ the page adds only where the worst value lies and how far it is from the limit.
 | | |
 |---|---|
 | configuration | `signoff/ota-full.toml`, named ota-full |
-| commit | baae2e2 |
-| started | 2026-12-25 10:09 UTC |
+| commit | cd6d85a |
+| started | 2026-12-25 13:12 UTC |
 | signoff | 1.6c, verdict OPEN, exit status 0 |
 | netlist | schematic |
 | values | 447 in `spec/values.csv` |
@@ -25,24 +25,24 @@ without a limit shows its range only. The last column is signoff's verdict on th
 
 | row | limit | worst | where | margin | least | greatest | values | signoff |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 60 dB | 62.64 | fs_85 | 2.643 | 62.64 | 77.08 | 15 | pass |
-| ugf | at least 5 kHz | 8.886 | fs_85 | 3.886 | 8.886 | 15.78 | 15 | pass |
-| pm | at least 50 deg | 77.34 | ff_27 | 27.34 | 77.34 | 88.99 | 15 | pass |
-| idd | at most 800 nA | 452.8 | fs_85 | 347.2 | 316.4 | 452.8 | 15 | pass |
-| cmrr | at least 70 dB | 24.83 | fs_85 | -45.17 | 24.83 | 83.28 | 15 | fail, pending |
-| gain_rails | at least 40 dB | 54.34 | fs_85 vicm=0.0 | 14.34 | 54.34 | 78.38 | 30 | pass |
-| gain_mc | at least 60 dB | 73.37 | tt_27 sample 13 | 13.37 | 73.37 | 79.04 | 40 | pass |
-| ugf_mc | at least 5 kHz | 11.83 | tt_27 sample 15 | 6.83 | 11.83 | 15.14 | 40 | pass |
-| pm_mc | at least 50 deg | 79.47 | tt_27 sample 15 | 29.47 | 79.47 | 84.48 | 40 | pass |
-| idd_mc | at most 800 nA | 379.9 | tt_27 sample 2 | 420.1 | 314.3 | 379.9 | 40 | pass |
-| cmrr_mc | at least 70 dB | 38.89 | tt_27 sample 1 | -31.11 | 38.89 | 95.21 | 40 | fail, pending |
-| gain_rails_mc | at least 40 dB | 72.25 | tt_27 vicm=0.6 sample 13 | 32.25 | 72.25 | 79.88 | 80 | pass |
-| offset | at most 10 mV | 31.52 | tt_27, 3sigma of 40 samples | -21.52 | -31.67 | 31.52 | 2 | stretch, missed on the schematic |
-| noise | at most 5 uV/rtHz | 18.57 | fs_85 | -13.57 | 12.23 | 18.57 | 15 | stretch, missed on the schematic |
-| slew | at least 2 V/ms | 5.46 | fs_85 | 3.46 | 5.46 | 8.067 | 15 | stretch, met on the schematic |
-| psrr | at least 60 dB | 26.16 | sf_m20 | -33.84 | 26.16 | 45.91 | 15 | stretch, missed on the schematic |
+| gain | at least 60 dB | 62.3 | fs_85 | 2.302 | 62.3 | 74.54 | 15 | pass |
+| ugf | at least 5 kHz | 8.752 | fs_85 | 3.752 | 8.752 | 14.53 | 15 | pass |
+| pm | at least 50 deg | 76.85 | ff_27 | 26.85 | 76.85 | 88.01 | 15 | pass |
+| idd | at most 800 nA | 456.1 | fs_85 | 343.9 | 316.1 | 456.1 | 15 | pass |
+| cmrr | at least 70 dB | 24.63 | fs_85 | -45.37 | 24.63 | 91.31 | 15 | fail, pending |
+| gain_rails | at least 40 dB | 54.25 | fs_85 vicm=0.0 | 14.25 | 54.25 | 75.94 | 30 | pass |
+| gain_mc | at least 60 dB | 70.82 | tt_27 sample 17 | 10.82 | 70.82 | 75.23 | 40 | pass |
+| ugf_mc | at least 5 kHz | 11.18 | tt_27 sample 24 | 6.18 | 11.18 | 13.88 | 40 | pass |
+| pm_mc | at least 50 deg | 78.72 | tt_27 sample 15 | 28.72 | 78.72 | 83.43 | 40 | pass |
+| idd_mc | at most 800 nA | 376.9 | tt_27 sample 16 | 423.1 | 316 | 376.9 | 40 | pass |
+| cmrr_mc | at least 70 dB | 38.08 | tt_27 sample 29 | -31.92 | 38.08 | 68.12 | 40 | fail, pending |
+| gain_rails_mc | at least 40 dB | 69.66 | tt_27 vicm=0.6 sample 17 | 29.66 | 69.66 | 76.22 | 80 | pass |
+| offset | at most 10 mV | 37.06 | tt_27, 3sigma of 40 samples | -27.06 | -27.02 | 37.06 | 2 | stretch, missed on the schematic |
+| noise | at most 5 uV/rtHz | 17.48 | fs_85 | -12.48 | 11.66 | 17.48 | 15 | stretch, missed on the schematic |
+| slew | at least 2 V/ms | 5.404 | fs_85 | 3.404 | 5.404 | 8.047 | 15 | stretch, met on the schematic |
+| psrr | at least 60 dB | 22.85 | sf_m20 | -37.15 | 22.85 | 44.63 | 15 | stretch, missed on the schematic |
 | area | at most 100000 um2 | not measured |  |  |  |  | 0, 1 gave none | stretch, not measured |
-| ibulk | no limit |  |  |  | 0.0008307 | 216.5 | 15 | stretch, measured on the schematic |
+| ibulk | no limit |  |  |  | 0.002402 | 640.2 | 15 | stretch, measured on the schematic |
 
 Rows with places that gave no value, in signoff's words:
 
@@ -54,41 +54,41 @@ The binding rows, where "none" marks a run that gave no value.
 
 | corner | gain (dB) | ugf (kHz) | pm (deg) | idd (nA) | cmrr (dB) | gain_rails vicm=0.0 (dB) | gain_rails vicm=0.6 (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 74.78 | 13.32 | 82.01 | 349.2 | 79.94 | 75.81 | 73.67 |
-| tt_m20 | 73.32 | 14.01 | 84.32 | 334.9 | 63.23 | 74.98 | 71.86 |
-| tt_85 | 74.23 | 11.91 | 79.96 | 365.7 | 81.81 | 71.59 | 74.23 |
-| ss_27 | 74.23 | 12.38 | 86.73 | 340 | 67.24 | 75.64 | 72.92 |
-| ss_m20 | 72.25 | 12.95 | 88.99 | 324.5 | 57.92 | 74.11 | 70.46 |
-| ss_85 | 75.07 | 11.22 | 84.09 | 354.9 | 82.76 | 75.23 | 74.27 |
-| ff_27 | 74.77 | 14.39 | 77.34 | 359.6 | 76.66 | 74.59 | 74 |
-| ff_m20 | 73.95 | 15.21 | 79.46 | 345.2 | 71.03 | 75.34 | 72.65 |
-| ff_85 | 69.69 | 12.05 | 77.71 | 388.2 | 43.46 | 61.8 | 72.12 |
-| sf_27 | 76.82 | 15.65 | 80.45 | 335.5 | 67.5 | 78.38 | 75.3 |
-| sf_m20 | 75.54 | 15.78 | 82.01 | 316.4 | 54.03 | 77.65 | 72.93 |
-| sf_85 | 77.08 | 14.16 | 77.82 | 350.8 | 83.28 | 77.68 | 76.09 |
-| fs_27 | 71.13 | 11.09 | 83.25 | 367.3 | 80.75 | 69.35 | 70.76 |
-| fs_m20 | 69.5 | 11.76 | 84.96 | 350.9 | 69.77 | 70.67 | 68.31 |
-| fs_85 | 62.64 | 8.886 | 86.43 | 452.8 | 24.83 | 54.34 | 66.4 |
+| tt_27 | 73.38 | 12.72 | 81.26 | 349.6 | 77.99 | 74.49 | 72.23 |
+| tt_m20 | 72.01 | 13.33 | 83.57 | 335.3 | 61.38 | 73.69 | 70.53 |
+| tt_85 | 72.95 | 11.47 | 79.21 | 366 | 91.31 | 70.87 | 72.75 |
+| ss_27 | 73.08 | 11.87 | 85.73 | 339.5 | 65.57 | 74.53 | 71.75 |
+| ss_m20 | 71.21 | 12.35 | 88.01 | 324 | 56.31 | 73.09 | 69.41 |
+| ss_85 | 73.87 | 10.82 | 83.12 | 354.5 | 80.84 | 74.16 | 73 |
+| ff_27 | 73.11 | 13.73 | 76.85 | 360.9 | 73.85 | 73.21 | 72.26 |
+| ff_m20 | 72.28 | 14.39 | 79.02 | 346.5 | 68.95 | 73.73 | 70.97 |
+| ff_85 | 68.73 | 11.64 | 77.21 | 389.6 | 43.96 | 61.63 | 70.62 |
+| sf_27 | 74.35 | 14.53 | 79.78 | 334.7 | 64.4 | 75.94 | 72.82 |
+| sf_m20 | 72.94 | 14.41 | 81.79 | 316.1 | 51.04 | 75.04 | 70.41 |
+| sf_85 | 74.54 | 13.32 | 77.11 | 350.1 | 80.16 | 75.23 | 73.48 |
+| fs_27 | 70.65 | 10.9 | 82.53 | 369.1 | 78.91 | 68.98 | 70.23 |
+| fs_m20 | 69.08 | 11.53 | 84.23 | 352.7 | 69.14 | 70.26 | 67.87 |
+| fs_85 | 62.3 | 8.752 | 86.03 | 456.1 | 24.63 | 54.25 | 65.84 |
 
 The stretch rows, printed only.
 
 | corner | noise (uV/rtHz) | slew (V/ms) | psrr (dB) | ibulk (pA) |
 |---|---|---|---|---|
-| tt_27 | 14.73 | 6.883 | 43.1 | 0.8347 |
-| tt_m20 | 13.79 | 6.497 | 40.94 | 0.02806 |
-| tt_85 | 16.22 | 7.339 | 43.43 | 22.04 |
-| ss_27 | 13.98 | 6.453 | 42.14 | 4.703 |
-| ss_m20 | 12.94 | 6.063 | 37.21 | 0.2126 |
-| ss_85 | 15.48 | 6.884 | 43.79 | 84.76 |
-| ff_27 | 15.52 | 7.356 | 43.31 | 0.1518 |
-| ff_m20 | 14.67 | 6.962 | 42.06 | 0.003574 |
-| ff_85 | 17.21 | 8.067 | 42.48 | 8.928 |
-| sf_27 | 13.43 | 7.038 | 43.83 | 14.4 |
-| sf_m20 | 12.23 | 6.637 | 26.16 | 0.7543 |
-| sf_85 | 14.95 | 7.38 | 45.91 | 216.5 |
-| fs_27 | 16.21 | 6.789 | 39.76 | 0.04751 |
-| fs_m20 | 15.38 | 6.355 | 37.65 | 0.0008307 |
-| fs_85 | 18.57 | 5.46 | 45.01 | 15.21 |
+| tt_27 | 13.83 | 6.811 | 41.66 | 2.466 |
+| tt_m20 | 12.97 | 6.426 | 39.45 | 0.0828 |
+| tt_85 | 15.2 | 7.277 | 42.25 | 69.51 |
+| ss_27 | 13.14 | 6.361 | 40.85 | 14.39 |
+| ss_m20 | 12.19 | 5.977 | 35.84 | 0.6566 |
+| ss_85 | 14.52 | 6.794 | 42.62 | 260.6 |
+| ff_27 | 14.55 | 7.309 | 41.71 | 0.4397 |
+| ff_m20 | 13.78 | 6.909 | 40.33 | 0.01014 |
+| ff_85 | 16.16 | 8.047 | 41.43 | 31.75 |
+| sf_27 | 12.73 | 6.892 | 40.79 | 43.02 |
+| sf_m20 | 11.66 | 6.486 | 22.85 | 2.306 |
+| sf_85 | 14.12 | 7.268 | 43.47 | 640.2 |
+| fs_27 | 15.09 | 6.806 | 39.3 | 0.149 |
+| fs_m20 | 14.32 | 6.373 | 37.21 | 0.002402 |
+| fs_85 | 17.48 | 5.404 | 44.63 | 66.59 |
 
 ## Mismatch
 
@@ -97,17 +97,17 @@ and the worst sample is the one nearest to the limit or furthest past it.
 
 | row | unit | samples | mean | sigma | least | greatest | worst sample | margin |
 |---|---|---|---|---|---|---|---|---|
-| gain_mc | dB | 40 of 40 | 75.1 | 1.327 | 73.37 | 79.04 | 13 | 13.37 |
-| ugf_mc | kHz | 40 of 40 | 13.59 | 0.8351 | 11.83 | 15.14 | 15 | 6.83 |
-| pm_mc | deg | 40 of 40 | 82 | 1.034 | 79.47 | 84.48 | 15 | 29.47 |
-| idd_mc | nA | 40 of 40 | 352.1 | 13.87 | 314.3 | 379.9 | 2 | 420.1 |
-| cmrr_mc | dB | 40 of 40 | 51.69 | 11.48 | 38.89 | 95.21 | 1 | -31.11 |
-| gain_rails_mc vicm=0.0 | dB | 40 of 40 | 76.12 | 1.276 | 74.45 | 79.88 | 13 | 34.45 |
-| gain_rails_mc vicm=0.6 | dB | 40 of 40 | 73.99 | 1.329 | 72.25 | 77.93 | 13 | 32.25 |
+| gain_mc | dB | 40 of 40 | 73.03 | 1.126 | 70.82 | 75.23 | 17 | 10.82 |
+| ugf_mc | kHz | 40 of 40 | 12.64 | 0.662 | 11.18 | 13.88 | 24 | 6.18 |
+| pm_mc | deg | 40 of 40 | 81.47 | 1.094 | 78.72 | 83.43 | 15 | 28.72 |
+| idd_mc | nA | 40 of 40 | 350.8 | 13.34 | 316 | 376.9 | 16 | 423.1 |
+| cmrr_mc | dB | 40 of 40 | 49.14 | 7.654 | 38.08 | 68.12 | 29 | -31.92 |
+| gain_rails_mc vicm=0.0 | dB | 40 of 40 | 74.15 | 1.091 | 72.01 | 76.22 | 17 | 32.01 |
+| gain_rails_mc vicm=0.6 | dB | 40 of 40 | 71.89 | 1.128 | 69.66 | 74.11 | 17 | 29.66 |
 
 Rows judged on a statistic, where signoff prints the mean less and plus the spread. The
 mean and sigma here are worked back from those two bounds.
 
 | row | unit | statistic | samples | mean | sigma | bounds | limit | margin |
 |---|---|---|---|---|---|---|---|---|
-| offset | mV | 3sigma | 40 | -0.07638 | 10.53 | -31.67 to 31.52 | at most 10 | -21.52 |
+| offset | mV | 3sigma | 40 | 5.019 | 10.68 | -27.02 to 37.06 | at most 10 | -27.06 |
