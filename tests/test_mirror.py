@@ -168,13 +168,14 @@ def test_cell_copies_its_ratio_and_both_terms_vanish(points):
     assert abs(cell.threshold_term) < 1e-6
 
 
-# The OTA's mirror 7 copies 5 % short of 11/9 by its drain voltages alone, as the design
-# review's R36 has it, and the shifted cell by its threshold, which the dump reports in full.
+# The OTA's mirror 7 copies 8 % short of 14/11 by its drain voltages alone, the shortfall of
+# a 1:1 upper row that the design review's R36 names, and the shifted cell by its threshold,
+# which the dump reports in full.
 def test_mirror7_and_the_shifted_cell_miss_by_one_term_each(points):
     found = points[0]
     ota, shifted = found["ota_mirror7"], found["shifted"]
 
-    assert -6.0 < ota.simulated < -5.0
+    assert -8.5 < ota.simulated < -7.5
     assert ota.drain_term < -0.05
     assert abs(ota.threshold_term) < 1e-5
     assert shifted.threshold == pytest.approx(mirror.SHIFT, abs=1e-6)

@@ -22,7 +22,7 @@ ROWS = {"mirror": "mirror_ratio", "mirror_pmos": "mirror_pmos_ratio"}
 # the benches and the stand-ins
 INPUT = 40e-9
 VDD = 0.6
-RATIO = 11 / 9
+RATIO = 14 / 11
 LOWER = 1e6
 UPPER = 1e3
 DRAIN = 1 / 10e6

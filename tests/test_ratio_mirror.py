@@ -23,8 +23,8 @@ def netlist(*lines):
 DRAWN = (
     "XM3 x g7 p1 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=33 nf=3 m=1",
     "XM5 g7 g7 p2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=33 nf=3 m=1",
-    "XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=22 nf=11 m=1",
-    "XM7b p2 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=18 nf=9 m=1",
+    "XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=28 nf=14 m=1",
+    "XM7b p2 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=22 nf=11 m=1",
 )
 
 
@@ -57,6 +57,10 @@ def test_both_sides_share_the_row_centre(count_a, count_b):
     ((2, 2), "ABBA"),
     ((11, 18), "ABABBABBABBABBABBABBABBABBABA"),
     ((18, 11), "AABAABAABAABABBBABAABAABAABAA"),
+    ((14, 11), "AABABAABABABBBABABAABABAA"),
+    ((11, 14), "ABABABBABABBABBABABBABABA"),
+    ((14, 22), "ABABBABABBABABBABBBBABBABABBABABBABA"),
+    ((22, 14), "AABAABABAABABAABABBABAABABAABABAABAA"),
 ])
 def test_rows_of_the_ota_counts(counts, row):
     assert "".join(slot or "." for slot in common_centroid(*counts)) == row
@@ -80,7 +84,7 @@ def test_counts_below_one_unit_are_refused():
 def test_counts_of_the_drawn_mirror():
     counts = counts_from_netlist(netlist(*DRAWN), "ota", SIDES, LOWER, UPPER, "nfet_01v8_lvt")
 
-    assert counts == Counts(11, 9, 3, 3)
+    assert counts == Counts(14, 11, 3, 3)
 
 
 def test_upper_row_changes_alone():
@@ -88,7 +92,7 @@ def test_upper_row_changes_alone():
 
     counts = counts_from_netlist(text, "ota", SIDES, LOWER, UPPER, "nfet_01v8_lvt")
 
-    assert counts == Counts(11, 9, 3, 5)
+    assert counts == Counts(14, 11, 3, 5)
 
 
 def test_width_of_one_and_a_half_units_is_refused_with_the_device_name():
@@ -106,12 +110,12 @@ def test_width_just_off_a_whole_number_is_refused():
 
 
 @pytest.mark.parametrize("line, message", [
-    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=22 nf=11 m=1", "L=1 um, but its unit is 2/2"),
-    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=22 nf=11 m=1", "is a sky130_fd_pr__nfet_01v8, not a"),
-    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 nf=11 m=1", "gives no W"),
-    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=wide nf=11 m=1", "W=wide is not a number"),
-    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=22 nf=11 m=2", "m=2; repeat the instance"),
-    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=0 nf=11 m=1", "0 units of 2/2"),
+    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=28 nf=14 m=1", "L=1 um, but its unit is 2/2"),
+    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=28 nf=14 m=1", "is a sky130_fd_pr__nfet_01v8, not a"),
+    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 nf=14 m=1", "gives no W"),
+    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=wide nf=14 m=1", "W=wide is not a number"),
+    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=28 nf=14 m=2", "m=2; repeat the instance"),
+    ("XM7a p1 g7 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=0 nf=14 m=1", "0 units of 2/2"),
 ])
 def test_device_that_is_not_whole_units_of_the_row_is_refused(line, message):
     with pytest.raises(BulkdriveError, match=message):
@@ -205,12 +209,12 @@ def test_netlist_of_the_middle_size():
 
     assert text.splitlines()[1:] == [
         ".subckt ratio_mirror_m DA XA DB XB G S B",
-        "Xlower_a XA G S B sky130_fd_pr__nfet_01v8_lvt w=22 l=2 nf=11",
-        "Xlower_b XB G S B sky130_fd_pr__nfet_01v8_lvt w=18 l=2 nf=9",
-        "Xupper_a DA G XA B sky130_fd_pr__nfet_01v8_lvt w=121 l=1 nf=11",
-        "Xupper_b DB G XB B sky130_fd_pr__nfet_01v8_lvt w=99 l=1 nf=9",
-        "Xlower_dummies B B B B sky130_fd_pr__nfet_01v8_lvt w=52 l=2 nf=26",
-        "Xupper_dummies B B B B sky130_fd_pr__nfet_01v8_lvt w=286 l=1 nf=26",
+        "Xlower_a XA G S B sky130_fd_pr__nfet_01v8_lvt w=28 l=2 nf=14",
+        "Xlower_b XB G S B sky130_fd_pr__nfet_01v8_lvt w=22 l=2 nf=11",
+        "Xupper_a DA G XA B sky130_fd_pr__nfet_01v8_lvt w=154 l=1 nf=14",
+        "Xupper_b DB G XB B sky130_fd_pr__nfet_01v8_lvt w=121 l=1 nf=11",
+        "Xlower_dummies B B B B sky130_fd_pr__nfet_01v8_lvt w=58 l=2 nf=29",
+        "Xupper_dummies B B B B sky130_fd_pr__nfet_01v8_lvt w=319 l=1 nf=29",
         ".ends ratio_mirror_m",
     ]
 

@@ -25,7 +25,7 @@ voutl holdl dal 0
 
 .control
 op
-let nominal = 11 / 9
+let nominal = 14 / 11
 let ratio_error_s = 100 * ((i(vouts) / i(vins)) / nominal - 1)
 let ratio_error_m = 100 * ((i(voutm) / i(vinm)) / nominal - 1)
 let ratio_error_l = 100 * ((i(voutl) / i(vinl)) / nominal - 1)

@@ -10,7 +10,7 @@
 rupper_b DB XB 1k
 rlower_b XB S 1meg
 rupper_a DA XA 1k
-glower_a XA S XB S {11 / 9 * (1 + mirror_error_s / 100) / 1meg}
+glower_a XA S XB S {14 / 11 * (1 + mirror_error_s / 100) / 1meg}
 gdrain_a DA S DA DB {1 / 10meg}
 .ends ratio_mirror_s
 
@@ -18,7 +18,7 @@ gdrain_a DA S DA DB {1 / 10meg}
 rupper_b DB XB 1k
 rlower_b XB S 1meg
 rupper_a DA XA 1k
-glower_a XA S XB S {11 / 9 * (1 + mirror_error_m / 100) / 1meg}
+glower_a XA S XB S {14 / 11 * (1 + mirror_error_m / 100) / 1meg}
 gdrain_a DA S DA DB {1 / 10meg}
 .ends ratio_mirror_m
 
@@ -26,7 +26,7 @@ gdrain_a DA S DA DB {1 / 10meg}
 rupper_b DB XB 1k
 rlower_b XB S 1meg
 rupper_a DA XA 1k
-glower_a XA S XB S {11 / 9 * (1 + mirror_error_l / 100) / 1meg}
+glower_a XA S XB S {14 / 11 * (1 + mirror_error_l / 100) / 1meg}
 gdrain_a DA S DA DB {1 / 10meg}
 .ends ratio_mirror_l
 
