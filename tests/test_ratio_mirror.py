@@ -63,7 +63,11 @@ def test_both_sides_share_the_row_centre(count_a, count_b):
     ((22, 14), "AABAABABAABABAABABBABAABABAABABAABAA"),
 ])
 def test_rows_of_the_ota_counts(counts, row):
-    assert "".join(slot or "." for slot in common_centroid(*counts)) == row
+    found = common_centroid(*counts)
+
+    assert "".join(slot or "." for slot in found) == row
+    assert centroid(found, "A") == pytest.approx(0, abs=1e-12)
+    assert centroid(found, "B") == pytest.approx(0, abs=1e-12)
 
 
 @pytest.mark.parametrize("count", [0, -2, 1.5, True, "4"])
