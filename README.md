@@ -60,9 +60,9 @@ is on the pending list `signoff/pending`, which `make check` prints at the end.
 | `bulk_pair_s` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 20/0.5 in 4 fingers |
 | `bulk_pair_m` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 40/1 in 8 fingers |
 | `bulk_pair_l` | D1 D2 G S B1 B2 VSS | two `pfet_01v8_lvt`, W/L 80/2 in 16 fingers |
-| `ratio_mirror_s` | DA XA DB XB G S B | `nfet_01v8_lvt`, 11:9 units of 1/1 under 11:9 units of 5.5/0.5 |
-| `ratio_mirror_m` | DA XA DB XB G S B | `nfet_01v8_lvt`, 11:9 units of 2/2 under 11:9 units of 11/1 |
-| `ratio_mirror_l` | DA XA DB XB G S B | `nfet_01v8_lvt`, 11:9 units of 4/4 under 11:9 units of 22/2 |
+| `ratio_mirror_s` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 1/1 under 14:11 units of 5.5/0.5 |
+| `ratio_mirror_m` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 2/2 under 14:11 units of 11/1 |
+| `ratio_mirror_l` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 4/4 under 14:11 units of 22/2 |
 | `ratio_mirror_pmos_m` | DA XA DB XB G S B | `pfet_01v8_lvt`, 2:2 units of 9/2 under 4:4 units of 9/1 |
 | `sub_ring_s` | D G S VSS | one `nfet_01v8`, W/L 4/0.5 in 1 finger |
 | `sub_ring_m` | D G S VSS | one `nfet_01v8`, W/L 8/1 in 2 fingers |

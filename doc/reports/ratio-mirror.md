@@ -2,7 +2,9 @@
 
 The N:1 mirror is the primitive the OTA needs three times: mirror 7 (M3, M5, M7a, M7b), mirror
 8 (M4, M6, M8a, M8b) and the PMOS load (M9 to M12). This note says how we draw it, how its
-counts come from a netlist, and what the sign-off and the hand check gave at commit 17ac7c5.
+counts come from a netlist, and what the sign-off and the hand check gave at commit 3e0ea54.
+That commit moved the NMOS cells from 11:9 to 14:11 in both rows, so every NMOS figure below
+was made again there. The PMOS cell did not change, and neither did its figures.
 
 ## The design
 
@@ -33,57 +35,61 @@ LU.2 allows. A PMOS cell sits in one n-well, tied to B through its n+ ring and s
 
 | cell | flavour | lower row, units of W/L | upper row, units of W/L |
 |---|---|---|---|
-| `ratio_mirror_s` | `nfet_01v8_lvt` | 11:9 of 1/1 | 11:9 of 5.5/0.5 |
-| `ratio_mirror_m` | `nfet_01v8_lvt` | 11:9 of 2/2 | 11:9 of 11/1 |
-| `ratio_mirror_l` | `nfet_01v8_lvt` | 11:9 of 4/4 | 11:9 of 22/2 |
+| `ratio_mirror_s` | `nfet_01v8_lvt` | 14:11 of 1/1 | 14:11 of 5.5/0.5 |
+| `ratio_mirror_m` | `nfet_01v8_lvt` | 14:11 of 2/2 | 14:11 of 11/1 |
+| `ratio_mirror_l` | `nfet_01v8_lvt` | 14:11 of 4/4 | 14:11 of 22/2 |
 | `ratio_mirror_pmos_m` | `pfet_01v8_lvt` | 2:2 of 9/2 | 4:4 of 9/1 |
 
 The m size has the OTA's units and the lower counts of its cross-coupled mirrors, and s and
 l keep its ratio and current density on a quarter and four times its area. The cells keep
 the upper counts in the ratio of the lower ones, so they copy nA/nB, which is what the locked
 `mirror_ratio` row judges (R36). The plan speaks of 12:10, the ratio before the sizing that
-stopped the first stage from latching. The OTA is now 11:9, and so is the m size.
+stopped the first stage from latching. That sizing chose 11:9, and a loop-gain margin over
+200 mismatch samples then chose the lower rows again at 14:11 (commit edb8ea7), because 11:9
+missed it at sf_85. The OTA is now 14:11, and so is the m size.
 
 ## Counts from a netlist
 
 `bulkdrive.primitives.ota_mirrors` reads the four counts of each of the OTA's mirrors from
 the widths in its netlist, and each mirror is then a cell of the same code. A width that is
 not a whole number of units, another length or another flavour is refused with the device's
-name. On the drawn schematic mirror 7 and mirror 8 are 11:9 under 3:3 and the load is 2:2
+name. On the drawn schematic mirror 7 and mirror 8 are 14:11 under 3:3 and the load is 2:2
 under 4:4. The `m7b_double` copy (`tests/cases/ota_m7b_double.patch`, M7b alone at twice its
-width) maps to 11:18 under 3:3 in mirror 7, with mirror 8 unchanged, and a width of 1.5 units
+width) maps to 14:22 under 3:3 in mirror 7, with mirror 8 unchanged, and a width of 1.5 units
 is refused (`tests/test_ratio_mirror.py`).
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` at commit 17ac7c5 passed DRC, LVS and extraction for
+`signoff run signoff/primitives.toml` at commit 3e0ea54 passed DRC, LVS and extraction for
 the three NMOS sizes, and `signoff run signoff/mirror-pmos.toml` at the same commit ended in
 SIGNOFF PASS. `make check-layout` reports one closed ring on B around every gate in each
 cell, and the PMOS cell's n-well on B.
 
 | cell | area (um2) | wiring (fF) | ratio error at tt_27 (%) | at ss_m20 (%) | at ff_85 (%) |
 |---|---|---|---|---|---|
-| `ratio_mirror_s` | 1107.5 | 105.9 | 1.4e-07 | 2.1e-07 | -1.4e-07 |
-| `ratio_mirror_m` | 2558.1 | 174.1 | 4.1e-07 | 6.1e-07 | 9.9e-08 |
-| `ratio_mirror_l` | 7253.3 | 312.9 | -3.0e-07 | 1.2e-06 | 9.9e-08 |
+| `ratio_mirror_s` | 1286.3 | 127.1 | 8.0e-08 | 6.6e-08 | 1.8e-07 |
+| `ratio_mirror_m` | 2981.7 | 209.6 | 3.1e-07 | 7.8e-07 | 9.4e-08 |
+| `ratio_mirror_l` | 8478.6 | 377.8 | 7.8e-07 | 2.0e-06 | -4.3e-08 |
 | `ratio_mirror_pmos_m` | 1050.1 | 186.0 | -1.5e-07 | 2.7e-08 | -1.3e-07 |
 
 The ratio error comes from `benches/primitives/mirror.sp` (40 nA into side B) and
 `benches/primitives/mirror_pmos.sp` (17.5 nA out of side B), with the output drain held at the
 diode's drain voltage, on the extracted netlists. The `mirror_ratio` row is met at every
-corner, and the m and l sizes printed the same figure at ff_85. The errors are this small
-because the extracted units are identical. The schematic netlist is not: it has one
-instance per side, and the kit's corner shift of the threshold scales with an instance's
-total width, so A and B get different thresholds at the process corners. `signoff sim
-signoff/primitives.toml mirror --schematic` at the same commit gives 0.203, 0.087 and 0.040 %
-at ss_m20 and -0.151, -0.067 and -0.030 % at ff_85 for s, m and l. A hand sum of those
-threshold shifts, worked once while writing the bench and not kept as a check, gave 0.205,
-0.087 and 0.040 % at ss_m20.
+corner, and the l size at tt_27 and the m size at ss_m20 printed the same figure. The errors
+are this small because the extracted units are identical. The schematic netlist is not: it
+has one instance per side, and the kit's corner shift of the threshold scales with an
+instance's total width, so A and B get different thresholds at the process corners. `signoff sim
+signoff/primitives.toml mirror --schematic` at the same commit gives 0.197, 0.085 and 0.039 %
+at ss_m20 and -0.147, -0.065 and -0.030 % at ff_85 for s, m and l. A hand sum of those
+threshold shifts, worked at the same commit and not kept as a check, gave 0.199, 0.085 and
+0.039 % at ss_m20 and -0.147, -0.064 and -0.029 % at ff_85. It takes each lower device's
+shift from the kit's delvto, which depends on the instance's whole width, times the pair's
+gm/ID, and adds gds/ID times the difference of the simulated drain voltages.
 
-The OTA's own instances, mirror 7, mirror 8, the load and mirror 7 with M7b doubled, were
-drawn from the same code at this commit and passed DRC, LVS and extraction in a scratch
-configuration under `build/`. That run is not in CI. The OTA's own LVS and rows will judge
-them once the OTA has a layout.
+The OTA's own instances, mirror 7 and mirror 8 at 14:11 under 3:3, the load and mirror 7 with
+M7b doubled at 14:22 under 3:3, were drawn from the same code at this commit and passed DRC,
+LVS and extraction in a scratch configuration under `build/`. That run is not in CI. The
+OTA's own LVS and rows will judge them once the OTA has a layout.
 
 ## Hand check
 
@@ -94,17 +100,17 @@ through the drain voltage, (gds/ID)(V_XA - V_XB), and the threshold, -(gm/ID)(vt
 BSIM4's gds already holds the threshold's drain dependence, and the module checks on one
 lower unit alone that the reported vth does not move with the drain, so the two terms add.
 The cell itself gives zero both ways, so we also run mirror 7 of the OTA in its place (upper
-3:3 over lower 11:9) and the m cell with 2 mV more threshold on its lower A device.
+3:3 over lower 14:11) and the m cell with 2 mV more threshold on its lower A device.
 
 | point | V_XA - V_XB (mV) | drain term (%) | vth_A - vth_B (mV) | threshold term (%) | by hand (%) | simulated (%) |
 |---|---|---|---|---|---|---|
 | `ratio_mirror_m` | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.0002 |
-| mirror 7 of the OTA | -4.102 | -5.643 | 0.000 | 0.000 | -5.486 | -5.451 |
-| m with lower A 2 mV higher | +1.489 | +0.402 | +2.000 | -5.785 | -5.241 | -5.235 |
+| mirror 7 of the OTA | -4.509 | -8.296 | 0.000 | 0.000 | -7.961 | -7.894 |
+| m with lower A 2 mV higher | +1.496 | +0.406 | +2.000 | -5.833 | -5.282 | -5.276 |
 
 Hand and simulation agree within 5 % of the simulated figure at every point, tight enough to
 catch either term doubled, halved or of the wrong sign, which `tests/test_mirror.py` holds.
-Mirror 7 copies 5.45 % short of 11/9 because its 1:1 upper row pulls XA 4.1 mV below XB, as
+Mirror 7 copies 7.89 % short of 14/11 because its 1:1 upper row pulls XA 4.5 mV below XB, as
 R36 found for 12:10. That is why the cells keep the upper counts in the lower ratio.
 
 ## Bench tests
