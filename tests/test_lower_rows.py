@@ -199,3 +199,20 @@ def test_report_names_the_choice_and_every_miss():
     assert "| 11:9 | 0.800 at sf_85 | 0.840, sample 2 |" in text
     assert "12:10 has the largest least margin, 3.4% on gain" in text
     assert "- 11:9: sf_85 sample 3: loop gain 0.9100, not below 0.9" in text
+
+
+def test_report_counts_the_samples_over_the_limit_and_lists_the_other_misses():
+    points = [loop.Point("sf_85", seed, {"m7a": value}, {"m7a": value}, 0.0)
+              for seed, value in enumerate((0.80, 0.91, 0.95, 0.78), 1)]
+    nominal = [loop.Point("sf_85", None, {"m7a": 0.80}, {"m7a": 0.80}, 0.0)]
+    missed, held = candidate("12:9", 0.062, holds=False), candidate("12:10", 0.034)
+    missed.loop_misses = loop.judge(nominal, points)
+    for each in (missed, held):
+        each.corners, each.samples = nominal, points[:1] + points[3:]
+    missed.samples = points
+
+    text = lower_rows.report([missed, held], held, ("a date", "a commit"), "ota.spice", 4)
+
+    assert "- 12:9: 2 of 4 samples at sf_85 at or above 0.9" in text
+    assert "sample 2: loop gain" not in text and "sample 3: loop gain" not in text
+    assert "- 12:9: sf_85: the margin is judged on 4 distinct samples, fewer than 200" in text
