@@ -2,19 +2,19 @@
 
 # Hand checks of the OTA schematic at tt, 27 C
 
-Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 10:14 UTC at 818c520, from `build/netlist/ota.spice` and the benches in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses only the gm, gmbs and gds of the operating point that the same run dumps (`bulkdrive.sim`). Where the hand gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a phase margin.
+Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 13:23 UTC at f666dec, from `build/netlist/ota.spice` and the benches in `benches/ota/` at tt, 27 C and 0.6 V with the kit's `.lib` tt section, the section signoff loads. Gains are signed, from INP at 1 mHz, and the hand column uses only the gm, gmbs and gds of the operating point that the same run dumps (`bulkdrive.sim`). Where the hand gain is negative, INP inverts and neither the bench nor the hand check gives a UGF or a phase margin.
 
 | figure | by hand | simulated |
 |---|---|---|
-| idd (nA), branch sum against the op bench | 349.2 | 349.2 |
+| idd (nA), branch sum against the op bench | 349.6 | 349.6 |
 | second stage v(out)/v(y), -gm14/(gds13 + gds14) | -39.7 | -39.7 |
-| gain v(out)/v(inp), nodal solve against AC | 5489 | 5484 |
+| gain v(out)/v(inp), nodal solve against AC | 4679 | 4665 |
 | phase of the gain at 1 mHz (deg) | 0.0 | 0.1 |
-| fold conductance G (uS) | 1.124 | none |
-| Gm, drawn from Y held at 0 V (uS) | 0.318 | none |
-| conductance at Y with the inputs at rest (nS) | 2.30 | none |
-| UGF (kHz), Gm/(2 pi Cc) against the bench | 13.90 | 13.32 |
-| phase margin (deg), output pole and zero against the bench | 88.3 | 82.0 |
+| fold conductance G (uS) | 1.197 | none |
+| Gm, drawn from Y held at 0 V (uS) | 0.304 | none |
+| conductance at Y with the inputs at rest (nS) | 2.58 | none |
+| UGF (kHz), Gm/(2 pi Cc) against the bench | 13.31 | 12.72 |
+| phase margin (deg), output pole and zero against the bench | 88.4 | 81.3 |
 
 | element | value |
 |---|---|
@@ -23,7 +23,7 @@ Made by `make handcheck (python -m bulkdrive.handcheck)` on 2026-12-25 10:14 UTC
 | gm14 (uS) | 3.778 |
 | output pole gm14/(2 pi CL) (kHz) | 40.1 |
 | zero 1/(2 pi Cc (Rc - 1/gm14)) (kHz) | 44.3 |
-| e of the DC loop (mV) | -0.235 |
+| e of the DC loop (mV) | -0.281 |
 
 ## Rejection, noise and slew
 
@@ -31,25 +31,25 @@ The rejection ratios are signed, the common-mode or supply gain over the differe
 
 | figure | by hand | simulated |
 |---|---|---|
-| common-mode over differential gain (1e-3) | 0.1008 | 0.1007 |
-| CMRR from that ratio (dB) | 79.9 | 79.9 |
-| tail per volt of common mode, gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.215 | 0.213 |
-| VDD over differential gain (1e-3) | -6.995 | -7.001 |
-| PSRR from that ratio (dB) | 43.1 | 43.1 |
-| gain from VDD, second stage times Y per volt of VDD | -38.8 | -38.4 |
-| noise at 1 Hz (uV/rtHz), every device against the bench | 14.97 | 14.73 |
-| of which the input pair M1 and M2 | 5.40 | none |
-| of which the pair's thermal term, 2qI | 0.534 | none |
-| of which the lower fold devices M7a, M7b, M8a and M8b | 13.02 | none |
-| rising slew (V/ms), I13/(CL + Cc) against the bench | 7.49 | 6.88 |
-| falling slew (V/ms) | none | 11.26 |
+| common-mode over differential gain (1e-3) | 0.1261 | 0.1260 |
+| CMRR from that ratio (dB) | 78.0 | 78.0 |
+| tail per volt of common mode, gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.215 | 0.212 |
+| VDD over differential gain (1e-3) | -8.240 | -8.264 |
+| PSRR from that ratio (dB) | 41.7 | 41.7 |
+| gain from VDD, second stage times Y per volt of VDD | -39.0 | -38.6 |
+| noise at 1 Hz (uV/rtHz), every device against the bench | 14.08 | 13.83 |
+| of which the input pair M1 and M2 | 5.41 | none |
+| of which the pair's thermal term, 2qI | 0.535 | none |
+| of which the lower fold devices M7a, M7b, M8a and M8b | 11.70 | none |
+| rising slew (V/ms), I13/(CL + Cc) against the bench | 7.49 | 6.81 |
+| falling slew (V/ms) | none | 10.86 |
 
 ## Signs on an unbalanced copy
 
-`tests/cases/ota_m1_wider.patch` draws M1 25% wider than M2 in fingers of the same width. M1's well is INN, so at equal wells M1 takes more of the tail and the follower must raise INN, which is OUT, to balance it: the offset moves up. By hand, M1's extra current at the drawn design's voltages, through the nodal solve, gives the shift. The ratios of the copy come from the nodal solve at its own operating point.
+`tests/cases/ota_m1_wider.patch` draws M1 25% wider than M2 in units of the same width. M1's well is INN, so at equal wells M1 takes more of the tail and the follower must raise INN, which is OUT, to balance it: the offset moves up. By hand, M1's extra current at the drawn design's voltages, through the nodal solve, gives the shift. The ratios of the copy come from the nodal solve at its own operating point.
 
 | figure | by hand | simulated |
 |---|---|---|
-| offset shift of the copy against the drawn design (mV) | 38.19 | 34.08 |
-| common-mode over differential gain of the copy (1e-3) | 14.443 | 14.443 |
-| VDD over differential gain of the copy (1e-3) | -6.354 | -6.361 |
+| offset shift of the copy against the drawn design (mV) | 38.28 | 34.16 |
+| common-mode over differential gain of the copy (1e-3) | 14.456 | 14.462 |
+| VDD over differential gain of the copy (1e-3) | -7.580 | -7.603 |
