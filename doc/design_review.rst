@@ -1,8 +1,9 @@
 Findings of the plan's review
 =============================
 
-These tables hold the findings of the plan's review, R1 to R37, and of the review of the CMRR
-attempts, C1 to C9, each with the test or run in this repository that covers it. A row names its test by file and test function, or by
+These tables hold the findings of the plan's review, R1 to R37, of the review of the CMRR
+attempts, C1 to C9, and of the review of the layout plan, L1 to L6, each with the test or run
+in this repository that covers it. A row names its test by file and test function, or by
 the make target and the configuration it runs. Where the test or run does not exist yet,
 the last column says which step of the plan's order of work, or which part, it waits for.
 
@@ -75,13 +76,14 @@ the last column says which step of the plan's order of work, or which part, it w
        a whole number of units.
      - ``tests/test_ratio_mirror.py``: ``test_both_sides_share_the_row_centre`` draws every
        count from 1:1 to 16:16 on one centre or refuses it with the counts to draw instead,
-       ``test_m7b_double_copy_maps_to_counts_without_a_refusal`` takes the OTA's 11:9 to
-       11:18, and ``test_width_of_one_and_a_half_units_is_refused_with_the_device_name``.
+       ``test_m7b_double_copy_maps_to_counts_without_a_refusal`` takes the OTA's 14:11 to
+       14:22, and ``test_width_of_one_and_a_half_units_is_refused_with_the_device_name``.
        Later, the ``m7b_double`` fault run.
-     - yes for the counts, now 11:9 after the sizing and 11:18 with M7b doubled, and for the
-       mirror bench in ``signoff run signoff/primitives.toml``. The fault waits for the
-       OTA layout (step 11). A scratch run at commit 17ac7c5 drew the doubled mirror 7 clean
-       in DRC, LVS and extraction (``doc/reports/ratio-mirror.md``).
+     - yes for the counts, now 14:11 after the loop's margin of L1 and 14:22 with M7b
+       doubled, read from the units of the netlist, and for the mirror bench in ``signoff
+       run signoff/primitives.toml``. The fault waits for the OTA layout (step 11). A scratch
+       configuration under ``build/``, not committed, drew the doubled mirror 7 at 14:22
+       clean in DRC, LVS and extraction.
    * - R6
      - high
      - With one input well shorted to VDD the AC output is dead, and ngspice then fails its
@@ -537,13 +539,13 @@ belong to the CMRR work and stand in the next section.
        Y). The study bench accepted that inverted point and printed gain, UGF, phase margin
        and CMRR there.
      - The ac bench floors a point where INP inverts, and the study marks it. The loop gain
-       of the cross-coupled mirrors bounds N with a margin, and the lower rows are 11:9.
-       Figures from before are withdrawn.
+       of the cross-coupled mirrors bounds N with a margin, and the lower rows are 14:11,
+       first 11:9 (L1). Figures from before are withdrawn.
      - ``tests/test_benches.py::test_inverting_amplifier_floors_the_gain`` holds the ac
        bench's phase condition at -89 and +91 degrees. ``tests/test_study.py::test_point_where_inp_inverts_is_not_held`` holds the
        study's. ``tests/test_loop.py::test_study_copy_at_12_5_latches`` gives a loop gain
        above 1 on the copy that ``tests/cases/ota_lower_row_12_5.patch`` puts back at 12:5,
-       and ``test_margin_check_fails_on_the_study_copy`` a failed margin. ``make latch``
+       and ``test_margin_misses_on_the_study_copy_at_two_corners`` a missed margin. ``make latch``
        reports the figure at every corner and sample, ``doc/study/latch.md``.
      - yes
    * - R35
@@ -553,10 +555,11 @@ belong to the CMRR work and stand in the next section.
        corner the locked rows do not sample, where 12:9 reached 0.987 over 40 samples.
      - The figure is the larger of the M7a-gate and M8a-gate return ratios, computed by an AC
        break and by a nodal solve, and its samples run at tt_27 and sf_85. The margin (below
-       0.9 everywhere, the mean over 40 samples at the peak corner five standard deviations
-       below 1) is applied before the choice of N.
-     - ``make loop-margin``, a stage of ``make check``, runs 40 samples at sf_85 and fails
-       when the margin is missed. ``tests/test_loop.py`` holds the larger break and the
+       0.9 everywhere, the mean over the samples at the peak corner five standard deviations
+       below 1, and since L1 over 200 samples with the mean plus three standard deviations
+       below 0.9) is applied before the choice of N.
+     - ``make loop-margin``, a stage of ``make check``, runs the 15 corners and 200 samples
+       at sf_85 and fails when the margin is missed. ``tests/test_loop.py`` holds the larger break and the
        peak in both orders, the limits one step either side, and the nodal solve against
        AC on the drawn design. ``doc/study/latch.md`` gives both methods at every point.
      - yes
@@ -569,10 +572,10 @@ belong to the CMRR work and stand in the next section.
      - The mirror bench at three sizes in ``signoff run signoff/primitives.toml``, and
        ``signoff run signoff/mirror-pmos.toml`` for the PMOS cell, both in ``make check``.
        ``tests/test_ratio_mirror.py::test_upper_row_keeps_the_lower_row_ratio`` holds the
-       counts, and ``python -m bulkdrive.mirror`` puts the OTA's mirror 7 (3:3 over 11:9)
-       on the bench, where it copies 5.45 % short by simulation and 5.49 % by hand.
-     - yes. ``mirror_ratio`` is met at the three corners at every size, within 1.3e-6 %,
-       at commit 17ac7c5 (``doc/reports/ratio-mirror.md``).
+       counts, and ``python -m bulkdrive.mirror`` puts the OTA's mirror 7 (3:3 over 14:11)
+       on the bench, where it copies 7.89 % short by simulation and 7.96 % by hand.
+     - yes. ``mirror_ratio`` is met at the three corners at every size of the 14:11 cells,
+       within 2.1e-6 % (``doc/reports/ratio-mirror.md``).
 
 The CMRR attempts and their review
 ----------------------------------
@@ -700,3 +703,96 @@ of it and not by a test of the design.
      - None beyond C1.
      - The review's crossing and full-table runs.
      - yes, as a reason in the study
+
+The review of the layout plan
+-----------------------------
+
+One reviewer who had no part in the plan read it with its Layout section and the two new
+primitives, the project's device code and the kit's Magic, netgen and model files, and ran
+small decks and extractions of its own. L1 and L2 change the drawn design before its layout,
+and the others wait for the R-C cell, the OTA layout and its faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - exists
+   * - L1
+     - high
+     - The loop gain's margin was every one of 40 fixed-seed samples below 0.9, and 11:9
+       peaked at 0.898. Seeds 1001 to 1200 at sf_85 put sample 1153 at 0.925, and the same
+       netlist with its lines reversed peaked at 0.904 within seeds 1 to 40. Extraction
+       renumbers the devices, so the extracted netlist is a new draw.
+     - Over 200 samples at sf_85, every sample below 0.9, the mean plus three standard
+       deviations below 0.9 and the mean five standard deviations below 1, with every
+       corner below 0.9. The lower rows are chosen again with it.
+     - ``make loop-margin``, a stage of ``make check``, runs ``python -m bulkdrive.loop
+       margin`` and fails on a miss. ``tests/test_loop.py`` holds each sample condition just
+       past and just inside its limit (``test_every_sample_below_the_limit``,
+       ``test_mean_plus_three_standard_deviations_below_the_limit``,
+       ``test_mean_five_standard_deviations_below_one``) and refuses fewer than 200 samples
+       (``test_fewer_samples_than_the_margin_needs_miss``,
+       ``test_margin_refuses_fewer_than_200_samples_before_any_run``). ``make lower-rows``
+       at commit ffa3d21 (``doc/study/lower-rows.md``) chose 14:11, and ``make latch`` at
+       commit 728ef05 (``doc/study/latch.md``) reports it. Later, the loop figure on the
+       extracted netlist in the acceptance.
+     - yes on the schematic. 14:11 peaks at 0.835 (sample 74), with the mean plus three
+       standard deviations at 0.842 and the mean 9.3 standard deviations below 1. 11:9
+       misses with sample 24 at 0.902. The extracted netlist waits for the OTA layout.
+   * - L2
+     - medium
+     - The kit scales each instance's corner shift of vth0 with its total width, and Magic
+       extracts one device per finger, so the schematic (W = 54, nf = 6) and the layout (six
+       w = 9) simulate different corners.
+     - The schematic writes every device as its drawn units, one instance per finger at
+       nf = 1.
+     - ``tests/test_schematic.py::test_every_transistor_is_one_unit_of_its_device`` on a
+       fresh netlist of the schematic, and ``bulkdrive netlist ota`` refuses a device that is
+       not its units (``test_a_device_that_is_not_its_units_is_refused``,
+       ``test_a_schematic_with_fingers_in_place_of_units_fails``). The schematic acceptance
+       made again on the unit form, ``make acceptance`` at commit cd6d85a
+       (``doc/reports/acceptance-schematic.md``). Later, the row-by-row comparison of both
+       views.
+     - yes for the schematic. On 11:9 the unit form moved the loop gain at sf_85 from 0.818
+       to 0.803 and the gain at sf_m20 from 75.5 to 74.6 dB (``doc/study/sizing.md``). The
+       comparison of both views waits for the OTA layout.
+   * - L3
+     - medium
+     - The device path cannot draw either passive. Magic has no generator for
+       ``sky130_fd_pr__res_xhigh_po`` itself, only for fixed widths such as ``_0p35``, the
+       size check knows MOS flavours only, the cached-GDS check requires diff and poly, and
+       ``tech.py`` has no met3, via3, met4 or capm.
+     - Passives take their own path with their own layer checks, and ``tech.py`` gains the
+       four layers with their rule names.
+     - DRC and LVS of ``rc_comp_{s,m,l}`` in ``signoff run signoff/primitives.toml``.
+     - no, waits for the R-C cell (``unbuilt:rc_comp``)
+   * - L4
+     - medium
+     - A snaked Rc of 10 x 17 um extracts as one device of l = 172.37 um, 1.4 % over the
+       netlist and outside LVS's size tolerance.
+     - Rc is drawn as straight segments joined on met1, which extract as a series chain that
+       LVS reduces to L = 170.
+     - LVS of ``rc_comp_m`` and of ``ota``.
+     - no, waits for the R-C cell and the OTA layout
+   * - L5
+     - low
+     - The layout table put M8a and M8b under M6 and M4, but M4 sits on M8a at p2 and M6 on
+       M8b at p1, so mirror 8 built that way would short p1 to p2.
+     - M8a and M8b lie under M4 and M6.
+     - LVS of ``ota``. The mirror code already pairs M8a with M4 and M8b with M6
+       (``OTA_MIRRORS`` in ``bulkdrive.primitives``).
+     - no, waits for the OTA layout
+   * - L6
+     - medium
+     - With Cc disconnected its floating plate has no DC path, so the faulted operating point
+       is singular, the phase margin goes unmeasured and signoff counts the crash as no
+       catch.
+     - Every node of the benches has a DC path that moves no figure of the good design
+       beyond its printed precision.
+     - The ``cc_open`` fault entry on ``spec:pm``.
+     - no, waits for the fault entries (``unbuilt:fault_cc_open``)

@@ -113,9 +113,13 @@ kit or Magic update draws every device again. `make clean` removes all of `build
 
 The OTA is drawn as an xschem schematic, `blocks/ota/ota.sch`, which
 `blocks/ota/schematic.py` types out with the devices and sizes of the study. It has no
-layout yet. `make netlists` writes `build/netlist/ota.spice` through `bulkdrive netlist ota`,
-which runs xschem and refuses a netlist whose ports are not `INP INN OUT IBIAS VDD VSS` in
-that order. `make check` runs `signoff run signoff/ota.toml` on that netlist with the eight
+layout yet, but every MOS device is already written as the units its layout will draw, one
+instance per finger at nf = 1 (M7a[13:0] in xschem, `XM7a_13_` to `XM7a_0_` in the netlist),
+because Magic extracts one device per finger and the kit's corner shift of the threshold
+depends on each instance's width. Each device's unit is in `OTA_UNITS` of
+`bulkdrive.schematic`. `make netlists` writes `build/netlist/ota.spice` through `bulkdrive
+netlist ota`, which runs xschem and refuses a netlist whose ports are not `INP INN OUT IBIAS
+VDD VSS` in that order, or whose MOS devices are not those units. `make check` runs `signoff run signoff/ota.toml` on that netlist with the eight
 benches in `benches/ota/` (op, ac, cmrr, psrr, noise, slew, offset and ibulk), at the five
 short-form corners and over ten mismatch samples.
 
@@ -126,19 +130,19 @@ short-form corners and over ten mismatch samples.
 | IBIAS | input | drain of the diode Mb, the benches sink 35 nA from it |
 | VDD, VSS | supply | 0.6 V |
 
-The lower rows of the two cross-coupled mirrors are 11:9 and Cc is two MIM units. On the
-schematic every binding row but CMRR holds at the five short-form corners and over the ten
-samples, and at the 15 corners and 40 samples of the full table (`make acceptance` at commit
-baae2e2).
+The lower rows of the two cross-coupled mirrors are 14:11 units of 2/2 and Cc is two MIM
+units. On the schematic every binding row but CMRR holds at the five short-form corners and
+over the ten samples, and at the 15 corners and 40 samples of the full table (`make
+acceptance` at commit cd6d85a).
 
 | figure | limit | worst on the schematic |
 |---|---|---|
-| gain | at least 60 dB | 62.6 dB at fs_85 |
-| UGF | at least 5 kHz | 8.89 kHz at fs_85 |
-| phase margin | at least 50 degrees | 77.3 degrees at ff_27 |
-| supply current | at most 0.8 uA | 452.8 nA at fs_85 |
-| gain at either rail | at least 40 dB | 54.3 dB at fs_85, vicm 0 V |
-| CMRR | at least 70 dB | 24.8 dB at fs_85, short at 8 of 15 corners and in 36 of 40 samples |
+| gain | at least 60 dB | 62.3 dB at fs_85 |
+| UGF | at least 5 kHz | 8.75 kHz at fs_85 |
+| phase margin | at least 50 degrees | 76.9 degrees at ff_27 |
+| supply current | at most 0.8 uA | 456.1 nA at fs_85 |
+| gain at either rail | at least 40 dB | 54.2 dB at fs_85, vicm 0 V |
+| CMRR | at least 70 dB | 24.6 dB at fs_85, short at 9 of 15 corners and in all 40 samples |
 
 The CMRR items stand in `signoff/pending` with their figures. The CMRR study
 (`doc/study/cmrr.md`) made three attempts at them and kept none, and it finds 70 dB over
@@ -152,9 +156,12 @@ The two mirrors form a positive-feedback loop, and our first sizing, at 12:5, la
 check` holds the loop's gain below 0.9 at the 15 corners and in each of 200 mismatch samples
 at sf_85, its peak corner, with `python -m bulkdrive.loop margin`. Over those samples the mean
 plus three standard deviations must stay below 0.9 too, and the mean must lie at least five
-standard deviations below 1. Over the 40 samples of the last report the peak was 0.898 and the
-mean 6.1 standard deviations below 1 ([doc/study/latch.md](doc/study/latch.md), `make latch`
-at commit 2c77712).
+standard deviations below 1. On the drawn design the peak is 0.835 (sample 74), the mean plus
+three standard deviations 0.842 and the mean 9.3 standard deviations below 1
+([doc/study/latch.md](doc/study/latch.md), `make latch` at commit 728ef05). We left our
+earlier 11:9 because one of its 200 samples, sample 24, reaches 0.902, and 14:11 has the most
+gain of the candidates that hold the margin ([doc/study/lower-rows.md](doc/study/lower-rows.md),
+`make lower-rows` at commit ffa3d21, and `doc/study/sizing.md`).
 
 Two more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
 fewer). The three OTA configurations share their benches and netlist through
@@ -178,12 +185,13 @@ figures these pages use.
 | `make sweeps` | gm/ID, gmb/ID and gds/ID of `pfet_01v8_lvt`, `nfet_01v8_lvt` and `nfet_01v8` at the five process corners and three temperatures, into `doc/study/sweeps/` (15 ngspice runs) |
 | `make study` | the sized netlist and its variants at the short-form corners, the paper's sizes at tt, 27 C, into `doc/study/corners.md` (43 ngspice runs) |
 | `make latch` | the loop gain of the cross-coupled mirrors at the 15 corners and over 200 samples at tt_27 and at sf_85, by an AC break and a nodal solve, into `doc/study/latch.md` (415 ngspice runs) |
+| `make lower-rows` | nine candidates for the lower rows of both mirrors, each with the loop's margin (215 ngspice runs) and the op and ac benches through `signoff sim`, and the choice, into `doc/study/lower-rows.md` |
 | `python -m bulkdrive.cmrr devices` | one-device mismatch runs at tt_27, each device's threshold raised by the kit's one sigma alone, and the slope of the gain over vicm, measured and by hand (23 ngspice runs) |
 | `python -m bulkdrive.cmrr rows RUN` | every row of a `signoff run signoff/ota.toml` by corner, with the common-mode phase, e and the ratio over e in each sample |
 
 The first two spread their runs over 4 workers, one ngspice thread each, and take `-j` through
-`SWEEPS_FLAGS` and `STUDY_FLAGS`. `make latch` runs over all of the machine's cores, and
-`JOBS=N` sets fewer. `python -m bulkdrive.sim DECK -o DUMP` writes the
+`SWEEPS_FLAGS` and `STUDY_FLAGS`. `make latch` and `make lower-rows` run over all of the
+machine's cores, and `JOBS=N` sets fewer. `python -m bulkdrive.sim DECK -o DUMP` writes the
 operating point (gm, gmbs, gds, id, vgs, vds and vth) of every MOS device of a deck, which
 `bulkdrive.sim.read_op` reads back.
 
@@ -198,9 +206,9 @@ with a fixed script and a closed stdin, so neither can wait for input.
 
 | path | contents |
 |---|---|
-| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the loop gain of the OTA's mirrors (`loop`), the OTA hand checks (`handcheck`), the CMRR study (`cmrr`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
+| `bulkdrive/` | the library: kit data and rules (`tech`), Magic runner and device cache (`magic`), drawing (`draw`), placement (`place`), netlists (`netlist`), xschem netlisting (`schematic`), primitives, the ring check (`checks.rings`), ngspice runs and operating points (`sim`), the device sweeps (`sweeps`), the OTA study runs (`study`), the loop gain of the OTA's mirrors (`loop`), the candidates for their lower rows (`lower_rows`), the OTA hand checks (`handcheck`), the CMRR study (`cmrr`), the acceptance report (`acceptance`, with its template in `templates/`), the command line |
 | `blocks/ota/` | the OTA schematic and the script that types it out |
-| `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the loop-gain deck, the single-device noise deck, the PNP estimate deck, the CMRR deck, and in `cmrr/` the CMRR study's candidates with the script that writes them and its headroom benches |
+| `blocks/ota/study/` | the OTA at the paper's sizes, the sized OTA, the study bench, the loop-gain deck, the single-device noise deck, the PNP estimate deck, the CMRR deck, and in `cmrr/` the CMRR study's candidates with the script that writes them, the netlist they were written from and its headroom benches |
 | `benches/primitives/`, `benches/ota/` | ngspice decks of the primitive benches and of the OTA benches |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `doc/` | the project's review table, reports, and the OTA study in `doc/study/` |

@@ -19,8 +19,8 @@ netlist, with no mismatch:
 
     signoff sim signoff/ota-crossings.toml op ac --corner ss_m20_rc_low,ff_85_rc_high,sf_m20_rc_swapped,fs_85_rc_swapped,ff_85_vdd_0v57,ff_85_rc_high_vdd_0v57 --samples 0 --schematic -j 4 --out build/signoff/ota-crossings
 
-We ran it with `make crossings JOBS=4` at commit baae2e2, on the design with the lower rows at
-11:9 and two Cc units, on 2026-12-25 with signoff 1.6c. That is 24 ngspice runs, the op bench
+We ran it with `make crossings JOBS=8` at commit 800e887, on the design written as units with
+the lower rows at 14:11 and two Cc units, on 2026-12-25 with signoff 1.6c. That is 24 ngspice runs, the op bench
 and the ac bench at VDD/2 and at both rails at each corner. signoff sim exits 0, as no row
 misses.
 
@@ -39,29 +39,29 @@ INP keeps its sense at every crossing, so every run gives its gain, UGF and phas
 
 | corner | idd (nA) | phase at 1 mHz (deg) | gain (dB) | UGF (kHz) | PM (deg) | gain at vicm 0 V (dB) | gain at vicm 0.6 V (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_m20_rc_low | 324.5 | 0.07 | 72.3 | 15.43 | 77.5 | 74.1 | 70.5 |
-| ff_85_rc_high | 388.2 | 0.08 | 69.7 | 9.91 | 87.3 | 61.8 | 72.1 |
-| sf_m20_rc_swapped | 316.4 | 0.06 | 75.5 | 12.36 | 81.8 | 77.6 | 72.9 |
-| fs_85_rc_swapped | 452.8 | 0.08 | 62.6 | 11.33 | 87.2 | 54.3 | 66.4 |
-| ff_85_vdd_0v57 | 386.2 | 0.08 | 68.6 | 11.88 | 77.8 | 61.2 | 71.1 |
-| ff_85_rc_high_vdd_0v57 | 386.2 | 0.08 | 68.6 | 9.76 | 87.3 | 61.2 | 71.1 |
+| ss_m20_rc_low | 324.0 | 0.08 | 71.2 | 14.77 | 76.7 | 73.1 | 69.4 |
+| ff_85_rc_high | 389.6 | 0.08 | 68.7 | 9.56 | 86.7 | 61.6 | 70.6 |
+| sf_m20_rc_swapped | 316.1 | 0.07 | 72.9 | 11.30 | 81.8 | 75.0 | 70.4 |
+| fs_85_rc_swapped | 456.1 | 0.08 | 62.3 | 11.14 | 86.7 | 54.2 | 65.8 |
+| ff_85_vdd_0v57 | 387.6 | 0.08 | 67.8 | 11.47 | 77.3 | 61.0 | 69.7 |
+| ff_85_rc_high_vdd_0v57 | 387.6 | 0.08 | 67.8 | 9.41 | 86.7 | 61.0 | 69.7 |
 
 The supply current and the DC gains equal those of the corner with the same devices and
 temperature in the full acceptance run ([acceptance-schematic.md](acceptance-schematic.md)),
 since the passives carry no DC current. Every row holds at the four crossings inside the
-specification. The least UGF among them is 9.91 kHz at ff_85 with high R and C, still above
-the 8.89 kHz of fs_85 with its own passives, which is the least of the full table. So no
+specification. The least UGF among them is 9.56 kHz at ff_85 with high R and C, still above
+the 8.75 kHz of fs_85 with its own passives, which is the least of the full table. So no
 crossing binds, and none joins the short form.
 
 | crossing | UGF (kHz) | PM (deg) | same devices with their own passives | UGF (kHz) | PM (deg) |
 |---|---|---|---|---|---|
-| ss_m20_rc_low | 15.43 | 77.5 | ss_m20 | 12.95 | 89.0 |
-| ff_85_rc_high | 9.91 | 87.3 | ff_85 | 12.05 | 77.7 |
-| sf_m20_rc_swapped | 12.36 | 81.8 | sf_m20 | 15.78 | 82.0 |
-| fs_85_rc_swapped | 11.33 | 87.2 | fs_85 | 8.89 | 86.4 |
+| ss_m20_rc_low | 14.77 | 76.7 | ss_m20 | 12.35 | 88.0 |
+| ff_85_rc_high | 9.56 | 86.7 | ff_85 | 11.64 | 77.2 |
+| sf_m20_rc_swapped | 11.30 | 81.8 | sf_m20 | 14.41 | 81.8 |
+| fs_85_rc_swapped | 11.14 | 86.7 | fs_85 | 8.75 | 86.0 |
 
-The UGF moves by up to 28 % and the phase margin by up to 11.5 degrees, and the least phase
-margin of any crossing, 77.5 degrees, stays far from the 50 degree row. At 0.57 V the rail
+The UGF moves by up to 27 % and the phase margin by up to 11.3 degrees, and the least phase
+margin of any crossing, 76.7 degrees, stays far from the 50 degree row. At 0.57 V the rail
 runs still put vicm at 0 and 0.6 V, which is 30 mV above VDD, as the row's points are fixed in
 volts.
 
@@ -81,12 +81,12 @@ kit's `r+c` files in `libs.tech/ngspice`.
 
 | crossing against its own corner | Cc ratio by hand, base over crossing | UGF ratio simulated, crossing over base |
 |---|---|---|
-| ss_m20_rc_low | 1.270 | 1.191 |
-| ff_85_rc_high | 0.787 | 0.822 |
-| sf_m20_rc_swapped | 0.776 | 0.783 |
-| fs_85_rc_swapped | 1.289 | 1.275 |
+| ss_m20_rc_low | 1.270 | 1.196 |
+| ff_85_rc_high | 0.787 | 0.821 |
+| sf_m20_rc_swapped | 0.776 | 0.784 |
+| fs_85_rc_swapped | 1.289 | 1.273 |
 
-The UGF follows 1/Cc within 7 % at every crossing. The rest fits the zero of Rc and Cc, which
+The UGF follows 1/Cc within 6 % at every crossing. The rest fits the zero of Rc and Cc, which
 lies in the left half plane and moves down in frequency as Rc and Cc grow together. Where R
 and C move the same way (ss and ff), the crossing's UGF moves less than Cc alone would give,
 and the phase at the crossing moves by about 10 degrees. Where they move apart (sf and fs), the

@@ -3,7 +3,7 @@
 The OTA is an xschem schematic, `blocks/ota/ota.sch`, with the devices, names and sizes of
 the sized design in [../study/sizing.md](../study/sizing.md). Eight benches measure every
 row of the specification except the layout's area, and CI runs them on the schematic
-netlist through `signoff run signoff/ota.toml`. With the lower rows of its mirrors at 11:9
+netlist through `signoff run signoff/ota.toml`. With the lower rows of its mirrors at 14:11
 and two Cc units, the schematic meets every binding row but CMRR at the five short-form
 corners and over the ten samples, and also at the 15 corners and 40 samples of the full
 table. The first sizing, at 12:5 with six Cc units, latched, and the section on it below says
@@ -17,12 +17,22 @@ so in its first line. It uses the kit's `sky130_fd_pr` symbols only (`pfet_01v8_
 separate 30 x 30 um MIM units, and every MOS device keeps the kit symbol's template, so the
 netlist carries the junction geometry (ad, as, pd, ps) that the study netlist lacked (R32).
 
+Every MOS device is written as the units its layout draws, one instance per finger at nf = 1,
+with xschem's bus notation on the instance name: `M7a[13:0]` is fourteen units of 2/2, which
+the netlist names `XM7a_13_` to `XM7a_0_`. Magic extracts one device per finger, and the kit
+scales each instance's corner shift of the threshold with its width, so only this form
+simulates the devices that the layout will have ([../study/sizing.md](../study/sizing.md),
+Why 11:9 was left). The brackets are replaced in the netlist because ngspice cannot address a
+device whose name holds one.
+
 `make netlists` writes `build/netlist/ota.spice` with `bulkdrive netlist ota`, which runs
 xschem with `set top_is_subckt 1` and the kit's xschemrc in a folder of its own with a fresh
 HOME. It refuses a netlist whose ports are not `INP INN OUT IBIAS VDD VSS` in that order, a
-missing symbol, a pin that no label reaches, and a multiplier other than 1, and it leaves no
-netlist behind when it fails. `tests/test_schematic.py` holds the netlist's devices equal to
-`ota_sized` in `blocks/ota/study/sized.spice`.
+missing symbol, a pin that no label reaches, a multiplier other than 1, and a MOS device that
+is not its units at the unit width of `OTA_UNITS` and nf = 1, and it leaves no netlist behind
+when it fails. `tests/test_schematic.py` holds every transistor of the netlist to one unit and
+its devices, units taken together, equal to `ota_sized` in `blocks/ota/study/sized.spice` but
+for the lower rows, which the study keeps at 11:9.
 
 | port | direction | net inside |
 |---|---|---|
@@ -132,7 +142,7 @@ limit for each edge.
 `make check` runs `signoff run signoff/ota.toml` as its own stage, `signoff-ota`, after the
 `loop-margin` stage that holds the loop gain of the cross-coupled mirrors at the 15 corners
 and over 200 samples at sf_85 ([../study/latch.md](../study/latch.md)). The figures below come
-from `signoff run signoff/ota.toml -j 3` on a clean tree at commit bdd2294 on 2026-12-25, with
+from `signoff run signoff/ota.toml -j 3` on a clean tree at commit 800e887 on 2026-12-25, with
 signoff 1.6c. The stage times of a whole CI run are in the README.
 
 The run makes 105 ngspice runs: the ac bench at 5 corners at VDD/2 and at both rails (15),
@@ -142,30 +152,30 @@ mismatch samples at tt_27 the ac bench three times and the op, cmrr and offset b
 
 | corner | idd (nA) | phase at 1 mHz (deg) | e (mV) | gain (dB) | UGF (kHz) | PM (deg) | CMRR (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 349.2 | 0.07 | -0.24 | 74.8 | 13.32 | 82.0 | 79.9 |
-| ss_m20 | 324.5 | 0.07 | -1.82 | 72.3 | 12.95 | 89.0 | 57.9 |
-| ff_85 | 388.2 | 0.08 | 9.55 | 69.7 | 12.05 | 77.7 | 43.5 |
-| sf_m20 | 316.4 | 0.07 | -2.33 | 75.5 | 15.78 | 82.0 | 54.0 |
-| fs_85 | 452.8 | 0.08 | 42.16 | 62.6 | 8.89 | 86.4 | 24.8 |
+| tt_27 | 349.6 | 0.08 | -0.28 | 73.4 | 12.72 | 81.3 | 78.0 |
+| ss_m20 | 324.0 | 0.07 | -2.17 | 71.2 | 12.35 | 88.0 | 56.3 |
+| ff_85 | 389.6 | 0.09 | 10.16 | 68.7 | 11.64 | 77.2 | 44.0 |
+| sf_m20 | 316.1 | 0.07 | -3.40 | 72.9 | 14.41 | 81.8 | 51.0 |
+| fs_85 | 456.1 | 0.08 | 43.57 | 62.3 | 8.75 | 86.0 | 24.6 |
 
 INP is the non-inverting input at every corner, and gain, UGF, phase margin, supply current
-and rail gain meet their rows at all five. The least margins are the gain at fs_85 (2.6 dB)
+and rail gain meet their rows at all five. The least margins are the gain at fs_85 (2.3 dB)
 and, far behind, the UGF at fs_85 and the phase margin at ff_85. The rail gain is least at
-fs_85 with vicm at 0 V, 54.3 dB. Over the ten samples the gain runs from 73.8 to 79.0 dB, the
-UGF from 12.36 to 15.14 kHz, the phase margin from 80.7 to 84.5 degrees, the rail gain from
-72.6 to 79.9 dB and the supply current from 329 to 380 nA, all inside their rows.
+fs_85 with vicm at 0 V, 54.2 dB. Over the ten samples the gain runs from 71.6 to 75.2 dB, the
+UGF from 11.73 to 13.07 kHz, the phase margin from 79.1 to 82.8 degrees, the rail gain from
+70.5 to 76.2 dB and the supply current from 335 to 364 nA, all inside their rows.
 
-CMRR meets its row at tt_27 alone and in one sample of ten (38.9 to 73.2 dB over the samples).
-Those items stand in `signoff/pending` with their figures, and they are the next piece of
-work. The stretch rows:
+CMRR meets its row at tt_27 alone and in no sample (39.3 to 61.3 dB over the ten). Those items
+stand in `signoff/pending` with their figures, and the CMRR study finds the row over mismatch
+out of reach. The stretch rows:
 
 | row | limit | figure | |
 |---|---|---|---|
-| offset | 3 sigma at most 10 mV | 33.7 mV, mean 0.5 mV and sigma 11.1 mV over the ten samples | missed |
-| noise | at most 5 uV/rtHz | 12.2 to 18.6 uV/rtHz, most at fs_85 | missed |
-| slew | at least 2 V/ms | 5.46 V/ms at fs_85, the falling edge | met |
-| psrr | at least 60 dB | 26.2 to 45.0 dB, least at sf_m20 | missed |
-| ibulk | none | 15.2 pA at fs_85 | printed |
+| offset | 3 sigma at most 10 mV | 36.6 mV, mean 7.9 mV and sigma 9.6 mV over the ten samples | missed |
+| noise | at most 5 uV/rtHz | 11.7 to 17.5 uV/rtHz, most at fs_85 | missed |
+| slew | at least 2 V/ms | 5.40 V/ms at fs_85, the falling edge | met |
+| psrr | at least 60 dB | 22.8 to 44.6 dB, least at sf_m20 | missed |
+| ibulk | none | 66.6 pA at fs_85 | printed |
 | area | at most 0.1 mm2 | no layout yet | not measured |
 
 ## The full acceptance
@@ -173,18 +183,19 @@ work. The stretch rows:
 `make acceptance` runs `signoff run signoff/ota-full.toml` in the background, over the 15
 corners of the full table and 40 mismatch samples at tt_27, and renders
 [acceptance-schematic.md](acceptance-schematic.md) from signoff's report when it ends. We ran
-it with `make acceptance JOBS=4` at commit baae2e2 on 2026-12-25 with signoff 1.6c, on a clean
+it with `make acceptance JOBS=4` at commit cd6d85a on 2026-12-25 with signoff 1.6c, on a clean
 tree. That is 375 ngspice runs, and the verdict is OPEN, every miss on the pending list as an
 `ota-full:` row.
 
 Every binding row but CMRR holds at the 15 corners and over the 40 samples. The gain is least
-at fs_85, 62.6 dB, as is the UGF, 8.89 kHz, and the phase margin is least at ff_27, 77.3
-degrees. The rail gain is least at fs_85 with vicm at 0 V, 54.3 dB, and the supply current
-largest at fs_85, 452.8 nA. Over the samples the gain runs from 73.4 to 79.0 dB. CMRR misses
-at 8 of the 15 corners, from 24.8 dB at fs_85 to 69.8 dB at fs_m20, and in 36 of the 40
-samples (38.9 to 95.2 dB). Of the stretch rows, the offset's 3 sigma over 40 samples is 31.5
-mV, and the largest input current is 216.5 pA at sf_85, which
-[../study/bulk-current.md](../study/bulk-current.md) covers.
+at fs_85, 62.3 dB, as is the UGF, 8.75 kHz, and the phase margin is least at ff_27, 76.9
+degrees. The rail gain is least at fs_85 with vicm at 0 V, 54.2 dB, and the supply current
+largest at fs_85, 456.1 nA. Over the samples the gain runs from 70.8 to 75.2 dB. CMRR misses
+at 9 of the 15 corners, from 24.6 dB at fs_85 to 69.1 dB at fs_m20, and in all 40 samples
+(38.1 to 68.1 dB). Of the stretch rows, the offset's 3 sigma over 40 samples is 37.1 mV, and
+the largest input current is 640.2 pA at sf_85, about three times the figure that
+[../study/bulk-current.md](../study/bulk-current.md) worked on, since the schematic was
+written as units ([../study/sizing.md](../study/sizing.md), Why 11:9 was left).
 
 The crossings of the resistor and MIM corners with the devices, and fast and hot at 0.57 V,
 are in [crossings.md](crossings.md). Every row holds at the crossings inside the
@@ -202,8 +213,8 @@ the same unstable middle point of its latch.
 
 The loop that latches is that of the cross-coupled mirrors, and
 [../study/sizing.md](../study/sizing.md) says how we measure its gain, why the study bench
-missed it, and how we chose 11:9 and two Cc units from nine candidates. The gain of that loop
-is 0.74 at tt_27 and peaks at 0.898 over 40 samples at sf_85 ([../study/latch.md](../study/latch.md)).
+missed it, and how we chose 14:11 and two Cc units from nine candidates. The gain of that loop
+is 0.71 at tt_27 and peaks at 0.835 over 200 samples at sf_85 ([../study/latch.md](../study/latch.md)).
 `tests/cases/ota_lower_row_12_5.patch`, a deliberate test bug, puts the lower rows back at
 12:5 on a copy of the schematic, and `tests/test_loop.py` holds its loop gain above 1 and
 the margin check that CI runs failing on it.
@@ -211,20 +222,20 @@ the margin check that CI runs failing on it.
 ## Hand checks
 
 `make handcheck` runs the benches at tt_27 on the schematic netlist, with an operating-point
-dump, and writes [ota-handcheck.md](ota-handcheck.md), made at commit 818c520. The hand column
+dump, and writes [ota-handcheck.md](ota-handcheck.md), made at commit f666dec. The hand column
 uses only the gm, gmbs and gds of the dump, solved as a small-signal network.
 
 | figure | by hand | simulated |
 |---|---|---|
-| idd, branch sum against the op bench | 349.2 nA | 349.2 nA |
-| gain, nodal solve against AC at 1 mHz | 5489 | 5484 |
-| UGF, Gm/(2 pi Cc) against the bench | 13.90 kHz | 13.32 kHz |
-| phase margin, output pole and zero against the bench | 88.3 degrees | 82.0 degrees |
+| idd, branch sum against the op bench | 349.6 nA | 349.6 nA |
+| gain, nodal solve against AC at 1 mHz | 4679 | 4665 |
+| UGF, Gm/(2 pi Cc) against the bench | 13.31 kHz | 12.72 kHz |
+| phase margin, output pole and zero against the bench | 88.4 degrees | 81.3 degrees |
 
 The phase-margin estimate takes only the output pole gm14/(2 pi CL) at 40.1 kHz and the zero
 of Rc and Cc at 44.3 kHz, which lies in the left half plane since Rc is 1.25 MOhm against
 1/gm14 of 265 kOhm. The poles at the load diode and the mirror gates are left out, and they
-take the other 6 degrees.
+take the other 7 degrees.
 
 The hand checks of the other benches use the same dump. The nodal solve, with both inputs or
 VDD at 1 V, gives the common-mode and supply gains. For the noise, each device alone at its
@@ -233,21 +244,21 @@ to INP. The rising slew is M13's current into the load and Cc.
 
 | figure | by hand | simulated |
 |---|---|---|
-| common-mode over differential gain, nodal solve against the cmrr bench | 1.008e-4 | 1.007e-4 |
-| tail per volt of common mode, the study's gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.215 | 0.213 |
-| VDD over differential gain, nodal solve against the psrr bench | -6.995e-3 | -7.001e-3 |
-| gain from VDD, second stage times Y per volt of VDD, against the psrr bench | -38.8 | -38.4 |
-| noise at 1 Hz, every device against the noise bench | 14.97 uV/rtHz | 14.73 uV/rtHz |
-| rising slew, I13/(CL + Cc) against the slew bench | 7.49 V/ms | 6.88 V/ms |
+| common-mode over differential gain, nodal solve against the cmrr bench | 1.261e-4 | 1.260e-4 |
+| tail per volt of common mode, the study's gmb1/(gm1 + gmb1 + gds1) against the nodal solve | 0.215 | 0.212 |
+| VDD over differential gain, nodal solve against the psrr bench | -8.240e-3 | -8.264e-3 |
+| gain from VDD, second stage times Y per volt of VDD, against the psrr bench | -39.0 | -38.6 |
+| noise at 1 Hz, every device against the noise bench | 14.08 uV/rtHz | 13.83 uV/rtHz |
+| rising slew, I13/(CL + Cc) against the slew bench | 7.49 V/ms | 6.81 V/ms |
 
 So the PSRR is the output stage's: Y follows VDD almost one for one, through the load
 mirror, and the second stage's gain of about -39 carries that to OUT. The input pair gives
-5.40 uV/rtHz of the noise, its thermal part 0.53 uV/rtHz, and the four lower fold devices
-give 13.02 uV/rtHz. Their flicker noise sets the noise row. The rising edge is 8 % slower than
+5.41 uV/rtHz of the noise, its thermal part 0.54 uV/rtHz, and the four lower fold devices
+give 11.70 uV/rtHz. Their flicker noise sets the noise row. The rising edge is 9 % slower than
 I13/(CL + Cc), and we have no hand figure for the falling edge.
 
-For the signs, `tests/cases/ota_m1_wider.patch` draws M1 25 % wider than M2 in fingers of the
-same width, on a copy of the schematic. M1's well is INN, so at equal wells M1 takes more of
+For the signs, `tests/cases/ota_m1_wider.patch` draws M1 25 % wider than M2, ten units of the
+same width in place of eight, on a copy of the schematic. M1's well is INN, so at equal wells M1 takes more of
 the tail, and the follower must raise INN, which is OUT, to balance it. The offset then
 moves up. `tests/test_handcheck.py` netlists the copy and runs the offset, cmrr and psrr
 benches on it and on the drawn design. It holds the offset's shift within a factor of 1.5
@@ -257,13 +268,13 @@ each of the same sign.
 
 | figure, copy with M1 25 % wider | by hand | simulated |
 |---|---|---|
-| shift of the offset from the drawn design | +38.2 mV | +34.1 mV |
-| common-mode over differential gain | 14.44e-3 | 14.44e-3 |
-| VDD over differential gain | -6.354e-3 | -6.361e-3 |
+| shift of the offset from the drawn design | +38.3 mV | +34.2 mV |
+| common-mode over differential gain | 14.46e-3 | 14.46e-3 |
+| VDD over differential gain | -7.580e-3 | -7.603e-3 |
 
 A first try with M1 at 6 um fingers in place of 5 gave a shift of only 10.6 mV against a
 hand figure of 30.5 mV. In the kit's models the wider finger has its own threshold, about 18
-mV higher at the same bias, which the hand figure leaves out. So the patch adds fingers and
+mV higher at the same bias, which the hand figure leaves out. So the patch adds units and
 keeps their width.
 
 The input current is worked by hand in [../study/bulk-current.md](../study/bulk-current.md),

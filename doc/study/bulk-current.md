@@ -9,8 +9,11 @@ schematic simulation shows. The pfet models also leave out the n-well to substra
 each input well.
 This note gives the simulated input current, the operating point behind it, an estimate of
 both missing currents from the kit's own models, and the latch-up margin, all on the OTA as
-now drawn, with the lower mirror rows at 11:9 and two Cc units. The earlier figures of this
-note were taken on the 12:5 design, which latched, and are replaced here.
+drawn at the time, with the lower mirror rows at 11:9 and two Cc units. The earlier figures of
+this note were taken on the 12:5 design, which latched, and are replaced here. Since then the
+schematic is written as its drawn units with the lower rows at 14:11, and its input current at
+sf_85 is 640 pA, about three times the figure below ([sizing.md](sizing.md), Why 11:9 was left),
+so the estimate here is to be made again on the extracted netlist.
 
 ## Simulated input current
 

@@ -2,17 +2,20 @@
 
 We size the circuit of [topology.md](topology.md) for VDD = 0.6 V, 35 nA sunk from IBIAS and
 15 pF on OUT, against the short-form rows of `signoff/ota.limits.toml`. The sized netlist is
-`blocks/ota/study/sized.spice`, and the schematic `blocks/ota/ota.sch` holds the same devices.
+`blocks/ota/study/sized.spice`. The schematic `blocks/ota/ota.sch` holds the same devices
+written as the units its layout draws, with the lower rows of both mirrors at 14:11, chosen
+again in the last sections.
 Device data come from the sweeps in [sweeps/](sweeps/) (`make sweeps` at commit 89cd31a).
 Every simulated figure below comes from the study run in [corners.md](corners.md) (`make
 study` at commit 081a5cc), which runs the sized netlist and two variants at the five
 short-form corners with the kit's continuous models, no mismatch, or from the loop-gain run
-in [latch.md](latch.md) (`make latch` at commit 2c77712).
+in [latch.md](latch.md) (`make latch` at commit 728ef05).
 
 Our first sizing, with the lower rows of both mirrors at 12:5 and six Cc units, latched.
 The last sections say how we found it, why our study bench missed it, and how we chose the
-lower rows at 11:9 and two Cc units instead. Every figure on this page is of the 11:9 design
-unless it says otherwise.
+lower rows at 11:9 and two Cc units instead, and then at 14:11 once the loop's margin took 200
+samples. The study runs and the figures before those sections are of the 11:9 design written
+one line a device, as in `sized.spice`.
 
 ## What the process allows
 
@@ -295,7 +298,7 @@ then at the gate of M8a, and takes each return ratio at 1 mHz. The loop gain is 
 of the two, because where the loop is opened changes the figure, and opening it at all the
 gates on g8 at once gives a negative figure that would pass any design (R35 of the plan's
 review). A nodal solve from the same run's operating point gives the same figure, within
-0.04 % at every corner and sample of [latch.md](latch.md). On the copy of the schematic that
+0.13 % at every corner and sample of [latch.md](latch.md) (`make latch` at commit 728ef05). On the copy of the schematic that
 `tests/cases/ota_lower_row_12_5.patch` puts back at 12:5, the loop gain is 3.25 at tt_27 and
 4.75 at sf_85, 1.04 at fs_85, its least corner, and from 2.86 to 6.43 over 40 samples at tt_27
 and sf_85 (`python -m bulkdrive.loop report --netlist` on that copy, with the code of commit 0b9ac1c).
@@ -314,48 +317,64 @@ R31 of the plan's review among them.
 ## Choosing N and Cc
 
 We kept M7a and M8a near 12 units and varied the lower-row counts nA:nB of both mirrors,
-with the upper rows at 1:1, Rc at 0.35 by 170 um and two Cc units. First the loop's margin:
-the loop gain stays below 0.9 at every corner and sample, and its mean over 40 samples at the
-peak corner, sf_85 for every candidate, lies at least five standard deviations below 1. Then,
-among the candidates that hold it and every binding row but CMRR at the five short-form
-corners and the ten samples, we take the one with the largest least margin over gain, UGF
-and phase margin, each margin as (value - limit)/limit in the row's own unit. CMRR is left to
-the next piece of work, which starts from this design.
+with the upper rows at 3:3 units, Rc at 0.35 by 170 um and two Cc units. The loop's margin
+comes first. Every corner's nominal loop gain stays below 0.9, and over 200 samples at sf_85,
+the peak corner of every candidate, every sample stays below 0.9, the mean plus three
+standard deviations stays below 0.9 and the mean lies at least five standard deviations below
+1. Then, among the candidates that hold it and every binding row of the op and ac benches at
+the five short-form corners and the ten samples, we take the one with the largest least
+margin over gain, UGF and phase margin, each margin as (value - limit)/limit in the row's own
+unit. CMRR is left to its own study.
 
-Each candidate is one edit of the schematic netlist, M7a and M8a at W = 2 nA with nA fingers
-and M7b and M8b at W = 2 nB with nB fingers, with the Cc units past the kept ones deleted.
-For 11:9 with two units:
+`make lower-rows` sets each candidate's lower rows in the schematic netlist
+(`bulkdrive.schematic.resized`), runs the loop at the 15 corners and the 200 samples and the op
+and ac benches through `signoff sim`, and writes the table to [lower-rows.md](lower-rows.md),
+here its run at commit ffa3d21. Gain sets the least margin of every candidate, and it falls
+as nB/nA grows while the loop gain falls with it. Four candidates miss the loop's margin.
+12:9 and 10:8 miss all three sample conditions or two of them, 13:10 misses the mean plus
+three standard deviations (0.903), and 11:9 has one sample of 200 above the limit, sample 24
+at 0.902. The best of the five that hold is 14:11, so we drew it.
 
-    sed -E '/^XM[78]a /s/W=24 nf=12 /W=22 nf=11 /; /^XM[78]b /s/W=10 nf=5 /W=18 nf=9 /; /^XCc[3-6] /d' ota_12_5.spice > ota_11_9.spice
+| figure of 14:11 | value |
+|---|---|
+| loop gain, peak of the 15 corners | 0.769 at sf_85 |
+| loop gain over 200 samples at sf_85 | mean 0.766, standard deviation 0.0253, peak 0.835 at sample 74 |
+| mean plus three standard deviations | 0.842 |
+| mean below 1 | 9.3 standard deviations |
+| least margin | 3.8 %, gain 62.3 dB at fs_85 |
 
-The bench figures come from `signoff sim signoff/ota.toml op ac -D netlist=PATH` with signoff
-1.6c, on edits of the netlist of commit d5c062f, and the loop figures from `python -m
-bulkdrive.loop report --netlist PATH` on the same netlists with the code of commit b5cfc49.
-Gain and UGF are least at fs_85 and phase margin at ff_85 for every candidate, and the ten
-samples are never the worst.
+### Why 11:9 was left
 
-| lower rows | loop gain, peak of the 15 corners | peak of 40 samples at sf_85 | mean below 1 at sf_85 (sigma) | margin | gain (dB) | UGF (kHz) | PM (deg) | least margin |
-|---|---|---|---|---|---|---|---|---|
-| 12:9 | 0.901 | 0.987 | 3.0 | missed | 63.7 | 9.45 | 76.1 | 6.2 % |
-| 10:8 | 0.871 | 0.957 | 3.9 | missed | 63.3 | 9.24 | 77.2 | 5.5 % |
-| 13:10 | 0.842 | 0.921 | 5.5 | missed | 62.9 | 9.04 | 76.8 | 4.9 % |
-| 11:9 | 0.818 | 0.898 | 6.1 | held | 62.6 | 8.89 | 77.7 | 4.4 % |
-| 14:11 | 0.789 | 0.864 | 8.0 | held | 62.2 | 8.68 | 77.4 | 3.7 % |
-| 12:10 | 0.772 | 0.846 | 8.5 | held | 62.0 | 8.59 | 78.1 | 3.4 % |
-| 13:11 | 0.730 | 0.799 | 11.0 | held | 61.5 | 8.30 | 78.5 | 2.5 % |
-| 14:12 | 0.691 | 0.757 | 13.6 | held | 61.0 | 8.02 | 78.8 | 1.6 % |
-| 12:11 | 0.667 | 0.731 | 14.6 | held | 60.7 | 7.90 | 79.6 | 1.2 % |
+We first chose 11:9 with a margin of every sample below 0.9 over 40 fixed seeds at sf_85,
+where it peaked at 0.898. That is no margin (L1 of the layout plan's review): seeds 1001 to
+1200 gave sample 1153 at 0.925, and the same netlist with its device lines in reverse order
+peaked at 0.904 within seeds 1 to 40, because the kit draws each device's mismatch in the
+order of the netlist. Extraction renumbers the devices, so the extracted netlist is such a
+new draw. The margin therefore takes 200 samples and two conditions on their spread, and
+`make check` runs it on every landing (`make loop-margin`).
 
-Every candidate meets every binding row but CMRR at the corners and over the samples, so the
-loop's margin decides which may compete. The gain sets the least margin everywhere, and it
-falls as nB/nA grows while the loop gain falls with it. 11:9 is the candidate with the
-largest gain margin that holds the loop's margin, so we chose it. Its loop gain over the 40
-samples at sf_85 peaks at 0.898, only 0.002 under the 0.9 bound, which is the price of the
-rule. `make check` holds that margin on every landing.
+The schematic also changed form (L2). Magic extracts one device per finger, and the kit scales
+each instance's corner shift of vth0 with its total width (`delvto` carries a factor 0.017 x
+7/w + 0.983 for `nfet_01v8_lvt`), so a device of W = 22 in 11 fingers and eleven units of
+W = 2 see different corners. The schematic now writes every MOS device as the units its
+layout draws, one instance per finger at nf = 1 (M7a[13:0] in xschem, XM7a_13_ to XM7a_0_ in
+the netlist), and `bulkdrive netlist ota` refuses a netlist whose devices are not those units.
+On the 11:9 design the unit form moved the loop gain at sf_85 from 0.818 to 0.803 and the gain
+at sf_m20 from 75.5 to 74.6 dB (`signoff sim signoff/ota.toml op ac` on the netlist of commit
+2beb149), and over seeds 1 to 200 it put sample 24 at 0.902, so 11:9 misses on either form.
+One thing the unit form does not copy from the layout: the kit symbol's template gives each
+unit its own source and drain diffusion, while the input pair's fingers share theirs, so the
+schematic now overstates the pair's junctions by 1.6 to 2 times. The stretch row of the input
+current rose more than that. On 11:9 the unit form alone takes it at sf_85 from 216 to 720 pA
+(the ibulk bench through `signoff sim signoff/ota-full.toml ibulk --corner sf_85` on both
+netlists), and the full acceptance of 14:11 gives 640 pA there. We have not traced the rest of
+the rise, and the extracted netlist, with the drawn junctions, will settle it.
 
-Cc and Rc do not move the gain, so every choice of them ties on the least margin, and we broke
-the tie on the next least one. For 11:9, the worst phase margin and UGF over the corners and
-samples:
+### Cc and Rc
+
+Cc and Rc do not move the gain, so on 11:9 every choice of them tied on the least margin, and
+we broke the tie on the next least one. The table is of that design, with the worst phase
+margin and UGF over the corners and samples:
 
 | Cc units, Rc length | PM (deg) | UGF (kHz) | next least margin |
 |---|---|---|---|
@@ -365,20 +384,22 @@ samples:
 | 2, 170 um | 77.7 | 8.89 | 55 % (PM) |
 | 3, 170 um | 85.1 | 6.02 | 20 % (UGF) |
 
-So Cc is two units and Rc stays at 170 um. We confirmed the choice on the full table and the
-crossings. `make acceptance` at commit baae2e2 holds every binding row but CMRR at the 15
-corners and over 40 samples, least gain 62.6 dB and least UGF 8.89 kHz at fs_85, least phase
-margin 77.3 degrees at ff_27 ([../reports/acceptance-schematic.md](../reports/acceptance-schematic.md)),
-and `make crossings` at the same commit holds every row at the four crossings inside the
+So Cc is two units and Rc stays at 170 um. On 14:11 the phase margin keeps 76.9 degrees at
+its least, so it asks for no other Cc. We confirmed the design on the full table and the
+crossings. `make acceptance` at commit cd6d85a holds every binding row but CMRR at the 15
+corners and over 40 samples, least gain 62.3 dB and least UGF 8.75 kHz at fs_85, least phase
+margin 76.9 degrees at ff_27 ([../reports/acceptance-schematic.md](../reports/acceptance-schematic.md)),
+and `make crossings` at commit 800e887 holds every row at the four crossings inside the
 specification ([../reports/crossings.md](../reports/crossings.md)).
 
 ## CMRR over mismatch
 
-The row `cmrr_mc` asks for 70 dB in each of ten fixed-seed samples at tt_27. On the 11:9
-design the OTA run of `make check` gives 38.9 to 73.2 dB over the samples, nine of ten short,
-against 79.9 dB without mismatch, and the full acceptance 38.9 to 95.2 dB over 40 samples.
-We record each attempt at the row here, since it may stand at a release only after three
-recorded attempts. The 11:9 design is where the next attempts start.
+The row `cmrr_mc` asks for 70 dB in each of ten fixed-seed samples at tt_27. On the drawn
+14:11 design the OTA run of `make check` gives 39.3 to 61.3 dB over the samples, all ten
+short, against 78.0 dB without mismatch (`signoff run signoff/ota.toml` at commit 800e887),
+and the full acceptance 38.1 to 68.1 dB over 40 samples. We record each attempt at the row
+here, since it may stand at a release only after three recorded attempts. The attempts below
+ran on the 11:9 design, written one line a device, before the lower rows moved.
 
 | attempt | what changed | CMRR without mismatch | CMRR over the ten samples |
 |---|---|---|---|
@@ -397,4 +418,5 @@ it. The 11:9 design tells the same story. The CMRR study ([cmrr.md](cmrr.md)) th
 three attempts of its own on the 11:9 design. None holds the row with every other requirement,
 and over mismatch it finds 70 dB out of reach: the offset times the slope of the gain over vicm
 has to fall 36 times, which neither area within the area row nor a gate that tracks the tail
-gives. The drawn design stays.
+gives. The drawn design stays. The move to 14:11 units leaves that reasoning as it was, since
+it changes neither the pair nor the bias devices that carry most of the mismatch.

@@ -99,7 +99,7 @@ halves are equal and the load mirror copies with a gain of 1.
 
 | equation and term | in our netlist | maps |
 |---|---|---|
-| (1) N | M7a:M7b and M8a:M8b lower-row ratio, 11:9 in the sized design | yes |
+| (1) N | M7a:M7b and M8a:M8b lower-row ratio, 11:9 in the sized design and 14:11 in the schematic | yes |
 | (1) (N+1) gmb1 | Gm = gmb1 2 gm3/G from the half-circuit above; (N+1) is not a factor of it | no, see below |
 | (1) gm14, go13 + go14 | output driver M14 and load M13 at OUT | yes |
 | (1) L + K | conductance at Y | yes, with L short of the cross-coupling |
