@@ -2,9 +2,9 @@
 
 The N:1 mirror is the primitive the OTA needs three times: mirror 7 (M3, M5, M7a, M7b), mirror
 8 (M4, M6, M8a, M8b) and the PMOS load (M9 to M12). This note says how we draw it, how its
-counts come from a netlist, and what the sign-off and the hand check gave at commit 3e0ea54.
-That commit moved the NMOS cells from 11:9 to 14:11 in both rows, so every NMOS figure below
-was made again there. The PMOS cell did not change, and neither did its figures.
+counts come from a netlist, and what the sign-off and the hand check gave at commit 444388c.
+Commit bd52bb9 moved the NMOS cells from 11:9 to 14:11 in both rows, so every NMOS figure below
+was made again on the 14:11 cells. The PMOS cell did not change, and neither did its figures.
 
 ## The design
 
@@ -60,7 +60,7 @@ is refused (`tests/test_ratio_mirror.py`).
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` at commit 3e0ea54 passed DRC, LVS and extraction for
+`signoff run signoff/primitives.toml` at commit 444388c passed DRC, LVS and extraction for
 the three NMOS sizes, and `signoff run signoff/mirror-pmos.toml` at the same commit ended in
 SIGNOFF PASS. `make check-layout` reports one closed ring on B around every gate in each
 cell, and the PMOS cell's n-well on B.
@@ -81,13 +81,13 @@ has one instance per side, and the kit's corner shift of the threshold scales wi
 instance's total width, so A and B get different thresholds at the process corners. `signoff sim
 signoff/primitives.toml mirror --schematic` at the same commit gives 0.197, 0.085 and 0.039 %
 at ss_m20 and -0.147, -0.065 and -0.030 % at ff_85 for s, m and l. A hand sum of those
-threshold shifts, worked at the same commit and not kept as a check, gave 0.199, 0.085 and
+threshold shifts, worked on the cells of bd52bb9 and not kept as a check, gave 0.199, 0.085 and
 0.039 % at ss_m20 and -0.147, -0.064 and -0.029 % at ff_85. It takes each lower device's
 shift from the kit's delvto, which depends on the instance's whole width, times the pair's
 gm/ID, and adds gds/ID times the difference of the simulated drain voltages.
 
 The OTA's own instances, mirror 7 and mirror 8 at 14:11 under 3:3, the load and mirror 7 with
-M7b doubled at 14:22 under 3:3, were drawn from the same code at this commit and passed DRC,
+M7b doubled at 14:22 under 3:3, were drawn from the same code as bd52bb9 and passed DRC,
 LVS and extraction in a scratch configuration under `build/`. That run is not in CI. The
 OTA's own LVS and rows will judge them once the OTA has a layout.
 
