@@ -23,18 +23,18 @@ Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `py
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
 sympy, jinja2, klayout, pytest) is served by PyPI, so nothing stands in for another.
 `.ci/run` is what CI runs: it checks the tools, makes `$HOME/.xschem`, and runs `make check`.
-On a clean clone at commit f639424, with an empty HOME and held to two cores by `taskset -c
-0,1`, it took 172 s on 2026-12-25.
+On a clean clone at commit 83b58c9, with an empty HOME and held to two cores by `taskset -c
+0,1`, it took 232 s on 2026-12-25.
 
 | stage | time (s) |
 |---|---|
 | install | 12 |
-| test, 753 tests | 114 |
-| netlists, layout, check-layout | 12 |
-| loop-margin, 40 ngspice runs | 3 |
-| signoff-primitives | 13 |
+| test, 854 tests | 125 |
+| netlists, layout, check-layout | 14 |
+| loop-margin, 215 ngspice runs | 33 |
+| signoff-primitives | 17 |
 | signoff-mirror-pmos | 5 |
-| signoff-ota, 105 ngspice runs | 13 |
+| signoff-ota, 105 ngspice runs | 26 |
 
 ## Tools
 
