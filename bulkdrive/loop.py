@@ -281,15 +281,20 @@ def run_points(netlist, cases, build, jobs):
         return list(pool.map(one, cases))
 
 
-def margin(netlist, corners, seeds, build, jobs):
-    """Run every corner without mismatch and the seeds at PEAK_CORNER, print each figure and
-    the summary, and return the misses of the margin."""
+def margin_points(netlist, corners, seeds, build, jobs):
+    """Every corner without mismatch and the seeds at PEAK_CORNER, as the two lists of points."""
     cases = [(corner, None) for corner in corners]
     cases += [(find_corner(corners, PEAK_CORNER), seed) for seed in seeds]
     points = run_points(netlist, cases, build, jobs)
-    nominal, sampled = points[:len(corners)], points[len(corners):]
+    return points[:len(corners)], points[len(corners):]
 
-    for point in points:
+
+def margin(netlist, corners, seeds, build, jobs):
+    """Run every corner without mismatch and the seeds at PEAK_CORNER, print each figure and
+    the summary, and return the misses of the margin."""
+    nominal, sampled = margin_points(netlist, corners, seeds, build, jobs)
+
+    for point in nominal + sampled:
         print(f"{point.where}: loop gain {point.figure:.4f} (M7a gate {point.ac['m7a']:.4f}, "
               f"M8a gate {point.ac['m8a']:.4f}, nodal {point.nodal_figure:.4f})")
     if nominal:

@@ -118,10 +118,7 @@ def run_benches(netlist, folder, jobs, config=CONFIG, signoff=SIGNOFF):
 
 def run_loop(text, folder, jobs, samples):
     corners = study.read_corners(loop.LIMITS)
-    peak_corner = loop.find_corner(corners, loop.PEAK_CORNER)
-    cases = [(corner, None) for corner in corners] + [(peak_corner, seed) for seed in range(1, samples + 1)]
-    points = loop.run_points(text, cases, folder, jobs)
-    nominal, sampled = points[:len(corners)], points[len(corners):]
+    nominal, sampled = loop.margin_points(text, corners, range(1, samples + 1), folder, jobs)
     return nominal, sampled, loop.judge(nominal, sampled)
 
 
