@@ -6,8 +6,9 @@ BULKDRIVE = $(PYTHON) -m bulkdrive.cli
 
 PAIRS = bulk_pair_s bulk_pair_m bulk_pair_l
 MIRRORS = ratio_mirror_s ratio_mirror_m ratio_mirror_l ratio_mirror_pmos_m
+RCS = rc_comp_s rc_comp_m rc_comp_l
 RINGS = sub_ring_s sub_ring_m sub_ring_l well_ring_s well_ring_m well_ring_l
-CELLS = $(PAIRS) $(MIRRORS) $(RINGS)
+CELLS = $(PAIRS) $(MIRRORS) $(RCS) $(RINGS)
 BLOCKS = ota
 
 CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
@@ -49,6 +50,12 @@ $(MIRRORS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) 
 	$(BULKDRIVE) netlist $* -o $@
 
 $(MIRRORS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/ratio_mirror.py
+	$(BULKDRIVE) layout $* -o $@
+
+$(RCS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/rc_comp.py
+	$(BULKDRIVE) netlist $* -o $@
+
+$(RCS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/rc_comp.py
 	$(BULKDRIVE) layout $* -o $@
 
 $(RINGS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/rings.py

@@ -55,6 +55,85 @@ class Device:
     def description(self):
         return f"{self.flavour} w={self.w:g} l={self.l:g} nf={self.nf} ({self.cell_name})"
 
+    @property
+    def generator(self):
+        return self.flavour
+
+    kind = "transistor"
+    drawn_layers = ("diff", "poly")
+    absent_layers = ()
+
+
+# Layers a passive's GDS must hold, and layers it must not.
+PASSIVE_LAYERS = {
+    "resistor": (("poly", "poly.res", "urpm", "met1"), ("diff",)),
+    "capacitor": (("met3", "capm", "met4"), ("poly", "diff")),
+}
+
+
+@dataclass(frozen=True)
+class Passive:
+    """One resistor or MIM capacitor drawn by the kit's Magic generator, at the netlist's name
+    and size. A resistor maps to the generator of its fixed width; nx draws nx bodies side by
+    side, each of length l."""
+
+    flavour: str
+    w: float
+    l: float
+    options: tuple = field(default=())
+
+    def __post_init__(self):
+        object.__setattr__(self, "flavour", tech.full_name(self.flavour))
+        if self.kind == "resistor":
+            tech.resistor_generator(self.flavour, self.w)
+        tech.check_passive_size(self.generator, self.w, self.l)
+        for key, value in self.options:
+            if key in ("w", "l", "m"):
+                raise DeviceError(f"{self.flavour}: set {key} as a size, not as an option")
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise DeviceError(f"{self.flavour}: option {key} = {value!r} must be a number")
+
+    @property
+    def kind(self):
+        short = self.flavour[len(tech.PREFIX):]
+        if short.startswith("res_"):
+            return "resistor"
+        if short.startswith("cap_mim"):
+            return "capacitor"
+        raise DeviceError(f"unknown device '{self.flavour}': not a resistor or MIM capacitor of the kit")
+
+    @property
+    def generator(self):
+        if self.kind == "resistor":
+            return tech.resistor_generator(self.flavour, self.w)
+        return self.flavour
+
+    @property
+    def drawn_layers(self):
+        return PASSIVE_LAYERS[self.kind][0]
+
+    @property
+    def absent_layers(self):
+        return PASSIVE_LAYERS[self.kind][1]
+
+    def parameters(self):
+        values = {"w": tech.snap(self.w), "l": tech.snap(self.l)}
+        values.update(dict(self.options))
+        return values
+
+    @property
+    def key(self):
+        text = json.dumps([self.flavour, sorted(self.parameters().items())])
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+    @property
+    def cell_name(self):
+        return f"dev_{self.key}"
+
+    @property
+    def description(self):
+        return f"{self.flavour} w={self.w:g} l={self.l:g} ({self.cell_name})"
+
 
 def _run(command, folder=None):
     # A closed stdin ends Magic at the end of its script, even one that fails before its quit.
@@ -105,7 +184,7 @@ def tcl_script(devices):
     ]
     for device in devices:
         parameters = " ".join(f"{k} {v}" for k, v in device.parameters().items())
-        lines.append(f"bulkdrive_device {device.cell_name} sky130::{device.flavour} {{{parameters}}}")
+        lines.append(f"bulkdrive_device {device.cell_name} sky130::{device.generator} {{{parameters}}}")
     lines += ["if {$failed} { exit 1 }", "quit -noprompt", ""]
     return "\n".join(lines)
 
@@ -122,10 +201,15 @@ def check_device_gds(path, device):
         raise CacheError(f"device GDS {path} has top cells {tops}, expected {device.cell_name}; "
                          "remove it so that Magic draws it again")
     top = layout.top_cell()
-    for name in ("diff", "poly"):
+    for name in device.drawn_layers:
         index = layout.find_layer(*tech.LAYERS[name])
         if index is None or top.begin_shapes_rec(index).at_end():
             raise CacheError(f"device GDS {path} holds no {name}; remove it so that Magic draws it again")
+    for name in device.absent_layers:
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is not None and not top.begin_shapes_rec(index).at_end():
+            raise CacheError(f"device GDS {path} of a {device.kind} holds {name}; "
+                             "remove it so that Magic draws it again")
     return path
 
 

@@ -1,4 +1,5 @@
 import functools
+import math
 import hashlib
 import os
 import re
@@ -24,6 +25,15 @@ LAYERS = {
     "via1": (68, 44),
     "met2": (69, 20),
     "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "capm": (89, 44),
+    "urpm": (79, 20),
+    "poly.res": (66, 13),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -60,6 +70,25 @@ RULES = {
     "m2.2": 0.14,          # met2 spacing
     "m2.4": 0.055,         # met2 enclosure of via1
     "m2.5": 0.085,         # met2 enclosure of via1 on two adjacent edges
+    "via2.1a": 0.2,        # via2 size
+    "via2.2": 0.2,         # via2 spacing
+    "via2.4": 0.04,        # met2 enclosure of via2
+    "via2.4a": 0.085,      # met2 enclosure of via2 on two adjacent edges
+    "m3.1": 0.3,           # met3 width
+    "m3.2": 0.3,           # met3 spacing
+    "m3.4": 0.065,         # met3 enclosure of via2
+    "via3.1": 0.2,         # via3 size
+    "via3.2": 0.2,         # via3 spacing
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "via3.5": 0.09,        # met3 enclosure of via3 on two adjacent edges
+    "m4.1": 0.3,           # met4 width
+    "m4.2": 0.3,           # met4 spacing
+    "m4.3": 0.065,         # met4 enclosure of via3
+    "capm.1": 1.0,         # capm width
+    "capm.2a": 0.84,       # capm spacing
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.8": 0.14,        # capm spacing to via2
+    "capm.11": 1.34,       # capm spacing to unrelated met3, as Magic's deck checks it
 }
 
 MODEL_FILE = "libs.tech/combined/continuous/models_fet.spice"
@@ -189,3 +218,113 @@ def check_size(flavour, w, l, nf=1):
         f"{flavour}: no model bin holds w per finger {finger:g} um and l {l:g} um; "
         f"the kit models l from {lmin:g} to below {lmax:g} um and w per finger from "
         f"{wmin:g} to below {wmax:g} um")
+
+
+# Passives are drawn by the kit's Magic generators, which exist for fixed widths of the
+# resistor alone, so their sizes are checked against each generator's own defaults.
+MAGIC_TCL = "libs.tech/magic/{kit}.tcl"
+
+
+def _braced_words(text):
+    """Words of a Tcl list, a braced group being one word."""
+    words, depth, current = [], 0, ""
+    for char in text:
+        if char == "{":
+            if depth:
+                current += char
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth < 0:
+                raise KitError(f"unbalanced braces in the Tcl list {text!r}")
+            if depth:
+                current += char
+            else:
+                words.append(current)
+                current = ""
+        elif char.isspace() and not depth:
+            if current:
+                words.append(current)
+                current = ""
+        elif char != "\\" or depth:
+            current += char
+    if depth:
+        raise KitError(f"unbalanced braces in the Tcl list {text!r}")
+    if current:
+        words.append(current)
+    return words
+
+
+@functools.lru_cache(maxsize=None)
+def _read_defaults(tcl_file):
+    text = Path(tcl_file).read_text()
+    found = {}
+    for match in re.finditer(r"proc sky130::(\w+)_defaults \{\} \{\s*return \{(.*?)\}\s*\}", text, re.S):
+        words = _braced_words(match.group(2))
+        if len(words) % 2:
+            raise KitError(f"{tcl_file}: the defaults of {match.group(1)} are not pairs of key and value")
+        found[match.group(1)] = dict(zip(words[0::2], words[1::2]))
+    if not found:
+        raise KitError(f"{tcl_file}: no device generator defaults found")
+    return found
+
+
+def generator_defaults(generator, tcl_file=None):
+    """The defaults of one of the kit's Magic generators, as its _defaults procedure returns them."""
+    name = full_name(generator)
+    path = Path(tcl_file) if tcl_file else pdk_root() / MAGIC_TCL.format(kit=pdk_root().name)
+    if not path.is_file():
+        raise KitError(f"Magic's device file not found: {path}")
+    table = _read_defaults(str(path))
+    if name not in table:
+        raise DeviceError(f"unknown device '{generator}': the kit has no Magic generator of that name")
+    return table[name]
+
+
+def resistor_generator(flavour, w, tcl_file=None):
+    """The generator that draws a resistor of the netlist's name at width w, such as
+    sky130_fd_pr__res_xhigh_po_0p35 for sky130_fd_pr__res_xhigh_po at W = 0.35."""
+    name = full_name(flavour)
+    path = Path(tcl_file) if tcl_file else pdk_root() / MAGIC_TCL.format(kit=pdk_root().name)
+    if not path.is_file():
+        raise KitError(f"Magic's device file not found: {path}")
+    table = _read_defaults(str(path))
+    widths = {}
+    for generator, values in table.items():
+        match = re.fullmatch(re.escape(name) + r"_(\d+)p(\d+)", generator)
+        if match and values.get("class") == "resistor":
+            widths[float(f"{match.group(1)}.{match.group(2)}")] = generator
+    if not widths:
+        raise DeviceError(f"unknown device '{flavour}': the kit has no resistor generator of that name")
+    for width, generator in widths.items():
+        if abs(width - w) < 1e-9:
+            return generator
+    listed = ", ".join(f"{width:g}" for width in sorted(widths))
+    raise DeviceError(f"{flavour}: the kit draws it only at w = {listed} um, not at w = {w:g} um")
+
+
+def check_passive_size(generator, w, l, tcl_file=None):
+    """Refuse a passive's size outside its generator's own range or off the grid."""
+    for label, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value or value <= 0:
+            raise DeviceError(f"{generator}: {label} = {value!r} must be a positive number")
+        if not on_grid(value):
+            raise DeviceError(f"{generator}: {label} = {value:g} um is off the {GRID} um grid")
+    defaults = generator_defaults(generator, tcl_file)
+    for label, value in (("w", w), ("l", l)):
+        bounds = {}
+        for side in ("min", "max"):
+            text = defaults.get(label + side)
+            if text is None:
+                continue
+            try:
+                bounds[side] = float(text)
+            except ValueError:
+                raise KitError(f"{generator}: unreadable {label}{side} = {text!r} in the kit's defaults")
+        if "min" not in bounds:
+            raise KitError(f"{generator}: the kit's defaults give no {label}min")
+        low = bounds["min"]
+        high = bounds.get("max", math.inf)
+        if not low - 1e-9 <= value <= high + 1e-9:
+            span = f"from {low:g} to {high:g} um" if high < math.inf else f"from {low:g} um up"
+            raise DeviceError(f"{generator}: {label} = {value:g} um is outside the kit's range, {span}")

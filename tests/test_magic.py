@@ -5,8 +5,8 @@ import klayout.db as db
 import pytest
 
 from bulkdrive import cli, tech
-from bulkdrive.errors import CacheError, KitError, MagicError
-from bulkdrive.magic import Device, build_devices, cache_key, cache_paths, magic_version, tcl_script
+from bulkdrive.errors import CacheError, DeviceError, KitError, MagicError
+from bulkdrive.magic import Device, Passive, build_devices, cache_key, cache_paths, magic_version, tcl_script
 from bulkdrive.primitives import CELLS
 
 MISSING_MAGIC = "/nonexistent/magic"
@@ -57,11 +57,11 @@ def fake_kit(root):
     return kit
 
 
-def write_device_gds(path, cell_name):
+def write_device_gds(path, cell_name, layers=("diff", "poly")):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(cell_name)
-    for name in ("diff", "poly"):
+    for name in layers:
         cell.shapes(layout.layer(*tech.LAYERS[name])).insert(db.Box(0, 0, 1000, 1000))
     layout.write(str(path))
 
@@ -301,3 +301,80 @@ def test_magic_runs_with_a_closed_stdin_and_no_time_limit(tmp_path, monkeypatch)
     assert len(calls) >= 2
     assert all(options["stdin"] is subprocess.DEVNULL for options in calls)
     assert all("timeout" not in options for options in calls)
+
+
+# passives
+
+RESISTOR_LAYERS = ("poly", "poly.res", "urpm", "met1")
+CAPACITOR_LAYERS = ("met3", "capm", "met4")
+
+
+def resistor():
+    return Passive("res_xhigh_po", 0.35, 17, (("nx", 10), ("snake", 0), ("guard", 0)))
+
+
+def capacitor():
+    return Passive("cap_mim_m3_1", 30, 30)
+
+
+def test_passives_call_their_own_generators():
+    script = tcl_script([resistor(), capacitor()])
+
+    assert "sky130::sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 17.0 nx 10 snake 0 guard 0}" in script
+    assert "sky130::sky130_fd_pr__cap_mim_m3_1 {w 30.0 l 30.0}" in script
+
+
+@pytest.mark.parametrize("make, layers", [(resistor, RESISTOR_LAYERS), (capacitor, CAPACITOR_LAYERS)])
+def test_cached_passive_with_its_layers_is_taken(tmp_path, make, layers):
+    device = make()
+    path = cached_path(tmp_path, device)
+    write_device_gds(path, device.cell_name, layers)
+
+    assert build_devices([device], tmp_path, magic=no_drawing_magic(tmp_path))[device] == path
+
+
+@pytest.mark.parametrize("make, layers, wrong", [
+    (resistor, RESISTOR_LAYERS + ("diff",), "holds diff"),
+    (resistor, RESISTOR_LAYERS[1:], "holds no poly"),
+    (capacitor, CAPACITOR_LAYERS + ("poly",), "holds poly"),
+    (capacitor, ("met3", "met4"), "holds no capm"),
+    (capacitor, ("diff", "poly"), "holds no met3"),
+])
+def test_cached_passive_with_wrong_layers_fails(tmp_path, make, layers, wrong):
+    device = make()
+    path = cached_path(tmp_path, device)
+    write_device_gds(path, device.cell_name, layers)
+
+    with pytest.raises(CacheError) as error:
+        build_devices([device], tmp_path, magic=no_drawing_magic(tmp_path))
+
+    assert wrong in str(error.value)
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("res_xhigh_po", 0.4, 17), "only at w = 0.35"),
+    (("cap_mim_m3_1", 30.005, 30), "from 2 to 30 um"),
+    (("nokit", 1, 1), "nokit"),
+    (("res_nokit", 0.35, 1), "nokit"),
+    (("res_xhigh_po", 0.35, 17, (("m", 2),)), "not as an option"),
+])
+def test_bad_passive_is_refused_with_its_reason(arguments, message):
+    with pytest.raises(DeviceError) as error:
+        Passive(*arguments)
+
+    assert message in str(error.value)
+
+
+def test_passive_key_depends_on_size_and_options():
+    assert resistor().key != Passive("res_xhigh_po", 0.35, 17, (("nx", 5), ("snake", 0), ("guard", 0))).key
+    assert capacitor().key != Passive("cap_mim_m3_1", 15, 15).key
+
+
+def test_passives_are_drawn_by_magic(tmp_path):
+    paths = build_devices([resistor(), capacitor()], tmp_path)
+
+    for device, path in paths.items():
+        layout = db.Layout()
+        layout.read(str(path))
+        assert layout.top_cell().name == device.cell_name

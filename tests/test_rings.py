@@ -72,7 +72,7 @@ def box(x1, y1, x2, y2):
 def test_ring_closed_exactly_is_accepted(tmp_path):
     report = inspect(ring_cell(tmp_path), required=(("p", "VSS"),))
 
-    assert [(r.kind, r.closed, r.net, r.around_gates) for r in report.rings] == [("p+", True, "VSS", True)]
+    assert [(r.kind, r.closed, r.net, r.around_devices) for r in report.rings] == [("p+", True, "VSS", True)]
     assert report.problems == []
 
 
@@ -127,7 +127,7 @@ def test_ring_that_leaves_a_gate_outside_is_not_a_guard_ring(tmp_path):
 
     report = inspect(path, required=(("p", "VSS"),))
 
-    assert report.rings[0].closed and not report.rings[0].around_gates
+    assert report.rings[0].closed and not report.rings[0].around_devices
     assert report.problems[0].startswith("guard ring missing: outside")
 
 

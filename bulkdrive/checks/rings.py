@@ -27,12 +27,12 @@ class Ring:
     kind: str          # "p+", "n+" or "no implant"
     closed: bool
     net: str
-    around_gates: bool
+    around_devices: bool
     box: db.DBox
 
     def describe(self):
         state = "closed" if self.closed else "open"
-        where = "around every gate" if self.around_gates else "not around every gate"
+        where = "around every device" if self.around_devices else "not around every device"
         return f"{self.kind} {state} on {self.net or 'no labelled net'}, {where}, {_box_text(self.box)}"
 
 
@@ -51,6 +51,7 @@ class Report:
     spacing: tuple = None        # (um, first well, second well), the closest two wells
     required: tuple = ()
     well_ports: tuple = ()
+    has_devices: bool = True
     problems: list = field(default_factory=list)
     error: str = ""
 
@@ -187,11 +188,11 @@ def _holes(polygon):
     return region
 
 
-def _rings(tap, psdm, nsdm, gates, nets, dbu):
+def _rings(tap, psdm, nsdm, devices, nets, dbu):
     rings = []
     for polygon in tap.merged().each():
         closed = polygon.holes() > 0
-        around = closed and (gates - _holes(polygon)).is_empty()
+        around = closed and (devices - _holes(polygon)).is_empty()
         net = nets.name_at("tap", polygon) if nets else ""
         rings.append(Ring(_implant_kind(polygon, psdm, nsdm), closed, net, around,
                           polygon.bbox().to_dtype(dbu)))
@@ -237,16 +238,19 @@ def inspect(path, name=None, required=(), well_ports=()):
     nets = Nets(layout, top)
     psdm = _flat_region(layout, top, "psdm")
     nsdm = _flat_region(layout, top, "nsdm")
-    gates = _flat_region(layout, top, "poly") & _flat_region(layout, top, "diff")
+    # gates, resistor bodies and MIM plates
+    devices = ((_flat_region(layout, top, "poly") & _flat_region(layout, top, "diff"))
+               + _flat_region(layout, top, "poly.res") + _flat_region(layout, top, "capm"))
+    report.has_devices = not devices.is_empty()
 
     # the cell's own rings
     own_tap = db.Region(top.shapes(_layer_index(layout, "tap")))
-    report.rings = _rings(own_tap, psdm, nsdm, gates, nets, dbu)
+    report.rings = _rings(own_tap, psdm, nsdm, devices, nets, dbu)
 
     # rings inside the device cells
     below = top.begin_shapes_rec(_layer_index(layout, "tap"))
     below.min_depth = 1
-    report.device_rings = [(ring.kind, ring.closed) for ring in _rings(db.Region(below), psdm, nsdm, gates,
+    report.device_rings = [(ring.kind, ring.closed) for ring in _rings(db.Region(below), psdm, nsdm, devices,
                                                                        None, dbu)]
 
     # wells
@@ -264,9 +268,12 @@ def inspect(path, name=None, required=(), well_ports=()):
 def judge(report):
     """Problems of a report against what its cell requires, one line each."""
     problems = []
+    if report.required and not report.has_devices:
+        problems.append(f"no device found: {report.cell} holds no gate, resistor body or MIM plate for its ring "
+                        "to guard")
     for kind, net in report.required:
         guarding = [ring for ring in report.rings
-                    if ring.kind == f"{kind}+" and ring.closed and ring.around_gates]
+                    if ring.kind == f"{kind}+" and ring.closed and ring.around_devices]
         if not guarding:
             problems.append(f"guard ring missing: {report.cell} (no closed {kind}+ ring around its devices)")
         elif not any(ring.net == net for ring in guarding):

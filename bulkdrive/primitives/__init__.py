@@ -1,5 +1,6 @@
 from ..schematic import OTA_UNITS
 from .bulk_pair import BulkPair
+from .rc_comp import RcComp
 from .ratio_mirror import Counts, RatioMirror, Sides, Unit, counts_from_netlist
 from .rings import sub_ring, well_ring
 
@@ -40,6 +41,9 @@ CELLS = {cell.name: cell for cell in (
     RatioMirror("ratio_mirror_m", "nfet_01v8_lvt", *NMOS_UNITS, Counts(14, 11, 14, 11)),
     RatioMirror("ratio_mirror_l", "nfet_01v8_lvt", Unit(4, 4), Unit(22, 2), Counts(14, 11, 14, 11)),
     RatioMirror("ratio_mirror_pmos_m", "pfet_01v8_lvt", *PMOS_UNITS, Counts(2, 2, 4, 4)),
+    RcComp("rc_comp_s", l=42.5, segments=5, w_capacitor=15, rows=1, columns=2),
+    RcComp("rc_comp_m", l=170, segments=10, w_capacitor=30, rows=1, columns=2),
+    RcComp("rc_comp_l", l=680, segments=20, w_capacitor=30, rows=2, columns=4),
     sub_ring("sub_ring_s", w=4, l=0.5, nf=1),
     sub_ring("sub_ring_m", w=8, l=1, nf=2),
     sub_ring("sub_ring_l", w=16, l=2, nf=4),
