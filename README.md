@@ -64,6 +64,9 @@ is on the pending list `signoff/pending`, which `make check` prints at the end.
 | `ratio_mirror_m` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 2/2 under 14:11 units of 11/1 |
 | `ratio_mirror_l` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 4/4 under 14:11 units of 22/2 |
 | `ratio_mirror_pmos_m` | DA XA DB XB G S B | `pfet_01v8_lvt`, 2:2 units of 9/2 under 4:4 units of 9/1 |
+| `rc_comp_s` | A B VSS | `res_xhigh_po` W/L 0.35/42.5 as 5 bodies in series, two `cap_mim_m3_1` units of 15 x 15 |
+| `rc_comp_m` | A B VSS | `res_xhigh_po` W/L 0.35/170 as 10 bodies in series, two `cap_mim_m3_1` units of 30 x 30 |
+| `rc_comp_l` | A B VSS | `res_xhigh_po` W/L 0.35/680 as 20 bodies in series, eight `cap_mim_m3_1` units of 30 x 30 |
 | `sub_ring_s` | D G S VSS | one `nfet_01v8`, W/L 4/0.5 in 1 finger |
 | `sub_ring_m` | D G S VSS | one `nfet_01v8`, W/L 8/1 in 2 fingers |
 | `sub_ring_l` | D G S VSS | one `nfet_01v8`, W/L 16/2 in 4 fingers |
@@ -92,6 +95,21 @@ the locked primitive list holds the NMOS sizes only. The OTA's own mirrors come 
 same code, `bulkdrive.primitives.ota_mirrors`, which reads their four counts from the OTA's
 netlist and refuses a width that is not a whole number of units, naming the device.
 
+The R-C cell is the OTA's compensation. Its resistor runs from A to the MIM's top plate, the
+bottom plate is B, and the resistor's body sits on the substrate inside a p+ ring on VSS.
+The m size is the OTA's Rc and Cc, and s and l have a quarter and four times its R and C.
+Magic draws the resistor only at fixed widths, so the netlist's `res_xhigh_po` at W = 0.35
+is drawn by the `_0p35` generator, as straight bodies that the cell joins in series on met1
+at alternate ends. A snaked body would extract about 0.26 um longer at every bend, while
+LVS adds up a series chain and compares its length with the netlist's one device. The MIM
+units are the kit's, one generator call each, with their top plates joined on met4 below
+each row and their bottom plates on met4 above it. The top plates come down to met1 beside
+the capacitor in a via stack that keeps `capm.11` from every plate. Passives have their own
+path through the device code (`Passive` in `bulkdrive.magic`). Each size is checked against
+the generator's own defaults in the kit's Magic file, and each cached GDS against its own
+layers, poly with no diffusion for the resistor and the MIM plates with no poly for the
+capacitor.
+
 The ring cells hold one device inside a closed tap ring, 0.5 um clear of it on every side,
 and the ring is the device's only body contact. In `sub_ring_*` a p+ ring on VSS ties the
 substrate. In `well_ring_*` an n+ ring on NW ties the n-well that holds the device and the
@@ -101,7 +119,8 @@ ring. Magic draws these devices without a ring of their own.
 n+, closed or open, the net each is tied to), the n-wells with the port each is tied to, and
 the smallest spacing between wells against `nwell.2a`. The rings Magic draws around each
 device of the pair are listed apart and are not counted. It exits 1 with `guard ring
-missing: CELL` when a cell has no closed ring of the kind it needs around all its gates, and
+missing: CELL` when a cell has no closed ring of the kind it needs around all its devices
+(gates, resistor bodies and MIM plates), and
 also when a ring is on the wrong net, a well port has no well or two wells are too close.
 
 To draw one cell by hand, run `build/venv/bin/bulkdrive layout bulk_pair_m` and
