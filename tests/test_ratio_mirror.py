@@ -1,14 +1,13 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from bulkdrive import schematic
-from bulkdrive.checks.rings import Nets, read_top
 from bulkdrive.cli import write_layout
 from bulkdrive.errors import BulkdriveError
 from bulkdrive.place import centroid, common_centroid
 from bulkdrive.primitives import CELLS, Counts, RatioMirror, Sides, Unit, counts_from_netlist, ota_mirrors
+from layouts import stripes_by_row
 
 ROOT = Path(__file__).resolve().parent.parent
 SIDES = Sides("M7a", "M7b", "M3", "M5")
@@ -244,20 +243,6 @@ def test_unknown_flavour_is_refused():
 
 
 # the drawn cell
-
-def stripes_by_row(path, name):
-    """x of every met1 stripe on a diffusion, by the stripe's net and its row's height."""
-    layout, top = read_top(path, name)
-    nets = Nets(layout, top)
-    diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
-    found = {}
-    for polygon in db.Region(top.begin_shapes_rec(layout.layer(68, 20))).merged().each():
-        for under in diffusion.interacting(db.Region(polygon)).each():
-            row = round(under.bbox().bottom * layout.dbu, 3)
-            net = nets.name_at("met1", polygon)
-            found.setdefault((net, row), []).append(polygon.bbox().center().x * layout.dbu)
-    return found
-
 
 @pytest.mark.parametrize("name", ["ratio_mirror_s", "ratio_mirror_pmos_m"])
 def test_drawn_rows_put_both_sides_on_one_centre(tmp_path, name):

@@ -43,8 +43,22 @@ class Counts:
         return getattr(self, f"{level}_a"), getattr(self, f"{level}_b")
 
 
+class Levels:
+    """A lower and an upper level of one flavour, each made of units of its own size."""
+
+    def unit(self, level):
+        return getattr(self, level)
+
+    def unit_device(self, level):
+        unit = self.unit(level)
+        return Device(self.flavour, unit.w, unit.l, 1, DEVICE_OPTIONS)
+
+    def devices(self):
+        return [self.unit_device(level) for level in LEVELS]
+
+
 @dataclass(frozen=True)
-class RatioMirror:
+class RatioMirror(Levels):
     """Two composite sides A and B: the lower devices in one common-centroid row at
     lower_a:lower_b units, the upper devices in another at upper_a:upper_b, joined at the
     inner nodes XA and XB, with dummies at both ends of each row and rows of dummies above
@@ -78,16 +92,6 @@ class RatioMirror:
     @property
     def well_ports(self):
         return ("B",) if self.pmos else ()
-
-    def unit(self, level):
-        return getattr(self, level)
-
-    def unit_device(self, level):
-        unit = self.unit(level)
-        return Device(self.flavour, unit.w, unit.l, 1, DEVICE_OPTIONS)
-
-    def devices(self):
-        return [self.unit_device(level) for level in LEVELS]
 
     def arrangement(self, level):
         """The row's slots from left to right: "A", "B" or None for a dummy, end dummies included."""
@@ -211,8 +215,8 @@ HALF_PAD = draw.VIA1_PAD / 2
 
 # Nets of a unit's stripes, left to right, in the lower and upper rows.
 STRIPE_NETS = {
-    ("lower", "A"): ("S", "XA"), ("lower", "B"): ("S", "XB"),
-    ("upper", "A"): ("XA", "DA"), ("upper", "B"): ("XB", "DB"),
+    "lower": {"A": ("S", "XA"), "B": ("S", "XB")},
+    "upper": {"A": ("XA", "DA"), "B": ("XB", "DB")},
 }
 TRACKS = {"lower": ("XA", "XB", "S", "B"), "upper": ("XA", "XB", "DA", "DB", "B")}
 
@@ -221,7 +225,7 @@ def _flipped(low, high, flip):
     return (-high, -low) if flip else (low, high)
 
 
-class _Frame:
+class Frame:
     """A unit device's extents in its own frame, flipped about the x axis if asked."""
 
     def __init__(self, cell, flip):
@@ -232,14 +236,14 @@ class _Frame:
         self.pitch = tech.snap(diffusion.width() + R["difftap.3"])
 
 
-class _Row:
+class Row:
     """One row of unit devices at a common pitch, centred on x = 0."""
 
     def __init__(self, top, cell, slots, y, flip, name):
         self.slots = slots
         self.flip = flip
         self.name = name
-        pitch = _Frame(cell, flip).pitch
+        pitch = Frame(cell, flip).pitch
         count = len(slots)
         self.placed = [place_device(top, cell, tech.snap((i - (count - 1) / 2) * pitch), y, flip=flip, name=name)
                        for i in range(count)]
@@ -255,7 +259,7 @@ class _Row:
         return list(zip(self.slots, self.placed))
 
 
-def _bridge(cell, placed, flip, reach=None):
+def bridge(cell, placed, flip, reach=None):
     """Met1 over a dummy's gate pads and the ends of both its stripes, out to reach if given."""
     left = min(stripe.left for stripe in placed.stripes)
     right = max(stripe.right for stripe in placed.stripes)
@@ -268,16 +272,17 @@ def _bridge(cell, placed, flip, reach=None):
     draw.rect(cell, "met1", left, tech.snap(bottom), right, tech.snap(top))
 
 
-def _channel(cell, row, level, upward):
-    """Met2 tracks beside a row, one a net, each stripe carried by met1 to its net's track.
-    Returns each net's track height and the x of its vias."""
+def channel(cell, row, tracks, stripe_nets, upward):
+    """Met2 tracks beside a row, one a net from the row outward, each stripe carried by met1 to
+    its net's track. stripe_nets gives the nets of a unit's stripes by its slot, and a dummy's
+    go to B. Returns each net's track height and the x of its vias."""
     edge = row.placed[0].diff.top if upward else row.placed[0].diff.bottom
     sign = 1 if upward else -1
     heights = {net: tech.snap(edge + sign * (CHANNEL_EDGE + HALF_PAD + index * TRACK_PITCH))
-               for index, net in enumerate(TRACKS[level])}
+               for index, net in enumerate(tracks)}
     xs = {net: [] for net in heights}
     for slot, placed in row.units():
-        nets = STRIPE_NETS[level, slot] if slot else ("B", "B")
+        nets = stripe_nets[slot] if slot else ("B", "B")
         if len(placed.stripes) != 2:
             raise BulkdriveError(f"{row.name} has {len(placed.stripes)} met1 stripes, expected two")
         for stripe, net in zip(placed.stripes, nets):
@@ -292,12 +297,12 @@ def _channel(cell, row, level, upward):
     return heights, xs
 
 
-def _track(cell, y, x1, x2):
+def track(cell, y, x1, x2):
     draw.rect(cell, "met2", tech.snap(x1 - HALF_PAD), tech.snap(y - HALF_PAD),
               tech.snap(x2 + HALF_PAD), tech.snap(y + HALF_PAD))
 
 
-def _cover(cell, name, window):
+def cover(cell, name, window):
     """One rectangle of a layer over all of its shapes in the devices inside the window."""
     layout = cell.layout()
     shapes = cell.begin_shapes_rec_touching(draw.layer(layout, name), window.to_itype(layout.dbu))
@@ -309,7 +314,7 @@ def _cover(cell, name, window):
     draw.rect(cell, name, tech.snap(box.left), tech.snap(box.bottom), tech.snap(box.right), tech.snap(box.top))
 
 
-def _strip(cell, kind, x1, x2, y):
+def strip(cell, kind, x1, x2, y):
     """A tap strip from one side of the guard ring to the other, contacted to li."""
     width = draw.RING_WIDTH
     left, right = tech.snap(x1 - width), tech.snap(x2 + width)
@@ -324,125 +329,156 @@ def _strip(cell, kind, x1, x2, y):
                  tech.snap(top - inset), R["licon.1"], R["licon.2"])
 
 
-def _layout(mirror, device_gds):
-    layout, top = draw.new_layout(mirror.name)
+def unit_cells(layout, primitive, device_gds):
+    """Each level's unit device read into the layout, a device shared by both levels once."""
     cells = {}
     for level in LEVELS:
-        device = mirror.unit_device(level)
+        device = primitive.unit_device(level)
         if device not in cells:
             cells[device] = load_device(layout, device_gds[device])
-    cell_of = {level: cells[mirror.unit_device(level)] for level in LEVELS}
+    return {level: cells[primitive.unit_device(level)] for level in LEVELS}
+
+
+def guard_ring(cell, kind, box, riser_x):
+    """A ring on B around the box, CLEARANCE outside the riser columns at -riser_x and riser_x.
+    Returns the ring's inner box and its outer box."""
+    x1 = tech.snap(-riser_x - HALF_PAD - CLEARANCE)
+    x2 = -x1
+    y1 = tech.snap(box.bottom - CLEARANCE)
+    y2 = tech.snap(box.top + CLEARANCE)
+    outer = draw.tap_ring(cell, kind, x1, y1, x2, y2)
+    draw.label(cell, "met1", "B", 0, tech.snap(y1 - draw.RING_WIDTH / 2))
+    return (x1, y1, x2, y2), outer
+
+
+def lay_tracks(cell, heights, xs, risers, ring_x):
+    """Each net's track from its first via to its last, out to its riser where it has one, and
+    B's out to the ring on both sides."""
+    for net, y in heights.items():
+        left, right = min(xs[net]), max(xs[net])
+        if net in risers:
+            left, right = min(left, risers[net]), max(right, risers[net])
+        elif net == "B":
+            left, right = -ring_x, ring_x
+            draw.via1(cell, left, y)
+            draw.via1(cell, right, y)
+        track(cell, y, left, right)
+
+
+def riser(cell, x, low, high):
+    """A met1 column joining two tracks of one net."""
+    draw.via1(cell, x, low)
+    draw.via1(cell, x, high)
+    draw.rect(cell, "met1", tech.snap(x - HALF_PAD), tech.snap(low - HALF_PAD), tech.snap(x + HALF_PAD),
+              tech.snap(high + HALF_PAD))
+
+
+def gate_plate(cell, rows):
+    """A met2 plate over vias on the gate pads of every unit that is no dummy, labelled G."""
+    vias = []
+    for row in rows:
+        for slot, placed in row.units():
+            if slot is None:
+                continue
+            for pad in placed.gate_pads:
+                y = pad.top - HALF_PAD if row.flip else pad.bottom + HALF_PAD
+                x = tech.snap(pad.center().x)
+                draw.via1(cell, x, tech.snap(y))
+                vias.append((x, tech.snap(y)))
+    xs = [x for x, _ in vias]
+    ys = [y for _, y in vias]
+    draw.rect(cell, "met2", tech.snap(min(xs) - HALF_PAD), tech.snap(min(ys) - HALF_PAD),
+              tech.snap(max(xs) + HALF_PAD), tech.snap(max(ys) + HALF_PAD))
+    draw.label(cell, "met2", "G", 0, tech.snap((min(ys) + max(ys)) / 2))
+
+
+def strips_and_implants(cell, kind, ring, strips, rows):
+    """Tap strips across the ring at the heights given, and each row's implants as one rectangle."""
+    x1, _, x2, _ = ring
+    for y in strips:
+        strip(cell, kind, x1, x2, y)
+    for row in rows:
+        for name in ("nsdm", "psdm", "lvtn"):
+            cover(cell, name, row.box)
+
+
+def _layout(mirror, device_gds):
+    layout, top = draw.new_layout(mirror.name)
+    cell_of = unit_cells(layout, mirror, device_gds)
 
     # rows from the bottom up, with a tap strip in every gap between them
     strips = []
     rows = {}
 
     def place(key, level, flip, bottom, diffusion_bottom=None):
-        frame = _Frame(cell_of[level], flip)
+        frame = Frame(cell_of[level], flip)
         y = bottom - frame.box[0]
         if diffusion_bottom is not None:
             y = max(y, diffusion_bottom - frame.diffusion[0])
         slots = mirror.arrangement(level)
         if key not in LEVELS:
             slots = [None] * len(slots)
-        rows[key] = _Row(top, cell_of[level], slots, tech.snap(y), flip, mirror.unit_device(level).description)
+        rows[key] = Row(top, cell_of[level], slots, tech.snap(y), flip, mirror.unit_device(level).description)
         return rows[key]
 
-    def strip(bottom):
+    def add_strip(bottom):
         strips.append(tech.snap(bottom))
         return tech.snap(bottom + draw.RING_WIDTH)
 
     below = place("bottom", "lower", True, bottom=0.0)
-    strip_top = strip(below.box.top + TAP_GAP)
+    strip_top = add_strip(below.box.top + TAP_GAP)
     tracks = len(TRACKS["lower"])
     channel_top = strip_top + STRIP_GAP + draw.VIA1_PAD + (tracks - 1) * TRACK_PITCH + CHANNEL_EDGE
     lower = place("lower", "lower", False, bottom=strip_top + TAP_GAP, diffusion_bottom=channel_top)
-    strip_top = strip(lower.box.top + TAP_GAP)
+    strip_top = add_strip(lower.box.top + TAP_GAP)
     upper = place("upper", "upper", True, bottom=strip_top + TAP_GAP)
     tracks = len(TRACKS["upper"])
     channel_top = upper.placed[0].diff.top + CHANNEL_EDGE + draw.VIA1_PAD + (tracks - 1) * TRACK_PITCH
-    strip_top = strip(max(channel_top + STRIP_GAP, upper.box.top + TAP_GAP))
+    strip_top = add_strip(max(channel_top + STRIP_GAP, upper.box.top + TAP_GAP))
     place("top", "upper", False, bottom=strip_top + TAP_GAP)
 
     # dummies in the device rows
     for key in LEVELS:
         for slot, placed in rows[key].units():
             if slot is None:
-                _bridge(top, placed, rows[key].flip)
+                bridge(top, placed, rows[key].flip)
 
     # channels
-    lower_heights, lower_xs = _channel(top, rows["lower"], "lower", upward=False)
-    upper_heights, upper_xs = _channel(top, rows["upper"], "upper", upward=True)
+    lower_heights, lower_xs = channel(top, rows["lower"], TRACKS["lower"], STRIPE_NETS["lower"], upward=False)
+    upper_heights, upper_xs = channel(top, rows["upper"], TRACKS["upper"], STRIPE_NETS["upper"], upward=True)
 
     # guard ring
     box = rows["bottom"].box
     for key in ("lower", "upper", "top"):
         box = box + rows[key].box
     riser_x = tech.snap(box.right + RISER_GAP + HALF_PAD)
-    x1 = tech.snap(-riser_x - HALF_PAD - CLEARANCE)
-    x2 = -x1
-    y1 = tech.snap(box.bottom - CLEARANCE)
-    y2 = tech.snap(box.top + CLEARANCE)
     kind = mirror.guard_rings[0][0]
-    outer = draw.tap_ring(top, kind, x1, y1, x2, y2)
+    ring, outer = guard_ring(top, kind, box, riser_x)
+    x1, y1, x2, y2 = ring
     ring_side_x = tech.snap(x2 + draw.RING_WIDTH / 2)
-    draw.label(top, "met1", "B", 0, tech.snap(y1 - draw.RING_WIDTH / 2))
 
     # dummy rows tied to the ring
     for placed in rows["bottom"].placed:
-        _bridge(top, placed, True, reach=tech.snap(y1 - OVERLAP))
+        bridge(top, placed, True, reach=tech.snap(y1 - OVERLAP))
     for placed in rows["top"].placed:
-        _bridge(top, placed, False, reach=tech.snap(y2 + OVERLAP))
+        bridge(top, placed, False, reach=tech.snap(y2 + OVERLAP))
 
     # tracks, risers and ring taps
-    for heights, xs in ((lower_heights, lower_xs), (upper_heights, upper_xs)):
-        for net, y in heights.items():
-            left, right = min(xs[net]), max(xs[net])
-            if net == "XA":
-                left = -riser_x
-            elif net == "XB":
-                right = riser_x
-            elif net == "B":
-                left, right = -ring_side_x, ring_side_x
-                draw.via1(top, left, y)
-                draw.via1(top, right, y)
-            _track(top, y, left, right)
-    for net, x in (("XA", -riser_x), ("XB", riser_x)):
-        low, high = lower_heights[net], upper_heights[net]
-        draw.via1(top, x, low)
-        draw.via1(top, x, high)
-        draw.rect(top, "met1", tech.snap(x - HALF_PAD), tech.snap(low - HALF_PAD), tech.snap(x + HALF_PAD),
-                  tech.snap(high + HALF_PAD))
+    risers = {"XA": -riser_x, "XB": riser_x}
+    lay_tracks(top, lower_heights, lower_xs, risers, ring_side_x)
+    lay_tracks(top, upper_heights, upper_xs, risers, ring_side_x)
+    for net, x in risers.items():
+        riser(top, x, lower_heights[net], upper_heights[net])
     for net in ("S", "XA", "XB"):
         draw.label(top, "met2", net, 0 if net == "S" else tech.snap(lower_xs[net][0]), lower_heights[net])
     for net in ("DA", "DB"):
         draw.label(top, "met2", net, tech.snap(upper_xs[net][0]), upper_heights[net])
 
     # gate plate over vias on the active pads
-    vias = []
-    for key in LEVELS:
-        for slot, placed in rows[key].units():
-            if slot is None:
-                continue
-            for pad in placed.gate_pads:
-                y = pad.top - HALF_PAD if rows[key].flip else pad.bottom + HALF_PAD
-                x = tech.snap(pad.center().x)
-                draw.via1(top, x, tech.snap(y))
-                vias.append((x, tech.snap(y)))
-    xs = [x for x, _ in vias]
-    ys = [y for _, y in vias]
-    draw.rect(top, "met2", tech.snap(min(xs) - HALF_PAD), tech.snap(min(ys) - HALF_PAD),
-              tech.snap(max(xs) + HALF_PAD), tech.snap(max(ys) + HALF_PAD))
-    draw.label(top, "met2", "G", 0, tech.snap((min(ys) + max(ys)) / 2))
+    gate_plate(top, [rows[key] for key in LEVELS])
 
     # tap strips across the ring, so that no diffusion lies far from a tap
-    for y in strips:
-        _strip(top, kind, x1, x2, y)
-
-    # implants over each row, without gaps between units
-    for row in rows.values():
-        for name in ("nsdm", "psdm", "lvtn"):
-            _cover(top, name, row.box)
+    strips_and_implants(top, kind, ring, strips, rows.values())
     if mirror.pmos:
         grow = R["difftap.10"]
         x1o, y1o, x2o, y2o = outer
