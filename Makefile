@@ -6,9 +6,10 @@ BULKDRIVE = $(PYTHON) -m bulkdrive.cli
 
 PAIRS = bulk_pair_s bulk_pair_m bulk_pair_l
 MIRRORS = ratio_mirror_s ratio_mirror_m ratio_mirror_l ratio_mirror_pmos_m
+CASCODES = cascode_s cascode_m cascode_l
 RCS = rc_comp_s rc_comp_m rc_comp_l
 RINGS = sub_ring_s sub_ring_m sub_ring_l well_ring_s well_ring_m well_ring_l
-CELLS = $(PAIRS) $(MIRRORS) $(RCS) $(RINGS)
+CELLS = $(PAIRS) $(MIRRORS) $(CASCODES) $(RCS) $(RINGS)
 BLOCKS = ota
 
 CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
@@ -50,6 +51,12 @@ $(MIRRORS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) 
 	$(BULKDRIVE) netlist $* -o $@
 
 $(MIRRORS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/ratio_mirror.py
+	$(BULKDRIVE) layout $* -o $@
+
+$(CASCODES:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/cascode.py
+	$(BULKDRIVE) netlist $* -o $@
+
+$(CASCODES:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/primitives/cascode.py bulkdrive/primitives/ratio_mirror.py
 	$(BULKDRIVE) layout $* -o $@
 
 $(RCS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/rc_comp.py

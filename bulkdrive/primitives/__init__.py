@@ -1,5 +1,6 @@
 from ..schematic import OTA_UNITS
 from .bulk_pair import BulkPair
+from .cascode import Cascode
 from .rc_comp import RcComp
 from .ratio_mirror import Counts, RatioMirror, Sides, Unit, counts_from_netlist
 from .rings import sub_ring, well_ring
@@ -29,10 +30,14 @@ def ota_mirrors(text, cell="ota"):
     return mirrors
 
 
+# The OTA's composite M3 over M7a, as 3 units of 11/1 over 14 units of 2/2.
+CASCODE_UNITS = (ota_unit("M7a"), ota_unit("M3"))
+CASCODE_COUNTS = (14, 3)
+
 # The m size of the pair is the first estimate of the OTA's input pair: 50 nA in each half,
 # W/L = 40. The s and l sizes hold the same W/L at the same current on a quarter and four
-# times the area. The ring cells follow the same steps around one device of W/L = 8, with
-# 4 um fingers.
+# times the area, and so do those of the mirror and the cascode. The ring cells follow the
+# same steps around one device of W/L = 8, with 4 um fingers.
 CELLS = {cell.name: cell for cell in (
     BulkPair("bulk_pair_s", w=20, l=0.5, nf=4, current=50e-9),
     BulkPair("bulk_pair_m", w=40, l=1, nf=8, current=50e-9),
@@ -41,6 +46,9 @@ CELLS = {cell.name: cell for cell in (
     RatioMirror("ratio_mirror_m", "nfet_01v8_lvt", *NMOS_UNITS, Counts(14, 11, 14, 11)),
     RatioMirror("ratio_mirror_l", "nfet_01v8_lvt", Unit(4, 4), Unit(22, 2), Counts(14, 11, 14, 11)),
     RatioMirror("ratio_mirror_pmos_m", "pfet_01v8_lvt", *PMOS_UNITS, Counts(2, 2, 4, 4)),
+    Cascode("cascode_s", "nfet_01v8_lvt", Unit(1, 1), Unit(5.5, 0.5), *CASCODE_COUNTS),
+    Cascode("cascode_m", "nfet_01v8_lvt", *CASCODE_UNITS, *CASCODE_COUNTS),
+    Cascode("cascode_l", "nfet_01v8_lvt", Unit(4, 4), Unit(22, 2), *CASCODE_COUNTS),
     RcComp("rc_comp_s", l=42.5, segments=5, w_capacitor=15, rows=1, columns=2),
     RcComp("rc_comp_m", l=170, segments=10, w_capacitor=30, rows=1, columns=2),
     RcComp("rc_comp_l", l=680, segments=20, w_capacitor=30, rows=2, columns=4),

@@ -64,6 +64,9 @@ is on the pending list `signoff/pending`, which `make check` prints at the end.
 | `ratio_mirror_m` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 2/2 under 14:11 units of 11/1 |
 | `ratio_mirror_l` | DA XA DB XB G S B | `nfet_01v8_lvt`, 14:11 units of 4/4 under 14:11 units of 22/2 |
 | `ratio_mirror_pmos_m` | DA XA DB XB G S B | `pfet_01v8_lvt`, 2:2 units of 9/2 under 4:4 units of 9/1 |
+| `cascode_s` | D G X S B | `nfet_01v8_lvt`, 3 units of 5.5/0.5 over 14 units of 1/1 |
+| `cascode_m` | D G X S B | `nfet_01v8_lvt`, 3 units of 11/1 over 14 units of 2/2 |
+| `cascode_l` | D G X S B | `nfet_01v8_lvt`, 3 units of 22/2 over 14 units of 4/4 |
 | `rc_comp_s` | A B VSS | `res_xhigh_po` W/L 0.35/42.5 as 5 bodies in series, two `cap_mim_m3_1` units of 15 x 15 |
 | `rc_comp_m` | A B VSS | `res_xhigh_po` W/L 0.35/170 as 10 bodies in series, two `cap_mim_m3_1` units of 30 x 30 |
 | `rc_comp_l` | A B VSS | `res_xhigh_po` W/L 0.35/680 as 20 bodies in series, eight `cap_mim_m3_1` units of 30 x 30 |
@@ -94,6 +97,16 @@ load, in one n-well tied to B, and `signoff/mirror-pmos.toml` signs it off apart
 the locked primitive list holds the NMOS sizes only. The OTA's own mirrors come from the
 same code, `bulkdrive.primitives.ota_mirrors`, which reads their four counts from the OTA's
 netlist and refuses a width that is not a whole number of units, naming the device.
+
+The stacked cascode is two devices on one gate G and bulk B, the upper from D to X and the
+lower from X to S. X is a port, because the OTA's input pair folds into it. The m size is the
+OTA's M3 over M7a, and s and l keep both W/L on a quarter and four times the area. Each unit
+is an instance of its own in the netlist, as in the OTA's schematic. The lower units lie in one
+row and the upper units in another, each with a dummy tied to B at either end, a tap strip
+between the rows, and a p+ ring on B around both. The cells are 32.9 x 13.4 um (s), 48.9 x
+19.9 um (m) and 80.9 x 32.9 um (l), implants included. `tests/test_cascode.py` compares the
+m size with the unit counts of M3 and M7a in a freshly written OTA netlist, so a change of the
+OTA shows there.
 
 The R-C cell is the OTA's compensation. Its resistor runs from A to the MIM's top plate, the
 bottom plate is B, and the resistor's body sits on the substrate inside a p+ ring on VSS.
