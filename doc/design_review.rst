@@ -269,12 +269,13 @@ exist yet, so we ran nothing for them. For case 3 we ran one study deck at tt an
      - The cascode composite brings its inner node out as a port. The ratioed mirror is
        built of composite units whose inner nodes are ports, so each device of M3 to M12
        belongs to exactly one cell.
-     - built for the mirror. ``ratio_mirror_*`` has ports DA XA DB XB G S B, and
+     - built. ``ratio_mirror_*`` has ports DA XA DB XB G S B, and
        ``bulkdrive.primitives.ota_mirrors`` puts M3, M5, M7a and M7b in mirror 7, M4, M6, M8a
        and M8b in mirror 8 and M9 to M12 in the load, one cell each
-       (``tests/test_ratio_mirror.py::test_ota_mirrors_from_the_drawn_schematic``). The
-       cascode cell is not built yet, and the case stays in the reason of
-       ``unbuilt:cascode``.
+       (``tests/test_ratio_mirror.py::test_ota_mirrors_from_the_drawn_schematic``).
+       ``cascode_*`` has ports D G X S B with X between the two devices
+       (``tests/test_cascode.py``), and passes DRC, LVS and extraction in ``signoff run
+       signoff/primitives.toml`` (``doc/reports/cascode-rc.md``).
    * - The rectifier passes charge back from the store, and one touch of 0.6 V passes
      - the harvesting node and its bench
      - Cross-coupled MOS switches conduct both ways, so once the store is near 0.6 V they
@@ -710,7 +711,7 @@ The review of the layout plan
 One reviewer who had no part in the plan read it with its Layout section and the two new
 primitives, the project's device code and the kit's Magic, netgen and model files, and ran
 small decks and extractions of its own. L1 and L2 change the drawn design before its layout,
-and the others wait for the R-C cell, the OTA layout and its faults.
+L3 and L4 are met in the R-C cell, and the others wait for the OTA layout and its faults.
 
 .. list-table::
    :header-rows: 1
@@ -769,16 +770,25 @@ and the others wait for the R-C cell, the OTA layout and its faults.
        ``tech.py`` has no met3, via3, met4 or capm.
      - Passives take their own path with their own layer checks, and ``tech.py`` gains the
        four layers with their rule names.
-     - DRC and LVS of ``rc_comp_{s,m,l}`` in ``signoff run signoff/primitives.toml``.
-     - no, waits for the R-C cell (``unbuilt:rc_comp``)
+     - DRC and LVS of ``rc_comp_{s,m,l}`` in ``signoff run signoff/primitives.toml``
+       (``doc/reports/cascode-rc.md``). ``tests/test_tech.py`` maps the netlist's name to the
+       ``_0p35`` generator, lists the widths the kit draws for any other, holds each size one
+       grid step past its generator's range and refuses ``nokit``.
+       ``tests/test_magic.py::test_cached_passive_with_wrong_layers_fails`` refuses a cached
+       resistor with diffusion or without poly and a cached MIM with poly or without capm.
+     - yes
    * - L4
      - medium
      - A snaked Rc of 10 x 17 um extracts as one device of l = 172.37 um, 1.4 % over the
        netlist and outside LVS's size tolerance.
      - Rc is drawn as straight segments joined on met1, which extract as a series chain that
        LVS reduces to L = 170.
-     - LVS of ``rc_comp_m`` and of ``ota``.
-     - no, waits for the R-C cell and the OTA layout
+     - LVS of ``rc_comp_m`` and of ``ota``. ``rc_comp_m`` extracts as ten bodies of
+       l = 17 that LVS matches to the netlist's one device of L = 170
+       (``doc/reports/cascode-rc.md``).
+       ``tests/test_rc_comp.py::test_drawn_bodies_add_up_to_the_netlist_length`` reads the
+       drawn bodies of each size from the layout.
+     - yes for ``rc_comp_{s,m,l}``. The OTA's LVS waits for its layout.
    * - L5
      - low
      - The layout table put M8a and M8b under M6 and M4, but M4 sits on M8a at p2 and M6 on
