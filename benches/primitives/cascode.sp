@@ -1,11 +1,12 @@
 * cascode composite: output resistance over that of its lower device alone at each size
 
-* Each composite sinks 17.7 nA at D, the current of the OTA's M3 at tt_27, which is what the
-* composite M3 over M7a passes to the OTA's output side. The three sizes have the same W/L in
-* each row, so the same current puts them at the same inversion level. D sits at 0.31 V, the
-* OTA's node x at tt_27. A second instance of each size with D tied to X leaves the upper row
-* without current, so it is the lower row alone at the same current and drain voltage.
-.param drain_current=17.7n drain_voltage=0.31
+* Each composite sinks 17.7 nA at D, the current of the OTA's M3 at tt_27, and 31.5 nA more
+* at X, where the OTA's input pair folds in, so that the lower row carries the 49.2 nA of M7a.
+* The three sizes have the same W/L in each row, so the same currents put them at the same
+* inversion level. D sits at 0.31 V, the OTA's node x at tt_27. A second instance of each size
+* with D tied to X leaves the upper row without current, so it is the lower row alone at the
+* same 49.2 nA and at the composite's drain voltage.
+.param drain_current=17.7n fold_current=31.5n drain_voltage=0.31
 
 vdrain drainref 0 {drain_voltage}
 
@@ -16,36 +17,42 @@ vdrain drainref 0 {drain_voltage}
 * makes v(D) the output resistance.
 xs drain_s gate_s inner_s 0 0 cascode_s
 idrain_s 0 drain_s dc {drain_current} ac 1
+ifold_s 0 inner_s dc {fold_current}
 bservo_s error_s 0 v = {0.3 + 0.3 * tanh(1000 * (v(drain_s) - v(drainref)) / 0.3)}
 lservo_s error_s gate_s 1e12
 cservo_s gate_s 0 1e5
 
 xlone_s lone_s lonegate_s lone_s 0 0 cascode_s
 idrain_lone_s 0 lone_s dc {drain_current} ac 1
+ifold_lone_s 0 lone_s dc {fold_current}
 bservo_lone_s error_lone_s 0 v = {0.3 + 0.3 * tanh(1000 * (v(lone_s) - v(drainref)) / 0.3)}
 lservo_lone_s error_lone_s lonegate_s 1e12
 cservo_lone_s lonegate_s 0 1e5
 
 xm drain_m gate_m inner_m 0 0 cascode_m
 idrain_m 0 drain_m dc {drain_current} ac 1
+ifold_m 0 inner_m dc {fold_current}
 bservo_m error_m 0 v = {0.3 + 0.3 * tanh(1000 * (v(drain_m) - v(drainref)) / 0.3)}
 lservo_m error_m gate_m 1e12
 cservo_m gate_m 0 1e5
 
 xlone_m lone_m lonegate_m lone_m 0 0 cascode_m
 idrain_lone_m 0 lone_m dc {drain_current} ac 1
+ifold_lone_m 0 lone_m dc {fold_current}
 bservo_lone_m error_lone_m 0 v = {0.3 + 0.3 * tanh(1000 * (v(lone_m) - v(drainref)) / 0.3)}
 lservo_lone_m error_lone_m lonegate_m 1e12
 cservo_lone_m lonegate_m 0 1e5
 
 xl drain_l gate_l inner_l 0 0 cascode_l
 idrain_l 0 drain_l dc {drain_current} ac 1
+ifold_l 0 inner_l dc {fold_current}
 bservo_l error_l 0 v = {0.3 + 0.3 * tanh(1000 * (v(drain_l) - v(drainref)) / 0.3)}
 lservo_l error_l gate_l 1e12
 cservo_l gate_l 0 1e5
 
 xlone_l lone_l lonegate_l lone_l 0 0 cascode_l
 idrain_lone_l 0 lone_l dc {drain_current} ac 1
+ifold_lone_l 0 lone_l dc {fold_current}
 bservo_lone_l error_lone_l 0 v = {0.3 + 0.3 * tanh(1000 * (v(lone_l) - v(drainref)) / 0.3)}
 lservo_lone_l error_lone_l lonegate_l 1e12
 cservo_lone_l lonegate_l 0 1e5
