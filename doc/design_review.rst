@@ -372,9 +372,9 @@ copies unchanged.
      - Each row has a minimum of minus its maximum in the locked limits. This tightens the
        rows and eases none.
      - ``signoff run signoff/primitives.toml`` through each primitive's bench.
-     - yes for ``pair_match`` and ``mirror_ratio``. The R-C bench is written, and
-       ``tests/test_primitive_benches.py`` holds ``rc_r`` and ``rc_c`` just inside and just
-       past both bounds on stand-ins. The two rows wait for the ``rc_comp`` cells.
+     - yes. ``tests/test_primitive_benches.py`` holds ``rc_r`` and ``rc_c`` just inside and
+       just past both bounds on stand-ins. On the extracted cells ``rc_r`` is met and
+       ``rc_c`` stands as a ``tool:`` row (``doc/reports/cascode-rc.md``).
    * - R23
      - high
      - The short form held ``cmrr_mc`` alone over mismatch, so CI never saw gain or phase

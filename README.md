@@ -23,18 +23,18 @@ Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `py
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
 sympy, jinja2, klayout, pytest) is served by PyPI, so nothing stands in for another.
 `.ci/run` is what CI runs: it checks the tools, makes `$HOME/.xschem`, and runs `make check`.
-On a clean clone at commit 83b58c9, with an empty HOME and held to two cores by `taskset -c
-0,1`, it took 232 s on 2026-12-25.
+On a clean clone at commit 6ffc4a7, with an empty HOME and held to two cores by `taskset -c
+0,1`, it took 266 s on 2026-12-25.
 
 | stage | time (s) |
 |---|---|
-| install | 12 |
-| test, 854 tests | 125 |
-| netlists, layout, check-layout | 14 |
-| loop-margin, 215 ngspice runs | 33 |
-| signoff-primitives | 17 |
-| signoff-mirror-pmos | 5 |
-| signoff-ota, 105 ngspice runs | 26 |
+| install | 13 |
+| test, 1023 tests | 150 |
+| netlists, layout, check-layout | 20 |
+| loop-margin, 215 ngspice runs | 32 |
+| signoff-primitives, 18 cells | 23 |
+| signoff-mirror-pmos | 4 |
+| signoff-ota, 105 ngspice runs | 24 |
 
 ## Tools
 
@@ -122,6 +122,15 @@ path through the device code (`Passive` in `bulkdrive.magic`). Each size is chec
 the generator's own defaults in the kit's Magic file, and each cached GDS against its own
 layers, poly with no diffusion for the resistor and the MIM plates with no poly for the
 capacitor.
+
+Each primitive has a bench in `benches/primitives/` that `signoff run
+signoff/primitives.toml` runs on the extracted cells at tt_27, ss_m20 and ff_85: the pair's
+imbalance, the mirror's ratio error, the cascode's output resistance over that of its lower
+row alone, and the R-C cell's R and C against the kit's own devices at the netlist's sizes.
+`doc/reports/cascode-rc.md` gives the figures of the last two with their hand checks. The R-C
+cell's C reads 4.2 to 5.7 % high there, all of it a capacitance that Magic's extraction counts
+between met4 and met3 through the MIM's own top plate, so `rc_c` stands as a `tool:` row in
+`signoff/pending`.
 
 The ring cells hold one device inside a closed tap ring, 0.5 um clear of it on every side,
 and the ring is the device's only body contact. In `sub_ring_*` a p+ ring on VSS ties the
