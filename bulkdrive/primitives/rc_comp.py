@@ -39,8 +39,8 @@ PLATE_GAP = 1.2
 @dataclass(frozen=True)
 class RcComp:
     """A res_xhigh_po from A to the MIM's top plate and the MIM's bottom plate on B, with the
-    resistor's body on VSS inside a p+ ring. The resistor is drawn as segments bodies of
-    l / segments each, and the capacitor as rows x columns units of w x w."""
+    resistor's body on VSS inside a p+ ring. The resistor is drawn as straight bodies of
+    l / segments each, and the capacitor as rows x columns units of w_capacitor square."""
 
     name: str
     l: float
@@ -132,10 +132,6 @@ def _resistor_heads(cell, name, segments):
     return pairs
 
 
-def _box(cell, name, box):
-    draw.rect(cell, name, tech.snap(box.left), tech.snap(box.bottom), tech.snap(box.right), tech.snap(box.top))
-
-
 def _stack(cell, x, y):
     """Vias from met1 up to met4, centred at (x, y), with pads of one size on every metal."""
     pad = tech.snap(max(draw.VIA1_PAD, R["via2.1a"] + 2 * R["via2.4a"], R["via3.1"] + 2 * R["via3.5"],
@@ -215,9 +211,8 @@ def _layout(cell_spec, device_gds):
         draw.rect(top, "met1", tech.snap(first.left), tech.snap(first.bottom), tech.snap(second.right),
                   tech.snap(first.top))
     last = cell_spec.segments - 1
-    free_last = placed[last][0] if last % 2 == 0 and last > 0 else placed[last][1]
-    if cell_spec.segments == 1:
-        free_last = placed[0][0]
+    joined = 1 if last == 0 else (last - 1) % 2
+    free_last = placed[last][1 - joined]
     free_first = placed[0][1]
     draw.label(top, "met1", "A", tech.snap(free_first.center().x), tech.snap(free_first.center().y))
 
