@@ -14,8 +14,21 @@ from . import draw, tech
 from .errors import BulkdriveError, CacheError, DeviceError, MagicError
 
 
+class Generated:
+    """A device drawn by one of the kit's Magic generators, named by its flavour and parameters."""
+
+    @property
+    def key(self):
+        text = json.dumps([self.flavour, sorted(self.parameters().items())])
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+    @property
+    def cell_name(self):
+        return f"dev_{self.key}"
+
+
 @dataclass(frozen=True)
-class Device:
+class Device(Generated):
     """One MOS device drawn by Magic's generator. w is the total width over nf fingers."""
 
     flavour: str
@@ -43,15 +56,6 @@ class Device:
         return values
 
     @property
-    def key(self):
-        text = json.dumps([self.flavour, sorted(self.parameters().items())])
-        return hashlib.sha256(text.encode()).hexdigest()[:16]
-
-    @property
-    def cell_name(self):
-        return f"dev_{self.key}"
-
-    @property
     def description(self):
         return f"{self.flavour} w={self.w:g} l={self.l:g} nf={self.nf} ({self.cell_name})"
 
@@ -72,7 +76,7 @@ PASSIVE_LAYERS = {
 
 
 @dataclass(frozen=True)
-class Passive:
+class Passive(Generated):
     """One resistor or MIM capacitor drawn by the kit's Magic generator, at the netlist's name
     and size. A resistor maps to the generator of its fixed width; nx draws nx bodies side by
     side, each of length l."""
@@ -84,8 +88,6 @@ class Passive:
 
     def __post_init__(self):
         object.__setattr__(self, "flavour", tech.full_name(self.flavour))
-        if self.kind == "resistor":
-            tech.resistor_generator(self.flavour, self.w)
         tech.check_passive_size(self.generator, self.w, self.l)
         for key, value in self.options:
             if key in ("w", "l", "m"):
@@ -120,15 +122,6 @@ class Passive:
         values = {"w": tech.snap(self.w), "l": tech.snap(self.l)}
         values.update(dict(self.options))
         return values
-
-    @property
-    def key(self):
-        text = json.dumps([self.flavour, sorted(self.parameters().items())])
-        return hashlib.sha256(text.encode()).hexdigest()[:16]
-
-    @property
-    def cell_name(self):
-        return f"dev_{self.key}"
 
     @property
     def description(self):

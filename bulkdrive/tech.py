@@ -269,13 +269,18 @@ def _read_defaults(tcl_file):
     return found
 
 
-def generator_defaults(generator, tcl_file=None):
-    """The defaults of one of the kit's Magic generators, as its _defaults procedure returns them."""
-    name = full_name(generator)
+def _generators(tcl_file=None):
+    """Every generator's defaults in the kit's Magic file, or in tcl_file if given."""
     path = Path(tcl_file) if tcl_file else pdk_root() / MAGIC_TCL.format(kit=pdk_root().name)
     if not path.is_file():
         raise KitError(f"Magic's device file not found: {path}")
-    table = _read_defaults(str(path))
+    return _read_defaults(str(path))
+
+
+def generator_defaults(generator, tcl_file=None):
+    """The defaults of one of the kit's Magic generators, as its _defaults procedure returns them."""
+    name = full_name(generator)
+    table = _generators(tcl_file)
     if name not in table:
         raise DeviceError(f"unknown device '{generator}': the kit has no Magic generator of that name")
     return table[name]
@@ -285,10 +290,7 @@ def resistor_generator(flavour, w, tcl_file=None):
     """The generator that draws a resistor of the netlist's name at width w, such as
     sky130_fd_pr__res_xhigh_po_0p35 for sky130_fd_pr__res_xhigh_po at W = 0.35."""
     name = full_name(flavour)
-    path = Path(tcl_file) if tcl_file else pdk_root() / MAGIC_TCL.format(kit=pdk_root().name)
-    if not path.is_file():
-        raise KitError(f"Magic's device file not found: {path}")
-    table = _read_defaults(str(path))
+    table = _generators(tcl_file)
     widths = {}
     for generator, values in table.items():
         match = re.fullmatch(re.escape(name) + r"_(\d+)p(\d+)", generator)

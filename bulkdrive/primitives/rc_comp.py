@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from .. import draw, tech
 from ..errors import BulkdriveError
 from ..magic import Passive
@@ -98,7 +100,7 @@ class RcComp:
 def _shapes(cell, name):
     """Merged shapes of one layer of a cell, as boxes in um, from left to right and bottom up."""
     layout = cell.layout()
-    region = draw.db.Region(cell.begin_shapes_rec(draw.layer(layout, name))).merged()
+    region = db.Region(cell.begin_shapes_rec(draw.layer(layout, name))).merged()
     boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
     return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
@@ -160,7 +162,7 @@ def _layout(cell_spec, device_gds):
         for column in range(cell_spec.columns):
             x = tech.snap(column * pitch_x - plate.left)
             y = tech.snap(row * pitch_y - plate.bottom)
-            top.insert(draw.db.CellInstArray(capacitor.cell_index(), draw.db.Trans(draw.dbu(x), draw.dbu(y))))
+            top.insert(db.CellInstArray(capacitor.cell_index(), db.Trans(draw.dbu(x), draw.dbu(y))))
             origins.append((row, x, y))
     array_left = 0.0
     array_right = tech.snap((cell_spec.columns - 1) * pitch_x + plate.width())
@@ -201,7 +203,7 @@ def _layout(cell_spec, device_gds):
     body = extent(resistor, "poly")
     x = tech.snap(stack_x - pad / 2 - RESISTOR_GAP - body.right)
     y = tech.snap(stack_y - pad / 2 - heads[0][0].bottom)
-    top.insert(draw.db.CellInstArray(resistor.cell_index(), draw.db.Trans(draw.dbu(x), draw.dbu(y))))
+    top.insert(db.CellInstArray(resistor.cell_index(), db.Trans(draw.dbu(x), draw.dbu(y))))
     placed = [(bottom.moved(x, y), head.moved(x, y)) for bottom, head in heads]
 
     # series joints on met1, alternating ends
