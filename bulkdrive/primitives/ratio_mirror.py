@@ -272,17 +272,27 @@ def bridge(cell, placed, flip, reach=None):
     draw.rect(cell, "met1", left, tech.snap(bottom), right, tech.snap(top))
 
 
-def channel(cell, row, tracks, stripe_nets, upward):
+def unit_nets(stripe_nets, slot, placed, dummy="B", mirrored=False):
+    """Nets of a unit's stripes, left to right: stripe_nets by its slot, a dummy's both on
+    dummy. In a mirrored row a unit right of the centre takes them in reverse order."""
+    nets = tuple(stripe_nets[slot]) if slot else (dummy, dummy)
+    if mirrored and placed.diff.center().x > 0:
+        nets = nets[::-1]
+    return nets
+
+
+def channel(cell, row, tracks, stripe_nets, upward, dummy="B", mirrored=False):
     """Met2 tracks beside a row, one a net from the row outward, each stripe carried by met1 to
     its net's track. stripe_nets gives the nets of a unit's stripes by its slot, and a dummy's
-    go to B. Returns each net's track height and the x of its vias."""
+    go to dummy; a mirrored row wires its right half as the mirror image of its left (see
+    unit_nets). Returns each net's track height and the x of its vias."""
     edge = row.placed[0].diff.top if upward else row.placed[0].diff.bottom
     sign = 1 if upward else -1
     heights = {net: tech.snap(edge + sign * (CHANNEL_EDGE + HALF_PAD + index * TRACK_PITCH))
                for index, net in enumerate(tracks)}
     xs = {net: [] for net in heights}
     for slot, placed in row.units():
-        nets = stripe_nets[slot] if slot else ("B", "B")
+        nets = unit_nets(stripe_nets, slot, placed, dummy, mirrored)
         if len(placed.stripes) != 2:
             raise BulkdriveError(f"{row.name} has {len(placed.stripes)} met1 stripes, expected two")
         for stripe, net in zip(placed.stripes, nets):
@@ -373,8 +383,9 @@ def riser(cell, x, low, high):
               tech.snap(high + HALF_PAD))
 
 
-def gate_plate(cell, rows):
-    """A met2 plate over vias on the gate pads of every unit that is no dummy, labelled G."""
+def gate_plate(cell, rows, net="G"):
+    """A met2 plate over vias on the gate pads of every unit that is no dummy, labelled with
+    the gate's net."""
     vias = []
     for row in rows:
         for slot, placed in row.units():
@@ -389,7 +400,7 @@ def gate_plate(cell, rows):
     ys = [y for _, y in vias]
     draw.rect(cell, "met2", tech.snap(min(xs) - HALF_PAD), tech.snap(min(ys) - HALF_PAD),
               tech.snap(max(xs) + HALF_PAD), tech.snap(max(ys) + HALF_PAD))
-    draw.label(cell, "met2", "G", 0, tech.snap((min(ys) + max(ys)) / 2))
+    draw.label(cell, "met2", net, 0, tech.snap((min(ys) + max(ys)) / 2))
 
 
 def strips_and_implants(cell, kind, ring, strips, rows):
