@@ -1,6 +1,9 @@
 import klayout.db as db
 
+from bulkdrive import draw
 from bulkdrive.checks.rings import Nets, read_top
+from bulkdrive.magic import build_devices
+from bulkdrive.primitives.bias_array import bias_array_from_netlist
 
 
 def stripes_by_row(path, name):
@@ -15,3 +18,11 @@ def stripes_by_row(path, name):
             net = nets.name_at("met1", polygon)
             found.setdefault((net, row), []).append(polygon.bbox().center().x * layout.dbu)
     return found
+
+
+def draw_bias_array(folder, netlist_text):
+    """The OTA's bias array, read from the netlist, drawn into folder as ota_bias.gds."""
+    array = bias_array_from_netlist(netlist_text)
+    path = folder / f"{array.name}.gds"
+    draw.write_gds(array.layout(build_devices(array.devices(), folder / "devices")), path)
+    return array, path
