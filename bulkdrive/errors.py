@@ -40,3 +40,7 @@ class AcceptanceError(BulkdriveError):
 
 class LoopError(BulkdriveError):
     pass
+
+
+class PictureError(BulkdriveError):
+    pass
