@@ -20,6 +20,8 @@ GENERATOR = "make acceptance (python -m bulkdrive.acceptance)"
 TEMPLATE = "acceptance.md.j2"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 VIEWS = ("schematic", "extracted")
+# values.csv names the extracted netlist "layout", as it does a cell's drawn figures.
+NETLISTS = {"schematic": "schematic", "extracted": "layout"}
 LAYOUT = "layout"
 STATISTICS = {"3sigma": 3}
 NO_VALUE = re.compile(r"\b(\d+) of (\d+) runs gave no value\b")
@@ -199,11 +201,11 @@ def read_values(path, specification, view):
             raise AcceptanceError(f"{where}: {text!r} is not a finite number")
         if unit != row.unit:
             raise AcceptanceError(f"{where}: unit {unit!r}, but row {name} is in {row.unit!r}")
-        if netlist not in (LAYOUT if row.cell else VIEWS):
+        if netlist not in ((LAYOUT,) if row.cell else tuple(NETLISTS.values())):
             raise AcceptanceError(f"{where}: netlist {netlist!r} does not suit row {name}")
         if place not in row.places(specification.typical):
             raise AcceptanceError(f"{where}: row {name} has no place {place!r}")
-        if netlist != view and not row.cell:
+        if netlist != NETLISTS[view] and not row.cell:
             continue
         values = found.setdefault(name, {}).setdefault(place, [])
         values.append(value)

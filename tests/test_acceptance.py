@@ -197,6 +197,30 @@ def test_a_layout_figure_is_read_at_its_cell(run):
         render(run)
 
 
+def test_extracted_values_are_read_under_the_word_layout(run):
+    # signoff writes "layout" in the netlist column of values from the extracted netlist.
+    edit_values(run, "gain,tt_27,70.0,dB,schematic", "gain,tt_27,71.0,dB,layout")
+    specification = acceptance.read_specification(CONFIG, ROOT)
+    extracted = acceptance.read_values(run / "spec/values.csv", specification, "extracted")
+    schematic = acceptance.read_values(run / "spec/values.csv", specification, "schematic")
+    assert extracted == {"gain": {"tt_27": [71.0]}}
+    assert schematic["gain"] == {"ss_m20": [65.0]}
+
+
+@pytest.mark.parametrize("netlist", ["extracted", "", "lay"])
+def test_a_netlist_word_that_signoff_does_not_write_fails(run, netlist):
+    edit_values(run, "gain,tt_27,70.0,dB,schematic", f"gain,tt_27,70.0,dB,{netlist}")
+    with pytest.raises(AcceptanceError, match=f"netlist '{netlist}' does not suit row gain"):
+        render(run)
+
+
+def test_a_layout_figure_without_its_netlist_word_fails(run):
+    with open(run / "spec/values.csv", "a") as stream:
+        stream.write("area,the bounding box of amp,105.3,um2,\n")
+    with pytest.raises(AcceptanceError, match="netlist '' does not suit row area"):
+        render(run)
+
+
 @pytest.mark.parametrize("value, text", [(452.46, "452.5"), (-600.0, "-600"), (70.0, "70"),
                                          (99894.7, "99890"), (0.00092336, "0.0009234"),
                                          (1.2e-5, "1.2e-05"), (2.5e6, "2.5e+06"), (0.0, "0")])
