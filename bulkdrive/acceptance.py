@@ -1,8 +1,11 @@
 import argparse
 import csv
+import datetime
+import hashlib
 import itertools
 import json
 import math
+import os
 import re
 import statistics
 import sys
@@ -77,6 +80,8 @@ class Specification:
     corners: tuple
     typical: str
     rows: tuple
+    cells: tuple = ()
+    benches: tuple = ()
 
 
 @dataclass
@@ -136,10 +141,11 @@ def combinations(at):
 
 def read_specification(config, root=Path(".")):
     root = Path(root)
-    corners, rows, cells, name = [], [], [], Path(config).stem
+    corners, rows, cells, benches, name = [], [], [], [], Path(config).stem
     for path, data in gather(config, root):
         name = data.get("name", name) if path == Path(config) else name
         cells += data.get("library", {}).get("cells", [])
+        benches += [bench.get("name") for bench in data.get("bench", [])]
         for corner in data.get("corner", []):
             if "name" not in corner or "process" not in corner:
                 raise AcceptanceError(f"{path}: a corner has no name or process")
@@ -169,7 +175,8 @@ def read_specification(config, root=Path(".")):
     rows = tuple(replace(row, corners=row.corners or tuple(names),
                          cell=row.figure.partition(".")[0] if row.figure.partition(".")[0] in cells else None)
                  for row in rows)
-    return Specification(name=name, corners=tuple(names), typical=typical, rows=rows)
+    return Specification(name=name, corners=tuple(names), typical=typical, rows=rows, cells=tuple(cells),
+                         benches=tuple(benches))
 
 
 def read_values(path, specification, view):
@@ -403,15 +410,17 @@ def statistic_table(found):
     return lines
 
 
+def templates():
+    return jinja2.Environment(loader=jinja2.PackageLoader("bulkdrive", "templates"), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
 def render(config, run, run_stamp, status, view="schematic", root=Path(".")):
     specification = read_specification(config, root)
     report = read_report(Path(run) / "report.json")
     values = read_values(Path(run) / "spec" / "values.csv", specification, view)
     found = results(specification, report, values, view)
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("bulkdrive", "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(TEMPLATE).render(
+    return templates().get_template(TEMPLATE).render(
         generator=GENERATOR, config=str(config), run=str(run), view=view,
         name=report["name"], version=report["version"], verdict=report["verdict"], status=status,
         date=run_stamp["date"], commit=run_stamp["commit"], corners=specification.corners,
@@ -422,6 +431,223 @@ def render(config, run, run_stamp, status, view="schematic", root=Path(".")):
         unmeasured=[{"name": result.row.name, "said": result.judgement.text.partition("; see ")[0]}
                     for result in found if result.missing],
         values=sum(len(values) for places in values.values() for values in places.values()))
+
+
+# two views of a layout
+
+COMPARE_GENERATOR = "make layout-report (python -m bulkdrive.acceptance compare)"
+COMPARE_TEMPLATE = "ota-layout.md.j2"
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+LAYOUT_CHECKS = ("drc", "lvs", "pex")
+VERDICTS = {"pass": "pass", "fail": "miss", "error": "error", "met": "pass", "missed": "miss", "measured": "no limit"}
+
+
+def run_view(report, specification):
+    """The netlist a signoff run judged. While the cell has no layout, signoff judges the
+    schematic and names each binding row's item ROW/schematic."""
+    names = {item["name"] for item in report["checks"]["spec"]["items"]}
+    binding = [row.name for row in specification.rows if not row.stretch and not row.cell]
+    if not binding:
+        raise AcceptanceError(f"{specification.name} has no binding row")
+    schematic = [name for name in binding if f"{name}/schematic" in names]
+    if not schematic:
+        return "extracted"
+    if len(schematic) == len(binding):
+        return "schematic"
+    raise AcceptanceError(f"report.json judges {', '.join(schematic)} on the schematic but "
+                          f"{', '.join(name for name in binding if name not in schematic)} on the layout")
+
+
+def split_cells(line):
+    cells = re.split(r"(?<!\\)\|", line.strip())
+    if len(cells) < 3 or cells[0] or cells[-1]:
+        return None
+    return [cell.strip().replace("\\|", "|") for cell in cells[1:-1]]
+
+
+def read_table(path, specification):
+    """signoff sim's verdict on each row, from spec/table.md, where rows go by their about text."""
+    rows = {}
+    for row in specification.rows:
+        if row.about in rows:
+            raise AcceptanceError(f"rows {rows[row.about].name} and {row.name} share the words {row.about!r}")
+        rows[row.about] = row
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise AcceptanceError(f"cannot read {path} ({error.strerror})")
+    if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEADER or split_cells(lines[1]) != ["---"] * len(TABLE_HEADER):
+        raise AcceptanceError(f"{path}: the first lines are not signoff's table header")
+    found = {}
+    for number, line in enumerate(lines[2:], start=3):
+        where = f"{path}:{number}"
+        cells = split_cells(line)
+        if cells is None or len(cells) != len(TABLE_HEADER):
+            raise AcceptanceError(f"{where}: not a line of {len(TABLE_HEADER)} cells")
+        row = rows.get(cells[0])
+        if row is None:
+            raise AcceptanceError(f"{where}: no row {cells[0]!r} in the specification")
+        if row.name in found:
+            raise AcceptanceError(f"{where}: row {row.name} again")
+        status = cells[-1]
+        stretch = status.endswith(" (stretch)")
+        if stretch != row.stretch:
+            raise AcceptanceError(f"{where}: row {row.name} is {'' if row.stretch else 'not '}a stretch row "
+                                  f"in the specification, but not so in the table")
+        found[row.name] = Judgement(status=status.removesuffix(" (stretch)"), text="")
+    return found
+
+
+def verdict(judged):
+    """signoff's pass or miss, in one word."""
+    status = judged.status.removeprefix("stretch, ")
+    word = VERDICTS.get(status.partition(" ")[0])
+    if word is None:
+        raise AcceptanceError(f"cannot read signoff's verdict {judged.status!r}")
+    return word + (", pending" if judged.pending else "")
+
+
+def complete(found, words):
+    """The results of the rows that benches measure, each with a value at every place."""
+    held = {}
+    for result in found:
+        if result.row.cell:
+            continue
+        if result.missing:
+            raise AcceptanceError(f"row {result.row.name}: {words} has no value at {', '.join(result.missing[:3])}"
+                                  f"{' and more' if len(result.missing) > 3 else ''}")
+        held[result.row.name] = result
+    return held
+
+
+def simulated(specification, folder):
+    """signoff sim's results on the schematic: values.csv and the verdicts of table.md."""
+    folder = Path(folder)
+    values = read_values(folder / "spec" / "values.csv", specification, "schematic")
+    judged = read_table(folder / "spec" / "table.md", specification)
+    found = []
+    for row in specification.rows:
+        if row.cell:
+            continue
+        if row.name not in judged:
+            raise AcceptanceError(f"{folder}/spec/table.md has no row {row.name}")
+        held = values.get(row.name, {})
+        missing = [place for place in row.places(specification.typical) if place not in held]
+        found.append(Result(row=row, judgement=judged[row.name], values=held, missing=missing))
+    return complete(found, f"the schematic run in {folder}")
+
+
+def shown(result):
+    """The worst place and value, or the greatest for a row without a limit."""
+    worst = result.worst()
+    if worst:
+        return worst
+    places = [(place, value) for place, found in result.values.items() for value in found]
+    return max(places, key=lambda pair: pair[1])
+
+
+def side_by_side(schematic, extracted):
+    row = schematic.row
+    every = [value for result in (schematic, extracted) for found in result.values.values() for value in found]
+    factor, unit = scale(every + [bound for bound in (row.minimum, row.maximum) if bound], row.unit)
+    line = {"name": row.name, "stretch": row.stretch, "unit": unit, "limit": limit_text(row, factor)}
+    picked = {}
+    for view, result in (("schematic", schematic), ("extracted", extracted)):
+        place, value = picked[view] = shown(result)
+        margin = row.margin(value)
+        line[view] = {"value": number(value, factor), "where": place,
+                      "margin": "" if margin is None else number(margin, factor), "verdict": verdict(result.judgement)}
+    line["difference"] = number(picked["extracted"][1] - picked["schematic"][1], factor)
+    return line
+
+
+def layout_checks(report, cell, laid_out):
+    found = []
+    for name in LAYOUT_CHECKS:
+        check = report["checks"].get(name)
+        if (not isinstance(check, dict) or not isinstance(check.get("status"), str)
+                or not isinstance(check.get("items"), list) or not isinstance(check.get("notes"), list)):
+            raise AcceptanceError(f"report.json has no {name} check with a status, items and notes")
+        for item in check["items"]:
+            if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
+                raise AcceptanceError(f"report.json: a {name} item lacks a name, status or text")
+        items = [item for item in check["items"] if item["name"].partition("/")[0] == cell]
+        if laid_out and not items:
+            raise AcceptanceError(f"report.json: the {name} check has no item for {cell}")
+        found.append({"name": name, "status": check["status"], "items": items, "notes": check["notes"]})
+    return found
+
+
+def check_inputs(report, root):
+    """The run's inputs must be the files the tree holds now, or the report would name the
+    wrong commit for it."""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict):
+        raise AcceptanceError("report.json has no section 'inputs'")
+    changed = []
+    for name, digest in inputs.items():
+        try:
+            data = (Path(root) / name).read_bytes()
+        except OSError:
+            changed.append(f"{name} (gone)")
+            continue
+        if hashlib.sha256(data).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise AcceptanceError(f"the run was made from other files than the tree holds now: {', '.join(changed)}")
+
+
+def file_time(path):
+    moment = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return moment.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def compare(config, extracted, schematic, run_stamp, picture, output, cell=None, root=Path(".")):
+    """The layout report: the extracted run of a configuration beside a signoff sim of its schematic."""
+    specification = read_specification(config, root)
+    if cell is None:
+        if len(specification.cells) != 1:
+            raise AcceptanceError(f"{config} lists {len(specification.cells)} cells; name one")
+        cell = specification.cells[0]
+    elif cell not in specification.cells:
+        raise AcceptanceError(f"{config} has no cell {cell}")
+    report_path = Path(extracted) / "report.json"
+    report = read_report(report_path)
+    check_inputs(report, root)
+    view = run_view(report, specification)
+    laid_out = view == "extracted"
+    values = read_values(Path(extracted) / "spec" / "values.csv", specification, view)
+    found = results(specification, report, values, view)
+    on_layout = complete(found, f"the run in {extracted}")
+    on_schematic = simulated(specification, schematic)
+
+    figures = report.get("figures")
+    area = figures.get(f"{cell}.area_um2") if isinstance(figures, dict) else None
+    if laid_out and not isinstance(area, (int, float)):
+        raise AcceptanceError(f"report.json has no figure {cell}.area_um2")
+    area_rows = [result for result in found if result.row.cell == cell and result.row.figure == f"{cell}.area_um2"]
+
+    picture = Path(picture)
+    if not picture.is_file():
+        raise AcceptanceError(f"no picture at {picture}")
+    link = os.path.relpath(picture, Path(output).parent)
+
+    lines = [(result.row.sampled, side_by_side(on_schematic[name], result)) for name, result in on_layout.items()]
+    used = {row.figure.partition(".")[0] for row in specification.rows if not row.cell}
+    benches = [bench for bench in specification.benches if bench in used]
+    return templates().get_template(COMPARE_TEMPLATE).render(
+        generator=COMPARE_GENERATOR, config=str(config), name=specification.name, cell=cell,
+        commit=run_stamp["commit"], date=run_stamp["date"],
+        extracted=str(extracted), written=file_time(report_path), version=report["version"],
+        verdict=report["verdict"], laid_out=laid_out, schematic=str(schematic), benches=benches,
+        picture=link, area=f"{area:.1f}" if laid_out else "",
+        area_rows=[{"name": result.row.name, "stretch": result.row.stretch, "limit": limit_text(result.row, 1.0),
+                    "unit": result.row.unit, "status": result.judgement.status.removeprefix("stretch, "),
+                    "text": result.judgement.text} for result in area_rows],
+        checks=layout_checks(report, cell, laid_out),
+        corners=[line for sampled, line in lines if not sampled],
+        samples=[line for sampled, line in lines if sampled],
+        typical=specification.typical, count=len(specification.corners))
 
 
 def read_stamp(path):
@@ -446,11 +672,24 @@ def main(argv=None):
     rendering.add_argument("--status", required=True, type=int, help="signoff's exit status")
     rendering.add_argument("--view", default="schematic", choices=VIEWS)
     rendering.add_argument("-o", "--output", required=True)
+    comparing = commands.add_parser("compare", help="render the layout report from an extracted run and a schematic run")
+    comparing.add_argument("--config", required=True)
+    comparing.add_argument("--extracted", required=True, help="the output folder of signoff run")
+    comparing.add_argument("--schematic", required=True, help="the output folder of signoff sim --schematic")
+    comparing.add_argument("--stamp", required=True)
+    comparing.add_argument("--picture", help="the layout's PNG (default: the report's name with .png)")
+    comparing.add_argument("--cell", help="the cell (default: the configuration's one cell)")
+    comparing.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
         if args.command == "stamp":
             date, commit = stamp(args.report)
             write_atomic(args.output, json.dumps({"date": date, "commit": commit}) + "\n")
+        elif args.command == "compare":
+            picture = args.picture or Path(args.output).with_suffix(".png")
+            text = compare(args.config, args.extracted, args.schematic, read_stamp(args.stamp), picture,
+                           args.output, args.cell)
+            write_atomic(args.output, text)
         else:
             text = render(args.config, args.run, read_stamp(args.stamp), args.status, args.view)
             write_atomic(args.output, text)
