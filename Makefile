@@ -145,5 +145,26 @@ crossings: $(INSTALLED) build/netlist/ota.spice
 	  -j $(JOBS) --out build/signoff/ota-crossings > build/crossings/sim.log 2>&1; status=$$?; \
 	  cat build/crossings/sim.log; echo "signoff sim exit status $$status"; test $$status -le 1
 
+# The layout report sets the CI run of the OTA, build/signoff/ota, beside the same rows on the
+# schematic. signoff sim takes the benches by name, and one call runs them all. It exits 1 on
+# any miss, so only a higher status fails the target.
+LAYOUT_BUILD = build/layout-report
+LAYOUT_REPORT = doc/reports/ota-layout.md
+LAYOUT_PICTURE = doc/reports/ota-layout.png
+OTA_BENCHES = op ac cmrr psrr noise slew offset ibulk
+.PHONY: layout-report
+
+layout-report: $(INSTALLED) build/netlist/ota.spice
+	@test -f build/signoff/ota/report.json || { echo "make layout-report: no run in build/signoff/ota, make signoff-ota first"; exit 1; }
+	@mkdir -p $(LAYOUT_BUILD)
+	$(PYTHON) -m bulkdrive.acceptance stamp $(LAYOUT_BUILD)/stamp.json --report $(LAYOUT_REPORT) --report $(LAYOUT_PICTURE)
+	$(PYTHON) -m bulkdrive.picture build/gds/ota.gds $(LAYOUT_PICTURE)
+	@signoff sim signoff/ota.toml $(OTA_BENCHES) --schematic -j $(JOBS) --out $(LAYOUT_BUILD)/schematic \
+	  > $(LAYOUT_BUILD)/sim.log 2>&1; status=$$?; \
+	  echo "signoff sim exit status $$status, log in $(LAYOUT_BUILD)/sim.log"; test $$status -le 1
+	$(PYTHON) -m bulkdrive.acceptance compare --config signoff/ota.toml --extracted build/signoff/ota \
+	  --schematic $(LAYOUT_BUILD)/schematic --stamp $(LAYOUT_BUILD)/stamp.json --picture $(LAYOUT_PICTURE) \
+	  -o $(LAYOUT_REPORT)
+
 clean:
 	rm -rf build

@@ -222,7 +222,7 @@ earlier 11:9 because one of its 200 samples, sample 24, reaches 0.902, and 14:11
 gain of the candidates that hold the margin ([doc/study/lower-rows.md](doc/study/lower-rows.md),
 `make lower-rows` at commit ffa3d21, and `doc/study/sizing.md`).
 
-Two more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
+Three more targets run outside `make check`, over all of the machine's cores (`JOBS=N` sets
 fewer). The three OTA configurations share their benches and netlist through
 `signoff/ota.benches.toml`.
 
@@ -230,6 +230,7 @@ fewer). The three OTA configurations share their benches and netlist through
 |---|---|
 | `make acceptance` | `signoff run signoff/ota-full.toml` in the background, at 15 corners and over 40 mismatch samples, with its log in `build/acceptance/ota-full.log`. When the run ends, `python -m bulkdrive.acceptance` renders `doc/reports/acceptance-schematic.md` from signoff's `report.json` and `spec/values.csv` |
 | `make crossings` | the op and ac benches through `signoff sim signoff/ota-crossings.toml` at the corners where the resistor and MIM corners move apart from the devices, and fast and hot at 0.57 V, reported in `doc/reports/crossings.md` |
+| `make layout-report` | once the OTA has a layout and `make signoff-ota` has run, every bench of `signoff/ota.toml` through `signoff sim --schematic` in `build/layout-report/schematic`, a picture of `build/gds/ota.gds` by `python -m bulkdrive.picture` into `doc/reports/ota-layout.png`, and `doc/reports/ota-layout.md` from both runs: area, DRC, LVS and extraction of `ota`, and each row's worst value on the schematic and the extracted netlist side by side |
 
 ## OTA study
 
