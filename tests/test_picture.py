@@ -105,6 +105,16 @@ def test_garbled_layer_file_fails(gds, tmp_path, monkeypatch, text, words):
         picture.draw(gds, tmp_path / "amp.png")
 
 
+def test_too_small_a_width_fails(gds, tmp_path):
+    with pytest.raises(PictureError, match="a width of 99 pixels is too small"):
+        picture.draw(gds, tmp_path / "amp.png", width=99)
+
+
+def test_command_names_the_picture(gds, tmp_path, capsys):
+    assert picture.main([str(gds), str(tmp_path / "amp.png"), "--width", "200"]) == 0
+    assert capsys.readouterr().out.startswith(f"{tmp_path / 'amp.png'}: amp, 200 by 120 pixels, ")
+
+
 def test_command_reports_an_error(tmp_path, capsys):
     assert picture.main([str(tmp_path / "none.gds"), str(tmp_path / "amp.png")]) == 1
     assert "bulkdrive.picture: error: no GDS at" in capsys.readouterr().err
