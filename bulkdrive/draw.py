@@ -11,6 +11,12 @@ R = tech.RULES
 # A tap ring just wide enough for one row of contacts with the tap's enclosure on both sides.
 RING_WIDTH = R["licon.1"] + 2 * R["licon.7"]
 
+# Tap rings and strips take a contact every few um, not a full row. Magic's RC extraction makes
+# every contact on a net that ties many devices a node of its own, and full rows gave the OTA's
+# supplies tens of thousands of resistors. At tens of nanoamps and 0.6 V the taps' own
+# resistance is of no account.
+TAP_CONTACT_SPACE = 10.0
+
 # Via pads take the two-edge enclosure on all four sides, so any pair of adjacent edges holds.
 VIA1_PAD = R["via.1a"] + 2 * max(R["via.5a"], R["m2.5"])
 
@@ -112,8 +118,8 @@ def tap_ring(cell, kind, x1, y1, x2, y2):
         else:
             # Side contacts keep their spacing from the rows of the top and bottom sides.
             box = (a + inset, b + clear, c - inset, d - clear)
-        cut_row(cell, "licon", *box, R["licon.1"], R["licon.2"])
-        cut_row(cell, "mcon", *box, R["ct.1"], R["ct.2"])
+        cut_row(cell, "licon", *box, R["licon.1"], TAP_CONTACT_SPACE)
+        cut_row(cell, "mcon", *box, R["ct.1"], TAP_CONTACT_SPACE)
     return (x1 - width, y1 - width, x2 + width, y2 + width)
 
 

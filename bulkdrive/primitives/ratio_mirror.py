@@ -336,7 +336,7 @@ def strip(cell, kind, x1, x2, y):
     draw.rect(cell, "li", left, y, right, top)
     inset = R["licon.7"]
     draw.cut_row(cell, "licon", tech.snap(x1 + inset), tech.snap(y + inset), tech.snap(x2 - inset),
-                 tech.snap(top - inset), R["licon.1"], R["licon.2"])
+                 tech.snap(top - inset), R["licon.1"], draw.TAP_CONTACT_SPACE)
 
 
 def unit_cells(layout, primitive, device_gds):
