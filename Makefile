@@ -14,7 +14,7 @@ BLOCKS = ota
 
 CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
 .PHONY: all check test netlists layout check-layout loop-margin signoff signoff-primitives signoff-mirror-pmos signoff-ota pending clean
@@ -74,8 +74,13 @@ $(RINGS:%=build/gds/%.gds): build/gds/%.gds: $(INSTALLED) $(CORE) bulkdrive/prim
 build/netlist/ota.spice: $(INSTALLED) $(CORE) blocks/ota/ota.sch
 	$(BULKDRIVE) netlist ota -o $@
 
-check-layout: $(LAYOUTS)
-	$(PYTHON) -m bulkdrive.checks.rings $(CELLS)
+# The OTA's layout reads every size and unit count from its netlist.
+build/gds/ota.gds: $(INSTALLED) $(CORE) $(wildcard bulkdrive/primitives/*.py) build/netlist/ota.spice
+	$(BULKDRIVE) layout ota --netlist build/netlist/ota.spice -o $@
+
+check-layout: $(LAYOUTS) build/netlist/ota.spice
+	$(PYTHON) -m bulkdrive.checks.rings $(CELLS) $(BLOCKS)
+	$(PYTHON) -m bulkdrive.checks.centroid --gds build/gds/ota.gds --netlist build/netlist/ota.spice --cell ota
 
 # The locked rows sample mismatch at tt_27 alone, so the margin of the cross-coupled
 # mirrors' loop is held here at the 15 corners and over 200 samples at its peak corner, sf_85.
@@ -91,8 +96,8 @@ signoff-primitives: netlists layout
 signoff-mirror-pmos: build/netlist/ratio_mirror_pmos_m.spice build/gds/ratio_mirror_pmos_m.gds
 	signoff run signoff/mirror-pmos.toml
 
-# The OTA has no layout yet, so signoff judges its schematic netlist.
-signoff-ota: build/netlist/ota.spice
+# signoff judges the OTA after Magic's RC extraction of its layout, never its schematic.
+signoff-ota: build/netlist/ota.spice build/gds/ota.gds
 	signoff run signoff/ota.toml
 
 pending:

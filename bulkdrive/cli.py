@@ -8,14 +8,28 @@ from . import draw, schematic
 from .errors import BulkdriveError
 from .magic import build_devices
 from .netlist import write_atomic
+from .ota_layout import OtaLayout
 from .primitives import CELLS
+
+# Blocks whose layout follows their schematic's netlist.
+LAYOUTS = {"ota": OtaLayout}
 
 
 def names():
     return sorted([*CELLS, *schematic.BLOCKS])
 
 
-def find_cell(name):
+def read_block_netlist(name, netlist):
+    path = Path(netlist or f"build/netlist/{name}.spice")
+    if not path.is_file():
+        raise BulkdriveError(f"the layout of {name} is drawn from its netlist, and {path} does not exist; "
+                             f"write it first with 'bulkdrive netlist {name}'")
+    return path.read_text()
+
+
+def find_cell(name, netlist=None):
+    if name in LAYOUTS:
+        return LAYOUTS[name](read_block_netlist(name, netlist))
     if name in schematic.BLOCKS:
         raise BulkdriveError(f"'{name}' is drawn in xschem and has no layout yet")
     if name not in CELLS:
@@ -31,8 +45,8 @@ def write_netlist(name, output):
     write_atomic(output, cell.subckt().text())
 
 
-def write_layout(name, output, cache, magic="magic"):
-    cell = find_cell(name)
+def write_layout(name, output, cache, magic="magic", netlist=None):
+    cell = find_cell(name, netlist)
     paths = build_devices(cell.devices(), cache, magic)
     layout = cell.layout(paths)
     output = Path(output)
@@ -59,6 +73,8 @@ def main(argv=None):
     layout.add_argument("-o", "--output")
     layout.add_argument("--cache", default="build/devices")
     layout.add_argument("--magic", default="magic")
+    layout.add_argument("--netlist", help="the block's netlist, whose sizes and unit counts it draws "
+                                          "(default build/netlist/BLOCK.spice)")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -66,7 +82,8 @@ def main(argv=None):
         elif args.command == "netlist":
             write_netlist(args.cell, args.output or f"build/netlist/{args.cell}.spice")
         elif args.command == "layout":
-            write_layout(args.cell, args.output or f"build/gds/{args.cell}.gds", args.cache, args.magic)
+            write_layout(args.cell, args.output or f"build/gds/{args.cell}.gds", args.cache, args.magic,
+                         args.netlist)
     except BulkdriveError as error:
         print(f"bulkdrive: error: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,3 @@
-"""The common-centroid check of the OTA's bias array, read from the drawn GDS.
-
-The bias units are the gates on the array's gate net, each named by its drain, and the
-dummies are the gates of their row with every terminal on the supply. judge() holds the
-placement to a common centroid: every device's unit centroid within half a pitch of the
-array's centre, a dummy at either end and every slot one pitch from the next.
-"""
 import argparse
 import math
 import sys

@@ -8,7 +8,11 @@ import klayout.db as db
 
 from .. import draw, tech
 from ..errors import BulkdriveError
+from ..ota_layout import OtaLayout
 from ..primitives import CELLS
+
+# Library cells and the blocks drawn from them, by the name of their GDS.
+CHECKED = {**CELLS, "ota": OtaLayout}
 
 WELL_SPACING_RULE = "nwell.2a"
 
@@ -292,7 +296,7 @@ def judge(report):
     return problems
 
 
-def check_cells(names, gds_folder="build/gds", cells=CELLS):
+def check_cells(names, gds_folder="build/gds", cells=CHECKED):
     """The report of each named library cell, from its GDS in the folder."""
     reports = []
     for name in names:

@@ -98,10 +98,8 @@ class BiasArray:
     """Units of one size on one gate, in one common-centroid row with a dummy at either end, over
     a channel of met2 tracks, inside an n+ ring on the supply in one n-well. Each branch is a
     device of a number of units with a drain of its own, its source and body on the supply, and
-    one branch is the diode, whose drain is the gate.
-
-    The branches are (device, drain net, unit count) in the order of the ports; the field is not
-    called devices, because devices() gives the unit devices to draw, as in every primitive."""
+    one branch is the diode, whose drain is the gate. The branches are (device, drain net, unit
+    count) in the order of the ports."""
 
     name: str
     flavour: str
