@@ -1,6 +1,8 @@
 * OTA input (bulk) current over the input common mode, OUT held at VDD/2
 .param vicm={vdd/2}
-.param vicm_step=0.01
+* The largest current lies at a rail, so seven steps find it: on the schematic they give the
+* same figures as sixty. The extracted netlist needs gmin stepping at every point of the sweep.
+.param vicm_step=0.1
 
 vsupply vdd 0 {vdd}
 ibias ibias 0 dc 35n
