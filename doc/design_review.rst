@@ -65,8 +65,11 @@ the last column says which step of the plan's order of work, or which part, it w
        names signoff's exit status.
      - yes for the schematic before the layout. ``make acceptance`` at commit baae2e2 ran
        ``signoff run signoff/ota-full.toml``, exit status 0 with every miss an ``ota-full:``
-       row. No project code judges a figure. ``signoff sim --schematic`` and the
-       ``schematic:`` rows wait for the layout (step 6).
+       row. No project code judges a figure. Since the layout, ``make layout-report`` runs
+       ``signoff sim --schematic`` on the short form and sets it beside the extracted run in
+       ``doc/reports/ota-layout.md``, with the pass or miss of each view as signoff gives it.
+       The full table's schematic half and its ``schematic:`` rows wait for the extracted
+       acceptance.
    * - R5
      - high
      - The ratio mirror could draw only 2:1 or 3:1, so neither the OTA's 2.4 ratio nor the
@@ -81,7 +84,8 @@ the last column says which step of the plan's order of work, or which part, it w
        Later, the ``m7b_double`` fault run.
      - yes for the counts, now 14:11 after the loop's margin of L1 and 14:22 with M7b
        doubled, read from the units of the netlist, and for the mirror bench in ``signoff
-       run signoff/primitives.toml``. The fault waits for the OTA layout (step 11). A scratch
+       run signoff/primitives.toml``. The fault waits for its entry
+       (``unbuilt:fault_m7b_double``). A scratch
        configuration under ``build/``, not committed, drew the doubled mirror 7 at 14:22
        clean in DRC, LVS and extraction.
    * - R6
@@ -333,8 +337,9 @@ copies unchanged.
      - ``parasitics = "rc"`` in ``[library]`` of both OTA locks. An included file cannot be
        overridden, so no project configuration can set it back.
      - ``signoff validate`` of both OTA locks, and ``signoff lock``, which CI runs inside
-       every ``signoff run``. The pex log of the OTA run will show the RC extraction.
-     - yes for the lock. The OTA run waits for the OTA layout.
+       every ``signoff run``. The pex log of ``signoff run signoff/ota.toml`` in ``make
+       check`` shows Magic's RC extraction of ``ota``, on which every OTA row is judged.
+     - yes
    * - R20
      - medium
      - The device cache key held the flavour and the parameters only. After a kit or Magic
@@ -398,7 +403,7 @@ copies unchanged.
        and maps mirror 7 to 11:18 under 3:3 with mirror 8 unchanged.
        ``test_upper_row_changes_alone`` moves M5 alone, and the refusals name the device.
        Later, the ``m7b_double`` fault run.
-     - yes for the unit tests. The fault run waits for the OTA layout (step 11).
+     - yes for the unit tests. The fault run waits for its entry (``unbuilt:fault_m7b_double``).
    * - R25
      - high
      - The DC loop moved INN alone, so a sample with more than 20 mV of offset put the
@@ -713,7 +718,8 @@ The review of the layout plan
 One reviewer who had no part in the plan read it with its Layout section and the two new
 primitives, the project's device code and the kit's Magic, netgen and model files, and ran
 small decks and extractions of its own. L1 and L2 change the drawn design before its layout,
-L3 and L4 are met in the R-C cell, and the others wait for the OTA layout and its faults.
+L3 and L4 are met in the R-C cell and the OTA, L5 in the OTA's layout, and L6 waits for the
+OTA's faults.
 
 .. list-table::
    :header-rows: 1
@@ -746,7 +752,8 @@ L3 and L4 are met in the R-C cell, and the others wait for the OTA layout and it
        extracted netlist in the acceptance.
      - yes on the schematic. 14:11 peaks at 0.835 (sample 74), with the mean plus three
        standard deviations at 0.842 and the mean 9.3 standard deviations below 1. 11:9
-       misses with sample 24 at 0.902. The extracted netlist waits for the OTA layout.
+       misses with sample 24 at 0.902. The loop figure on the extracted netlist waits for the
+       extracted acceptance.
    * - L2
      - medium
      - The kit scales each instance's corner shift of vth0 with its total width, and Magic
@@ -759,11 +766,14 @@ L3 and L4 are met in the R-C cell, and the others wait for the OTA layout and it
        not its units (``test_a_device_that_is_not_its_units_is_refused``,
        ``test_a_schematic_with_fingers_in_place_of_units_fails``). The schematic acceptance
        made again on the unit form, ``make acceptance`` at commit cd6d85a
-       (``doc/reports/acceptance-schematic.md``). Later, the row-by-row comparison of both
-       views.
-     - yes for the schematic. On 11:9 the unit form moved the loop gain at sf_85 from 0.818
-       to 0.803 and the gain at sf_m20 from 75.5 to 74.6 dB (``doc/study/sizing.md``). The
-       comparison of both views waits for the OTA layout.
+       (``doc/reports/acceptance-schematic.md``). The OTA's LVS in ``signoff run
+       signoff/ota.toml``, a stage of ``make check``, matches the layout's units to that
+       netlist, and ``make layout-report`` (``doc/reports/ota-layout.md``) sets each row of
+       the short form on the schematic beside the extracted netlist.
+     - yes for the schematic and for the short form on both views. On 11:9 the unit form
+       moved the loop gain at sf_85 from 0.818 to 0.803 and the gain at sf_m20 from 75.5 to
+       74.6 dB (``doc/study/sizing.md``). The full table on both views waits for the
+       extracted acceptance (``unbuilt:ota_acceptance``).
    * - L3
      - medium
      - The device path cannot draw either passive. Magic has no generator for
@@ -787,18 +797,21 @@ L3 and L4 are met in the R-C cell, and the others wait for the OTA layout and it
        LVS reduces to L = 170.
      - LVS of ``rc_comp_m`` and of ``ota``. ``rc_comp_m`` extracts as ten bodies of
        l = 17 that LVS matches to the netlist's one device of L = 170
-       (``doc/reports/cascode-rc.md``).
+       (``doc/reports/cascode-rc.md``), and so does Rc in the OTA, whose LVS runs in
+       ``signoff run signoff/ota.toml`` in ``make check`` (``doc/reports/ota-layout.md``).
        ``tests/test_rc_comp.py::test_drawn_bodies_add_up_to_the_netlist_length`` reads the
        drawn bodies of each size from the layout.
-     - yes for ``rc_comp_{s,m,l}``. The OTA's LVS waits for its layout.
+     - yes
    * - L5
      - low
      - The layout table put M8a and M8b under M6 and M4, but M4 sits on M8a at p2 and M6 on
        M8b at p1, so mirror 8 built that way would short p1 to p2.
      - M8a and M8b lie under M4 and M6.
-     - LVS of ``ota``. The mirror code already pairs M8a with M4 and M8b with M6
-       (``OTA_MIRRORS`` in ``bulkdrive.primitives``).
-     - no, waits for the OTA layout
+     - LVS of ``ota`` in ``signoff run signoff/ota.toml``, a stage of ``make check``
+       (``doc/reports/ota-layout.md``). The mirror code pairs M8a with M4 and M8b with M6
+       (``OTA_MIRRORS`` in ``bulkdrive.primitives``), and the OTA's layout draws mirror 8 from
+       it as the mirror image of mirror 7, with XA on p2 and XB on p1.
+     - yes
    * - L6
      - medium
      - With Cc disconnected its floating plate has no DC path, so the faulted operating point

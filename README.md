@@ -171,16 +171,29 @@ kit or Magic update draws every device again. `make clean` removes all of `build
 ## OTA
 
 The OTA is drawn as an xschem schematic, `blocks/ota/ota.sch`, which
-`blocks/ota/schematic.py` types out with the devices and sizes of the study. It has no
-layout yet, but every MOS device is already written as the units its layout will draw, one
-instance per finger at nf = 1 (M7a[13:0] in xschem, `XM7a_13_` to `XM7a_0_` in the netlist),
+`blocks/ota/schematic.py` types out with the devices and sizes of the study. Every MOS device
+is written as the units its layout draws, one instance per finger at nf = 1 (M7a[13:0] in xschem, `XM7a_13_` to `XM7a_0_` in the netlist),
 because Magic extracts one device per finger and the kit's corner shift of the threshold
 depends on each instance's width. Each device's unit is in `OTA_UNITS` of
 `bulkdrive.schematic`. `make netlists` writes `build/netlist/ota.spice` through `bulkdrive
 netlist ota`, which runs xschem and refuses a netlist whose ports are not `INP INN OUT IBIAS
-VDD VSS` in that order, or whose MOS devices are not those units. `make check` runs `signoff run signoff/ota.toml` on that netlist with the eight
-benches in `benches/ota/` (op, ac, cmrr, psrr, noise, slew, offset and ibulk), at the five
-short-form corners and over ten mismatch samples.
+VDD VSS` in that order, or whose MOS devices are not those units.
+
+`make layout` draws `build/gds/ota.gds` with `bulkdrive layout ota`, which reads every size
+and unit count from that netlist. The matched groups sit on one vertical axis: mirrors 7 and
+8 on the floor, mirror 8 the mirror image of mirror 7, the input pair in the corridor
+between them, the load above the pair and the bias array above the load. M14 and
+`rc_comp_m` sit on the right. One p+ ring on VSS surrounds the block, and each port is
+labelled on metal at the cell's edge. The cell is 228.5 x 88.4 um, 20,210 um2.
+`doc/reports/ota-layout.md` shows the picture and the floorplan, and `make check-layout`
+reports the OTA's rings, the split of its input wells and the bias array's centroid.
+
+`make check` runs `signoff run signoff/ota.toml` on the layout with the eight benches in
+`benches/ota/` (op, ac, cmrr, psrr, noise, slew, offset and ibulk), at the five short-form
+corners and over ten mismatch samples. signoff checks DRC with the kit's full deck (no
+density, as the OTA is no finished tile) and LVS against the flat netlist, extracts the
+layout with Magic's RC extraction, and judges every row on the extracted netlist, never on
+the schematic.
 
 | port | direction | note |
 |---|---|---|
@@ -203,7 +216,10 @@ acceptance` at commit cd6d85a).
 | gain at either rail | at least 40 dB | 54.2 dB at fs_85, vicm 0 V |
 | CMRR | at least 70 dB | 24.6 dB at fs_85, short at 9 of 15 corners and in all 40 samples |
 
-The CMRR items stand in `signoff/pending` with their figures. The CMRR study
+After extraction every binding row but CMRR holds too, at the five short-form corners and over
+the ten samples, and CMRR misses where it misses on the schematic
+([doc/reports/ota-layout.md](doc/reports/ota-layout.md) sets both views side by side). The CMRR
+items stand in `signoff/pending` with their figures. The CMRR study
 (`doc/study/cmrr.md`) made three attempts at them and kept none, and it finds 70 dB over
 mismatch out of reach, since the common-mode gain is the input offset times the slope of the
 gain over the input common mode. `doc/reports/ota-schematic.md`
