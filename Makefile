@@ -14,10 +14,11 @@ BLOCKS = ota
 
 CORE = $(wildcard bulkdrive/*.py) bulkdrive/primitives/__init__.py
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+CELL_LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(CELL_LAYOUTS) $(BLOCKS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all check test netlists layout check-layout loop-margin signoff signoff-primitives signoff-mirror-pmos signoff-ota pending clean
+.PHONY: all check test netlists cells layout check-layout check-cells check-blocks loop-margin signoff signoff-primitives signoff-mirror-pmos signoff-ota pending clean
 
 all: netlists layout check-layout signoff pending
 
@@ -39,6 +40,7 @@ test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 netlists: $(NETLISTS)
+cells: $(CELL_LAYOUTS)
 layout: $(LAYOUTS)
 
 $(PAIRS:%=build/netlist/%.spice): build/netlist/%.spice: $(INSTALLED) $(CORE) bulkdrive/primitives/bulk_pair.py
@@ -78,8 +80,14 @@ build/netlist/ota.spice: $(INSTALLED) $(CORE) blocks/ota/ota.sch
 build/gds/ota.gds: $(INSTALLED) $(CORE) $(wildcard bulkdrive/primitives/*.py) build/netlist/ota.spice
 	$(BULKDRIVE) layout ota --netlist build/netlist/ota.spice -o $@
 
-check-layout: $(LAYOUTS) build/netlist/ota.spice
-	$(PYTHON) -m bulkdrive.checks.rings $(CELLS) $(BLOCKS)
+# The library's cells are checked first, since the OTA is drawn from them.
+check-layout: check-cells check-blocks
+
+check-cells: $(CELL_LAYOUTS)
+	$(PYTHON) -m bulkdrive.checks.rings $(CELLS)
+
+check-blocks: build/gds/ota.gds build/netlist/ota.spice | check-cells
+	$(PYTHON) -m bulkdrive.checks.rings $(BLOCKS)
 	$(PYTHON) -m bulkdrive.checks.centroid --gds build/gds/ota.gds --netlist build/netlist/ota.spice --cell ota
 
 # The locked rows sample mismatch at tt_27 alone, so the margin of the cross-coupled
@@ -89,7 +97,7 @@ loop-margin: build/netlist/ota.spice
 
 signoff: signoff-primitives signoff-mirror-pmos signoff-ota
 
-signoff-primitives: netlists layout
+signoff-primitives: netlists cells
 	signoff run signoff/primitives.toml
 
 # The locked primitive list holds the NMOS mirrors alone, so the PMOS one has its own run.

@@ -216,9 +216,10 @@ by the ring step and the last two by the sizing study.
   not count them. ``tests/test_rings.py`` has
   ``test_ring_drawn_inside_a_device_cell_is_not_the_guard_ring`` for this, and the pair
   cells show it in every ``make check-layout``.
-- Before the OTA layout exists, ``make check-layout`` checks the primitive cells, all nine
-  that are built. The ``ring_removed`` fault in ``signoff/primitives.toml`` shows that it
-  fails on a pair drawn without its substrate ring.
+- ``make check-layout`` checks the library's cells first and then the OTA, with its outer
+  ring, its input wells and its bias array's centroid. The ``ring_removed`` fault in
+  ``signoff/primitives.toml`` shows that it fails on a pair drawn without its substrate
+  ring. Its copy builds the cells alone, since the OTA's own build refuses such a pair.
 - Harvest power-up with an ideal bias sink against an empty store is open, and the
   harvesting node (step 16) takes it up.
 - The bulk current at ``vicm`` = 0 V and 85 C: ``benches/ota/ibulk.sp`` prints the
