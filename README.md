@@ -149,19 +149,15 @@ The OTA's bias array, `bulkdrive.primitives.bias_array`, is no library cell, bec
 takes its devices from the OTA's netlist: `bias_array_from_netlist` reads the units and the
 drain of Mb, M0, M01, M02 and M13, all `pfet_01v8_lvt` units of 9/2 on gate IBIAS with
 source and body on VDD, and refuses a device of another size, flavour or net by name. The
-cell `ota_bias` (ports IBIAS tail g7 g8 OUT VDD) lays the 18 units in one common-centroid row
-with a dummy at either end, M01 and M02 on the two middle slots and the even counts mirrored
-about the centre, the right half wired as the mirror image of the left. Below the row a
-channel holds one met2 track a drain and the supply's outermost, on the bottom side of the n+
-ring on VDD, and every track is free of other met2 out to the ring on both sides at its own
-height, so the OTA can carry it out sideways. The gate plate reaches the IBIAS track through
-the diode Mb. The ring lies as close as DRC allows: the cell is 58.45 x 13.345 um, n-well
-included, and passes DRC, LVS and extraction alone. `python -m bulkdrive.checks.centroid
---gds GDS --netlist build/netlist/ota.spice --cell CELL` reads the array back from a GDS,
-the units as the gates on IBIAS named by their drains and the dummies as the gates of their
-row with every terminal on VDD, prints each slot and each device's centroid offset in
-pitches, and exits 1 when a centroid lies more than half a pitch from the array's centre, an
-end dummy is missing, the slots are off the pitch, or anything cannot be read.
+cell `ota_bias` lays the 18 units in one common-centroid row with a dummy at either end, M01
+and M02 on the two middle slots and the even counts mirrored about the centre. Below the row
+one met2 track a drain runs free of other met2 out to the n+ ring on both sides, so the OTA
+carries each out sideways. `python -m bulkdrive.checks.centroid --gds GDS --netlist
+build/netlist/ota.spice --cell CELL` reads the array back from a GDS, the units as the gates
+on IBIAS named by their drains and the dummies as the gates of their row with every terminal
+on VDD. It prints each slot and each device's centroid offset in pitches, and exits 1 when a
+centroid lies more than half a pitch from the array's centre, an end dummy is missing, the
+slots are off the pitch, or anything cannot be read.
 
 To draw one cell by hand, run `build/venv/bin/bulkdrive layout bulk_pair_m` and
 `build/venv/bin/bulkdrive netlist bulk_pair_m`. Device GDS files are cached in
