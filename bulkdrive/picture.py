@@ -4,9 +4,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
+from .draw import read_gds
 from .errors import BulkdriveError, PictureError
 from .tech import pdk_root
 
@@ -26,13 +26,10 @@ def layer_file():
 
 
 def top_cell(gds):
-    if not Path(gds).is_file():
-        raise PictureError(f"no GDS at {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"cannot read {gds}: {error}")
+        layout = read_gds(gds)
+    except BulkdriveError as error:
+        raise PictureError(str(error))
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(sorted(cell.name for cell in tops)) or "none"

@@ -49,14 +49,14 @@ def test_a_picture_over_the_bound_fails_and_leaves_no_file(gds, tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(PictureError, match="no GDS at"):
+    with pytest.raises(PictureError, match="no such GDS file"):
         picture.draw(tmp_path / "none.gds", tmp_path / "amp.png")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "amp.gds"
     path.write_text("not a stream file\n")
-    with pytest.raises(PictureError, match="cannot read"):
+    with pytest.raises(PictureError, match="cannot be read as GDS"):
         picture.draw(path, tmp_path / "amp.png")
 
 
@@ -117,4 +117,4 @@ def test_command_names_the_picture(gds, tmp_path, capsys):
 
 def test_command_reports_an_error(tmp_path, capsys):
     assert picture.main([str(tmp_path / "none.gds"), str(tmp_path / "amp.png")]) == 1
-    assert "bulkdrive.picture: error: no GDS at" in capsys.readouterr().err
+    assert "no such GDS file" in capsys.readouterr().err
