@@ -50,8 +50,9 @@ the last column says which step of the plan's order of work, or which part, it w
        for each stage, and ``.ci/run`` prints its own stages. The primitives stage runs
        ``signoff run signoff/primitives.toml``.
      - yes for the stages we have. ``make check`` prints ``stage signoff-ota`` for the OTA
-       schematic run, 19 s on two cores in the README's table of a whole ``.ci/run``. The
-       extracted OTA runs wait for the layout.
+       run on the extracted netlist, 1327 s of a whole ``.ci/run`` of 26 min 34 s on two
+       cores at commit a39e321 (the README's table). The fault entries of the OTA are not in
+       it yet.
    * - R4
      - high
      - Judging the schematic run in project code would rebuild a check signoff already

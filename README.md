@@ -23,18 +23,20 @@ Both first make a virtual environment in `build/venv` from `$PYTHON_EXE` (or `py
 install the package with its test extra. Every Python package the plan names (numpy, scipy,
 sympy, jinja2, klayout, pytest) is served by PyPI, so nothing stands in for another.
 `.ci/run` is what CI runs: it checks the tools, makes `$HOME/.xschem`, and runs `make check`.
-On a clean clone at commit 6ffc4a7, with an empty HOME and held to two cores by `taskset -c
-0,1`, it took 266 s on 2026-12-25.
+On a clean clone at commit a39e321, with an empty HOME and held to two cores by `taskset -c
+0,1`, it took 26 min 34 s on 2026-12-25. The OTA's stage is most of it, 22 minutes against
+24 s when it judged the schematic. Magic's RC extraction leaves 6121 resistors in the OTA,
+most of them on VSS and VDD, and each of the 105 bench runs takes some 25 s of one core.
 
 | stage | time (s) |
 |---|---|
-| install | 13 |
-| test, 1023 tests | 150 |
-| netlists, layout, check-layout | 20 |
-| loop-margin, 215 ngspice runs | 32 |
+| install | 14 |
+| test, 1188 tests | 167 |
+| netlists, layout, check-layout | 24 |
+| loop-margin, 215 ngspice runs | 34 |
 | signoff-primitives, 18 cells | 23 |
-| signoff-mirror-pmos | 4 |
-| signoff-ota, 105 ngspice runs | 24 |
+| signoff-mirror-pmos | 5 |
+| signoff-ota: DRC 6, LVS 2, RC extraction 8, 105 bench runs 1327 | 1327 |
 
 ## Tools
 
