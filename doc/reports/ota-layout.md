@@ -11,8 +11,8 @@ extracts from the layout.
 | | |
 |---|---|
 | configuration | `signoff/ota.toml`, named ota |
-| commit | 477bb3a |
-| started | 2026-12-25 15:56 UTC |
+| commit | ffc5bb3 |
+| started | 2026-12-25 16:13 UTC |
 | signoff run | `signoff run signoff/ota.toml`, in `build/signoff/ota`, report.json written 2026-12-25 15:53 UTC, signoff 1.6c, verdict OPEN |
 | signoff sim | `signoff sim signoff/ota.toml op ac cmrr psrr noise slew offset ibulk --schematic`, in `build/layout-report/schematic` |
 
@@ -132,10 +132,11 @@ slew should fall by 4.4 %. The UGF at fs_85 falls by 3.8 % and the slew by 3.5 %
 phase margin loses half a degree.
 
 The bulk current reads lower after extraction. The schematic gives each of the pair's units
-a whole source and drain (`ad` of W times 0.29 um, 1.45 um2 for a unit of 5 um), while each
-side of the drawn pair is one device of eight fingers that share their sources and drains, so
-Magic gives each finger half that, and the junctions to the wells are smaller. The row is a
-stretch row with no limit.
+a whole source and drain (`as` of W times 0.29 um, 1.45 um2 for a unit of 5 um), while each
+side of the drawn pair is one device of eight fingers that share their sources and drains.
+Magic gives the eight sources of one side 6.5 um2 against the schematic's 11.6 um2, which
+accounts for a factor of 1.8 of the 4.9 at fs_85. We have not traced the rest yet. The row is
+a stretch row with no limit.
 
 Magic renumbers the devices, so the mismatch rows after extraction are a new draw of ten
 samples (L1 of the layout review). Their spread between the views is that of two sets of ten
