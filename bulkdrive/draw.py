@@ -73,6 +73,28 @@ def via1(cell, x, y):
     rect(cell, "met2", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
 
 
+# Pads of a via stack hold met3.6's and met4.4a's least area of 0.24 um2.
+STACK_PAD = 0.5
+STACK_METALS = ("met1", "met2", "met3", "met4")
+STACK_VIAS = (("via1", R["via.1a"]), ("via2", R["via2.1a"]), ("via3", R["via3.1"]))
+
+
+def via_stack(cell, x, y, bottom="met1"):
+    """Vias from the bottom metal up to met4, centred at (x, y), with pads of one size on every
+    metal. Returns the pad's size."""
+    if bottom not in STACK_METALS[:-1]:
+        raise BulkdriveError(f"a via stack starts on met1, met2 or met3, not on {bottom}")
+    first = STACK_METALS.index(bottom)
+    pad = tech.snap(max(VIA1_PAD, R["via2.1a"] + 2 * R["via2.4a"], R["via3.1"] + 2 * R["via3.5"],
+                   R["m3.1"], R["m4.1"], STACK_PAD))
+    half = pad / 2
+    for name in STACK_METALS[first:]:
+        rect(cell, name, tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
+    for name, size in STACK_VIAS[first:]:
+        rect(cell, name, tech.snap(x - size / 2), tech.snap(y - size / 2), tech.snap(x + size / 2), tech.snap(y + size / 2))
+    return pad
+
+
 def strap(cell, stripes, y):
     """A met2 strap at height y over vias on the centres of the stripes. Returns its centre x."""
     half_pad = VIA1_PAD / 2

@@ -8,7 +8,7 @@ from .magic import Device
 from .place import load_device, place_device
 from .primitives import CELLS, ota_mirrors
 from .primitives.bias_array import bias_array_from_netlist
-from .primitives.ratio_mirror import HALF_PAD
+from .primitives.ratio_mirror import OVERLAP
 
 R = tech.RULES
 
@@ -63,13 +63,21 @@ def device_cell(target, source):
     return copy
 
 
-def place_group(top, name, source, trans, renames=None):
-    """Copy a primitive's top cell into the OTA's top cell, flat down to its device cells."""
-    target = top.layout()
+# Layer names by GDS layer and datatype, labels included.
+LAYER_NAMES = {layer: name for name, layer in tech.LAYERS.items()}
+
+
+def top_of(source, name):
     tops = [cell for cell in source.each_cell() if cell.is_top()]
     if len(tops) != 1:
         raise BulkdriveError(f"the OTA's {name} has {len(tops)} top cells, expected one")
-    cell = tops[0]
+    return tops[0]
+
+
+def place_group(top, name, source, trans, renames=None):
+    """Copy a primitive's top cell into the OTA's top cell, flat down to its device cells."""
+    target = top.layout()
+    cell = top_of(source, name)
     itrans = db.Trans(trans.rot, trans.is_mirror(), draw.dbu(trans.disp.x), draw.dbu(trans.disp.y))
     for instance in cell.each_inst():
         if instance.is_regular_array():
@@ -84,7 +92,7 @@ def place_group(top, name, source, trans, renames=None):
     for index in source.layer_indexes():
         info = source.get_info(index)
         destination = target.layer(info)
-        label_of = {layer: text for text, layer in tech.LAYERS.items()}.get((info.layer, info.datatype), "")
+        label_of = LAYER_NAMES.get((info.layer, info.datatype), "")
         for shape in cell.shapes(index).each():
             if not shape.is_text():
                 top.shapes(destination).insert(shape, itrans)
@@ -113,17 +121,13 @@ class Wires:
         draw.rect(self.top, layer, *box)
         self.shapes[layer].setdefault(net, []).append(db.DBox(*box))
 
-    def column(self, net, x, y1, y2):
+    def column(self, net, x, y1, y2, layer="met1"):
         half = WIDTH / 2
-        self._add("met1", net, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
+        self._add(layer, net, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
     def line(self, net, y, x1, x2):
         half = WIDTH / 2
         self._add("met2", net, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
-
-    def column2(self, net, x, y1, y2):
-        half = WIDTH / 2
-        self._add("met2", net, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
     def via(self, net, x, y):
         half = WIDTH / 2
@@ -207,7 +211,6 @@ def own_shape(top, layer, point):
     return found.bbox().to_dtype(top.layout().dbu)
 
 
-STACK = 0.5
 RAIL = 1.0
 STRAP = 2.0
 
@@ -218,18 +221,8 @@ def strap(top, x, y1, y2):
               tech.snap(max(y1, y2)))
 
 
-def stack(top, x, y):
-    """Vias from met2 up to met4 centred at (x, y), each metal on a pad of one size."""
-    half = STACK / 2
-    for name in ("met2", "met3", "met4"):
-        draw.rect(top, name, tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
-    for name, size in (("via2", R["via2.1a"]), ("via3", R["via3.1"])):
-        draw.rect(top, name, tech.snap(x - size / 2), tech.snap(y - size / 2), tech.snap(x + size / 2),
-                  tech.snap(y + size / 2))
-
-
 def _top_box(source):
-    return [cell for cell in source.each_cell() if cell.is_top()][0].dbbox()
+    return top_of(source, "group").dbbox()
 
 
 def _at(x, y, mirror=False):
@@ -353,7 +346,7 @@ def _layout(ota, device_gds):
     output = place_device(top, output_cell, tech.snap(output_left - output_box.left), tech.snap(floor - output_box.bottom),
                           name=ota.output.description)
     for stripe in output.sources:
-        draw.rect(top, "met1", stripe.left, output.tap_bars[0].bottom, stripe.right, tech.snap(stripe.bottom + 0.1))
+        draw.rect(top, "met1", stripe.left, output.tap_bars[0].bottom, stripe.right, tech.snap(stripe.bottom + OVERLAP))
     draw.gate_bar(top, output.gate_pads)
     # The via's pad keeps its bottom on the bar's, clear of the stripes below.
     gate_y = tech.snap(output.gate_pads[0].bottom + half)
@@ -384,9 +377,10 @@ def _layout(ota, device_gds):
 
     # bottom plate up to met2 above the cell, and OUT along its top
     plate = comp.pin("OUT", "met4")
-    out_line = tech.snap(comp.box.top + GROUP_GAP + STACK / 2)
-    draw.rect(top, "met4", tech.snap(plate.x - 0.5), plate.y, tech.snap(plate.x + 0.5), tech.snap(out_line + STACK / 2))
-    stack(top, plate.x, out_line)
+    out_line = tech.snap(comp.box.top + GROUP_GAP + draw.STACK_PAD / 2)
+    draw.rect(top, "met4", tech.snap(plate.x - 0.5), plate.y, tech.snap(plate.x + 0.5),
+              tech.snap(out_line + draw.STACK_PAD / 2))
+    draw.via_stack(top, plate.x, out_line, bottom="met2")
     out_track = bias.pin("OUT")
     wires.line("OUT", out_track.y, out_track.x, outside["OUT"])
     wires.via("OUT", outside["OUT"], out_track.y)
@@ -420,7 +414,7 @@ def _layout(ota, device_gds):
     for net in ("INN", "INP"):
         well = pair.pin(net, "met1")
         wires.via(net, well.x, well.y)
-        wires.column2(net, well.x, edge.bottom, well.y)
+        wires.column(net, well.x, edge.bottom, well.y, "met2")
         draw.label(top, "met2", net, well.x, tech.snap(edge.bottom + half))
     ibias = bias.pin("IBIAS")
     wires.line("IBIAS", ibias.y, edge.left, ibias.x)
@@ -429,7 +423,7 @@ def _layout(ota, device_gds):
     draw.label(top, "met2", "OUT", tech.snap(edge.right - half), out_line)
     middle = tech.snap((rail_bottom + rail_top) / 2)
     wires.via("VDD", 0, middle)
-    wires.column2("VDD", 0, middle, edge.top)
+    wires.column("VDD", 0, middle, edge.top, "met2")
     draw.label(top, "met2", "VDD", 0, tech.snap(edge.top - half))
     draw.label(top, "met1", "VSS", 0, tech.snap(edge.bottom + draw.RING_WIDTH / 2))
 

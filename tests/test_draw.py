@@ -51,3 +51,21 @@ def test_tap_ring_is_closed(cell):
     assert len(polygons) == 1
     assert polygons[0].holes() == 1
     assert polygons[0].bbox() == db.Box(*(draw.dbu(value) for value in outer))
+
+
+def test_via_stack_from_met2_leaves_out_met1_and_via1():
+    layout, cell = draw.new_layout("stack")
+
+    pad = draw.via_stack(cell, 1.0, 1.0, bottom="met2")
+
+    assert pad == 0.5
+    drawn = {name for name in ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
+             if not cell.shapes(draw.layer(layout, name)).is_empty()}
+    assert drawn == {"met2", "via2", "met3", "via3", "met4"}
+
+
+def test_via_stack_refuses_to_start_on_met4():
+    layout, cell = draw.new_layout("stack")
+
+    with pytest.raises(BulkdriveError, match="not on met4"):
+        draw.via_stack(cell, 1.0, 1.0, bottom="met4")

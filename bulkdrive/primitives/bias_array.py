@@ -8,7 +8,7 @@ from ..magic import Device
 from ..netlist import Instance, Subckt
 from ..place import centroid, load_device
 from .ratio_mirror import (DEVICE_OPTIONS, HALF_PAD, OVERLAP, Row, Unit, bridge, channel, gate_plate,
-                           strips_and_implants, track, unit_nets, units_of)
+                           instances_by_device, strips_and_implants, track, unit_nets, units_of)
 
 R = tech.RULES
 
@@ -211,15 +211,9 @@ def bias_array_from_netlist(text, cell="ota", name="ota_bias"):
     refused with its name, and so is any other device on the gate IBIAS, which the array would
     leave out.
     """
-    _, subckts = schematic.read_netlist(text)
-    if cell.lower() not in subckts:
-        raise BulkdriveError(f"the netlist holds no subcircuit {cell}")
+    by_device = instances_by_device(text, cell)
     size = schematic.OTA_UNITS[OTA_BIAS_DEVICES[0]]
     unit = Unit(size.w, size.l)
-    by_device = {}
-    for instance in subckts[cell.lower()].instances:
-        device = schematic.device_name(instance.name)
-        by_device.setdefault(device[1:].lower() if device[:1] in "xX" else device.lower(), []).append(instance)
     ours = {device.lower() for device in OTA_BIAS_DEVICES}
     for key, found in by_device.items():
         for instance in found:

@@ -169,9 +169,9 @@ def units_of(instance, unit, flavour, subckt):
     return int(round(units))
 
 
-def counts_from_netlist(text, cell, sides, lower, upper, flavour):
-    """The four unit counts of one mirror, from the widths of its devices in a netlist, each
-    device written whole or as its units."""
+def instances_by_device(text, cell):
+    """The instances of one subcircuit of a netlist, by the lower-case name of the device they
+    belong to: m7a for XM7a_3_ and for XM7a written whole."""
     _, subckts = schematic.read_netlist(text)
     if cell.lower() not in subckts:
         raise BulkdriveError(f"the netlist holds no subcircuit {cell}")
@@ -179,6 +179,13 @@ def counts_from_netlist(text, cell, sides, lower, upper, flavour):
     for instance in subckts[cell.lower()].instances:
         name = schematic.device_name(instance.name).lower()
         instances.setdefault(name[1:] if name.startswith("x") else name, []).append(instance)
+    return instances
+
+
+def counts_from_netlist(text, cell, sides, lower, upper, flavour):
+    """The four unit counts of one mirror, from the widths of its devices in a netlist, each
+    device written whole or as its units."""
+    instances = instances_by_device(text, cell)
     counts = {}
     for level, unit in (("lower", lower), ("upper", upper)):
         for side in SIDES:

@@ -30,8 +30,6 @@ BAR_GAP = 0.5
 # large met4 to met4.5a, which a narrow bar joined to a plate's edge does not.
 WIDE_BAR = 3.2
 
-# A stack's pads hold met3.6's and met4.4a's least area of 0.24 um2.
-STACK_PAD = 0.5
 CLEARANCE = 1.0
 
 # The kit's MIM units keep capm.2b, 1.2 um, between their bottom plates.
@@ -134,19 +132,6 @@ def _resistor_heads(cell, name, segments):
     return pairs
 
 
-def _stack(cell, x, y):
-    """Vias from met1 up to met4, centred at (x, y), with pads of one size on every metal."""
-    pad = tech.snap(max(draw.VIA1_PAD, R["via2.1a"] + 2 * R["via2.4a"], R["via3.1"] + 2 * R["via3.5"],
-                        R["m3.1"], R["m4.1"], STACK_PAD))
-    half = pad / 2
-    for name in ("met1", "met2", "met3", "met4"):
-        draw.rect(cell, name, tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
-    for name, size in (("via1", R["via.1a"]), ("via2", R["via2.1a"]), ("via3", R["via3.1"])):
-        draw.rect(cell, name, tech.snap(x - size / 2), tech.snap(y - size / 2), tech.snap(x + size / 2),
-                  tech.snap(y + size / 2))
-    return pad
-
-
 def _layout(cell_spec, device_gds):
     layout, top = draw.new_layout(cell_spec.name)
     resistor = load_device(layout, device_gds[cell_spec.resistor])
@@ -195,7 +180,7 @@ def _layout(cell_spec, device_gds):
     # stack from the top plates' bar down to met1, clear of every plate
     stack_x = tech.snap(riser_left - STACK_CLEARANCE)
     stack_y = tech.snap(top_bars[0] - STACK_CLEARANCE)
-    pad = _stack(top, stack_x, stack_y)
+    pad = draw.via_stack(top, stack_x, stack_y)
     draw.rect(top, "met4", tech.snap(stack_x - pad / 2), tech.snap(stack_y - pad / 2),
               tech.snap(riser_left + WIDE_BAR), tech.snap(top_bars[0] + WIDE_BAR))
 
